@@ -1,0 +1,387 @@
+"""Stage 6: benches. Each bench is an ngspice deck rendered from templates/benches/<name>.cir.j2 and a parser
+that turns its RESULT lines into figures.
+
+A bench sees the device under test only through a `Dut` (netlist path, subckt name, pins, V_C range), so the
+same benches run on the schematic netlist of `trio-ohm build` or, later, on an extracted netlist
+(view "extracted") or on a test harness of ideal parts (view "harness", no model library).
+"""
+from __future__ import annotations
+
+import json
+import math
+import os
+import threading
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+from . import spice
+from .errors import SimulationError, ToolError, UsageError
+
+K_BOLTZMANN = 1.380649e-23
+
+
+@dataclass(frozen=True)
+class Dut:
+    """What a bench needs to know about the cell it drives."""
+    view: str                    # "schematic", "extracted", "harness"
+    netlist: Path                # file holding the cell subckt (and the pair subckt, if pair_subckt is set)
+    subckt: str
+    bits: int
+    mid_code: int
+    vc_min: float
+    vc_max: float
+    supply: float = 3.3
+    sg: float = 1.65
+    pair_netlist: Path | None = None
+    pair_subckt: str | None = None
+    use_kit_models: bool = True  # False for a harness of ideal parts: no .lib line
+    i_q_expected: float | None = None
+
+    @classmethod
+    def from_build(cls, build_dir: Path, view: str = "schematic") -> "Dut":
+        """The cell and pair netlists written by `trio-ohm build` into build_dir."""
+        build_dir = Path(build_dir)
+        bj = build_dir / "build.json"
+        if not bj.exists():
+            raise UsageError(f"{build_dir} is not a build folder (no build.json); run: trio-ohm build VARIANT -o {build_dir}")
+        b = json.loads(bj.read_text())
+        s = json.loads((build_dir / "sizing.json").read_text())
+        views = b["views"]
+        if view not in views:
+            raise UsageError(f"view '{view}' is not in {bj}; known views: {', '.join(views)}")
+        v = views[view]
+        return cls(view=view, netlist=(build_dir / v["cell_netlist"]).resolve(), subckt=b["cell"],
+                   bits=int(s["trim"]["bits"]), mid_code=int(s["trim"]["mid_code"]),
+                   vc_min=float(s["vc"]["min"]), vc_max=float(s["vc"]["max"]),
+                   supply=float(s.get("supply", 3.3)), sg=float(s.get("v_sg", s.get("supply", 3.3) / 2)),
+                   pair_netlist=(build_dir / v["pair_netlist"]).resolve() if v.get("pair_netlist") else None,
+                   pair_subckt=b.get("pair_cell"), i_q_expected=s.get("i_q"))
+
+    def trim_pins(self, code: int, prefix: str = "tn") -> list[tuple[str, bool]]:
+        """(pin, finger_on) for a trim code: bit i of the code set = finger i on (pin at 0 V, active low)."""
+        return [(f"{prefix}{i}", bool(code >> i & 1)) for i in range(self.bits)]
+
+
+def code_pins(dut: Dut, code: int) -> list[tuple[str, bool]]:
+    return dut.trim_pins(code)
+
+
+# ----------------------------------------------------------------------------------------------- rendering
+def _base_context(dut: Dut, kit, bench: str, corner: str, temp: float, deck_dir: Path, mismatch=False,
+                  pair=False, vc=None, options=""):
+    netlist = dut.pair_netlist if pair else dut.netlist
+    if pair and (netlist is None or not dut.pair_subckt):
+        raise UsageError(f"bench '{bench}' needs the pair netlist, which view '{dut.view}' does not have")
+    code = dut.mid_code
+    pins = dut.trim_pins(code)
+    if pair:
+        pins = dut.trim_pins(code, "tna") + dut.trim_pins(code, "tnb")
+    return dict(bench=bench, view=dut.view, corner=corner, temp=temp, mismatch=mismatch,
+                subckt=dut.pair_subckt if pair else dut.subckt,
+                netlist=os.path.relpath(netlist, deck_dir), deck_name=f"{bench}.cir",
+                lib_line=kit.lib_line(corner, mismatch) if dut.use_kit_models else "",
+                options=options, supply=dut.supply, sg=dut.sg,
+                vc=list(vc if vc is not None else (dut.vc_min, dut.vc_max)),
+                trim_pins=pins, trim_nodes=[p for p, _ in pins])
+
+
+def vc_grid(dut: Dut, n: int = 7) -> list[float]:
+    return [round(float(v), 6) for v in np.linspace(dut.vc_min, dut.vc_max, n)]
+
+
+def ctx_dc(dut, kit, corner, temp, deck_dir, n_vc=7, vspan=0.4, vstep=0.002, vfit=0.1):
+    """Sweep +-vspan (wide enough to hold the zero-current point of an untrimmed cell); the cubic of
+    eq. (16) is fitted over +-vfit around signal ground."""
+    c = _base_context(dut, kit, "dc", corner, temp, deck_dir, vc=vc_grid(dut, n_vc))
+    c.update(vspan=vspan, vstep=vstep, vfit=vfit)
+    return c
+
+
+def ctx_ac(dut, kit, corner, temp, deck_dir, fstart=1e3, fstop=10e9, ppd=50):
+    c = _base_context(dut, kit, "ac", corner, temp, deck_dir)
+    c.update(fstart=fstart, fstop=fstop, ppd=ppd)
+    return c
+
+
+THD_PERIODS = 10        # periods in the DFT window
+THD_SETTLE = 3          # periods dropped before it
+THD_PPP = 256           # samples per period in the window
+
+
+def thd_cases(dut: Dut, vpk=0.1, freq=1e6, amps=(0.025, 0.05, 0.2, 0.4), freqs=(1e5, 3e5, 3e6, 1e7)):
+    """(label, V_C, V_pk, f): 100 mV / 1 MHz at R_max and R_min, then amplitude and frequency sweeps at R_max."""
+    cases = [("rmax", dut.vc_min, vpk, freq), ("rmin", dut.vc_max, vpk, freq)]
+    cases += [(f"amp_{a:g}", dut.vc_min, a, freq) for a in amps]
+    cases += [(f"freq_{f:g}", dut.vc_min, vpk, f) for f in freqs]
+    return cases
+
+
+def ctx_tran(dut, kit, corner, temp, deck_dir, cases=None, f_req=1e3):
+    c = _base_context(dut, kit, "tran", corner, temp, deck_dir)
+    rows = []
+    for label, vc, vpk, f in (cases or thd_cases(dut)):
+        T = 1.0 / f
+        rows.append(dict(label=label, vc=vc, vpk=vpk, freq=f, tstep=f"{T / THD_PPP:.6g}",
+                         tstart=f"{T * THD_SETTLE:.6g}", tstop=f"{T * (THD_SETTLE + THD_PERIODS):.6g}",
+                         tmax=f"{T / THD_PPP:.6g}"))
+    c.update(cases=rows, f_req=f_req, options="reltol=1e-4 vntol=1e-8 abstol=1e-14")
+    return c
+
+
+def ctx_noise(dut, kit, corner, temp, deck_dir, fstart=1e3, fstop=10e6, ppd=20):
+    c = _base_context(dut, kit, "noise", corner, temp, deck_dir)
+    c.update(fstart=fstart, fstop=fstop, ppd=ppd)
+    return c
+
+
+def ctx_offset(dut, kit, corner, temp, deck_dir):
+    c = _base_context(dut, kit, "offset", corner, temp, deck_dir)
+    c.update(codes=[dict(code=k, pins=dut.trim_pins(k)) for k in range(2 ** dut.bits)])
+    return c
+
+
+def ctx_mc(dut, kit, corner, temp, deck_dir, runs=40, seed=11, f_req=1e3):
+    c = _base_context(dut, kit, "mc", corner, temp, deck_dir, mismatch=True, pair=True)
+    c.update(runs=int(runs), seed=int(seed), f_req=f_req, mid_code=dut.mid_code)
+    return c
+
+
+def ctx_biquad(dut, kit, corner, temp, deck_dir, c1=50e-12, c2=50e-12, n_vc=4, cells=None, ppd=200):
+    c = _base_context(dut, kit, "biquad", corner, temp, deck_dir, vc=vc_grid(dut, n_vc))
+    r_guess = 20e3
+    f0 = 1 / (2 * math.pi * math.sqrt(c1 * c2) * r_guess)
+    c.update(c1=c1, c2=c2, cells=cells or {"R1": dut.subckt, "R2": dut.subckt, "R3": dut.subckt},
+             ppd=ppd, fstart=f"{f0 / 30:.4g}", fstop=f"{f0 * 30:.4g}")
+    return c
+
+
+# ----------------------------------------------------------------------------------------------- parsing
+def _arr(res, key):
+    v = res[key]
+    return np.atleast_1d(np.asarray(v, dtype=float))
+
+
+def parse_dc(res, ctx):
+    """Per V_C: R_eq (small signal at zero current), zero-current voltage, cubic fit I = a0 + a1 v + a2 v^2 + a3 v^3."""
+    out = {"vc": ctx["vc"], "req": [], "v0": [], "a": []}
+    for k, _ in enumerate(ctx["vc"]):
+        v, i = _arr(res, f"v_{k}"), _arr(res, f"i_{k}")
+        fit = abs(v) <= ctx["vfit"] + 1e-9
+        a3, a2, a1, a0 = np.polyfit(v[fit], i[fit], 3)
+        # zero-current point: crossing of the sweep, then a local quadratic for the slope there
+        s = np.sign(i)
+        idx = np.where(s[:-1] * s[1:] <= 0)[0]
+        if len(idx):
+            j = idx[np.argmin(abs(v[idx]))]
+            v0 = float(v[j] - i[j] * (v[j + 1] - v[j]) / (i[j + 1] - i[j]))
+        else:   # offset beyond the sweep: take the cubic's root nearest 0
+            roots = np.roots([a3, a2, a1, a0])
+            roots = roots[abs(roots.imag) < 1e-12].real
+            v0 = float(roots[np.argmin(abs(roots))]) if len(roots) else 0.0
+        near = abs(v - v0) <= max(0.01, 3 * abs(v[1] - v[0]))
+        if near.sum() < 3:
+            raise SimulationError(f"zero-current point {v0:.3f} V is outside the +-{ctx['vspan']} V sweep "
+                                  f"at V_C = {ctx['vc'][k]}", ctx.get("deck"))
+        p = np.polyfit(v[near] - v0, i[near], 2)
+        out["req"].append(float(1.0 / p[1]))
+        out["v0"].append(v0)
+        out["a"].append([float(a0), float(a1), float(a2), float(a3)])
+    r = out["req"]
+    out.update(r_max=max(r), r_min=min(r), tuning_ratio=max(r) / min(r))
+    return out
+
+
+def _crossing(x, y, level):
+    """First x where y falls through level (log-x interpolation)."""
+    for j in range(1, len(y)):
+        if y[j - 1] >= level > y[j]:
+            lx0, lx1 = math.log(x[j - 1]), math.log(x[j])
+            return math.exp(lx0 + (level - y[j - 1]) * (lx1 - lx0) / (y[j] - y[j - 1]))
+    return None
+
+
+def parse_ac(res, ctx):
+    """Per V_C: low-frequency |Z|, pole f_C where |Z| = R/sqrt(2), C_p = 1/(2 pi R f_C), phase at 1 MHz."""
+    out = {"vc": ctx["vc"], "r_lf": [], "f_c": [], "c_p": [], "phase_1MHz": []}
+    for k, _ in enumerate(ctx["vc"]):
+        f, zm, zp = _arr(res, f"f_{k}"), _arr(res, f"zmag_{k}"), _arr(res, f"zph_{k}")
+        r = float(zm[0])
+        fc = _crossing(f, zm, r / math.sqrt(2))
+        if fc is None:
+            raise SimulationError(f"no pole below {f[-1]:.3g} Hz at V_C = {ctx['vc'][k]}", ctx.get("deck"))
+        out["r_lf"].append(r)
+        out["f_c"].append(fc)
+        out["c_p"].append(1 / (2 * math.pi * r * fc))
+        out["phase_1MHz"].append(float(np.degrees(np.interp(math.log(1e6), np.log(f), zp))))
+    k = int(np.argmax(out["r_lf"]))
+    out.update(f_c_at_rmax=out["f_c"][k], c_p_at_rmax=out["c_p"][k], r_max=out["r_lf"][k])
+    return out
+
+
+def thd_of(v: np.ndarray, periods: int, harmonics: int = 10) -> tuple[float, float]:
+    """THD [%] and fundamental amplitude from a uniformly sampled window of whole periods (plain DFT)."""
+    n = (len(v) - 1) // periods * periods if len(v) % periods else len(v)
+    x = np.fft.rfft(v[:n]) / n * 2
+    fund = abs(x[periods])
+    h = [abs(x[periods * m]) for m in range(2, harmonics + 1) if periods * m < len(x)]
+    return float(100 * math.sqrt(sum(a * a for a in h)) / fund), float(fund)
+
+
+def parse_tran(res, ctx):
+    out = {"cases": []}
+    for k, c in enumerate(ctx["cases"]):
+        v = _arr(res, f"v_{k}")
+        n = THD_PERIODS * THD_PPP
+        if len(v) < n:
+            raise SimulationError(f"tran case {c['label']}: {len(v)} samples, expected {n}", ctx.get("deck"))
+        thd, amp = thd_of(v[:n], THD_PERIODS)
+        out["cases"].append(dict(label=c["label"], vc=c["vc"], vpk=c["vpk"], freq=c["freq"],
+                                 req=float(res[f"req_{k}"]), thd=thd, v_fund=amp))
+    by = {c["label"]: c for c in out["cases"]}
+    out.update(thd_rmax=by["rmax"]["thd"], thd_rmin=by["rmin"]["thd"],
+               thd=max(by["rmax"]["thd"], by["rmin"]["thd"]))
+    return out
+
+
+def parse_noise(res, ctx):
+    out = {"vc": ctx["vc"], "sv_1k": [], "sv_1M": [], "v_int": [], "temp": ctx["temp"]}
+    for k, _ in enumerate(ctx["vc"]):
+        f, sv = _arr(res, f"f_{k}"), _arr(res, f"sv_{k}")
+        lf = np.log(f)
+        out["sv_1k"].append(float(np.exp(np.interp(math.log(1e3), lf, np.log(sv)))))
+        out["sv_1M"].append(float(np.exp(np.interp(math.log(1e6), lf, np.log(sv)))))
+        out["v_int"].append(float(res[f"vtot_{k}"]))
+    out.update(v_int_max=max(out["v_int"]), sv_1k_max=max(out["sv_1k"]))
+    return out
+
+
+def parse_offset(res, ctx):
+    """Offset per code and V_C; the chosen code minimizes the worst |offset| over V_C; untrimmed = mid code."""
+    off = np.array([_arr(res, f"off_{k}") for k, _ in enumerate(ctx["vc"])])    # [vc, code]
+    iq = np.array([_arr(res, f"iq_{k}") for k, _ in enumerate(ctx["vc"])])
+    worst = abs(off).max(axis=0)
+    best = int(np.argmin(worst))
+    mid = ctx["mid_code"]
+    return dict(vc=ctx["vc"], offset=off.tolist(), chosen_code=best, residual=float(worst[best]),
+                untrimmed=float(worst[mid]), untrimmed_signed=off[:, mid].tolist(),
+                i_q=float(iq[:, mid].max()), trim_step=float(np.median(abs(np.diff(off, axis=1)))))
+
+
+def parse_mc(res, ctx):
+    out = {"vc": ctx["vc"], "runs": ctx["runs"], "seed": ctx["seed"], "dr_sigma_pct": [], "dr_mean_pct": [],
+           "off_mean": [], "off_sigma": [], "draws": []}
+    for k, _ in enumerate(ctx["vc"]):
+        ra, rb, oa, ob = (_arr(res, f"{n}_{k}") for n in ("ra", "rb", "oa", "ob"))
+        dr = (ra - rb) / ((ra + rb) / 2)
+        off = np.concatenate([oa, ob])
+        out["dr_sigma_pct"].append(float(100 * dr.std(ddof=1)))
+        out["dr_mean_pct"].append(float(100 * dr.mean()))
+        out["off_mean"].append(float(off.mean()))
+        out["off_sigma"].append(float(off.std(ddof=1)))
+        out["draws"].append(dict(ra=ra.tolist(), rb=rb.tolist(), oa=oa.tolist(), ob=ob.tolist()))
+    out["pair_mismatch_sigma"] = max(out["dr_sigma_pct"])
+    out["offset_3sigma"] = max(abs(m) + 3 * s for m, s in zip(out["off_mean"], out["off_sigma"]))
+    return out
+
+
+def fit_bandpass(f, h):
+    """omega_o, Q, K of H = K s / (s^2 + s omega_o/Q + omega_o^2) from complex samples near the peak:
+    Im(1/H) omega = (omega^2 - omega_o^2)/K and Re(1/H) = omega_o/(Q K), both linear least squares."""
+    w = 2 * math.pi * np.asarray(f)
+    pk = int(np.argmax(abs(h)))
+    sel = (w > w[pk] / 3) & (w < w[pk] * 3)
+    g = 1 / h[sel]
+    alpha, beta = np.polyfit(w[sel] ** 2, g.imag * w[sel], 1)
+    K = 1 / alpha
+    w0 = math.sqrt(-beta / alpha)
+    Q = w0 / (K * float(np.mean(g.real)))
+    return w0, Q, K
+
+
+def parse_biquad(res, ctx):
+    c1, c2 = ctx["c1"], ctx["c2"]
+    out = {"vc": ctx["vc"], "w0": [], "q": [], "w0_ideal": [], "q_ideal": [], "w0_err_pct": [], "q_err_pct": [],
+           "r": []}
+    for k, _ in enumerate(ctx["vc"]):
+        f = _arr(res, f"f_{k}")
+        h = _arr(res, f"hr_{k}") + 1j * _arr(res, f"hi_{k}")
+        r1, r2, r3 = (float(x) for x in _arr(res, f"r_{k}"))
+        w0, q, _ = fit_bandpass(f, h)
+        w0i = 1 / math.sqrt(c1 * c2 * r1 * r3)           # eq. (20a)
+        qi = r2 * math.sqrt(c2 / (c1 * r1 * r3))         # eq. (20b)
+        out["w0"].append(w0); out["q"].append(q); out["w0_ideal"].append(w0i); out["q_ideal"].append(qi)
+        out["w0_err_pct"].append(100 * (w0 / w0i - 1)); out["q_err_pct"].append(100 * (q / qi - 1))
+        out["r"].append([r1, r2, r3])
+    out["w0_err_max_pct"] = max(abs(e) for e in out["w0_err_pct"])
+    out["q_err_max_pct"] = max(abs(e) for e in out["q_err_pct"])
+    return out
+
+
+@dataclass(frozen=True)
+class Bench:
+    name: str
+    template: str
+    context: callable
+    parse: callable
+    expect: tuple = ("done",)
+
+
+BENCHES = {b.name: b for b in (
+    Bench("dc", "benches/dc.cir.j2", ctx_dc, parse_dc),
+    Bench("ac", "benches/ac.cir.j2", ctx_ac, parse_ac),
+    Bench("tran", "benches/tran.cir.j2", ctx_tran, parse_tran),
+    Bench("noise", "benches/noise.cir.j2", ctx_noise, parse_noise),
+    Bench("offset", "benches/offset.cir.j2", ctx_offset, parse_offset),
+    Bench("mc", "benches/mc.cir.j2", ctx_mc, parse_mc),
+    Bench("biquad", "benches/biquad.cir.j2", ctx_biquad, parse_biquad),
+)}
+
+
+def deck_dir(root: Path, view: str, corner: str, temp: float) -> Path:
+    """root/benches/<view>/<corner>_<temp>/ (temperature as an integer when it is one, m for minus)."""
+    t = f"{temp:g}".replace("-", "m")
+    return Path(root) / "benches" / view / f"{corner}_{t}"
+
+
+def write_deck(kit, workdir: Path, name: str, text: str) -> Path:
+    """Like spice.write_deck, but safe when several benches share one folder and run at once: the kit's
+    .spiceinit is replaced atomically (a reader never sees a half-written file)."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    if not kit.spiceinit.exists():
+        raise ToolError(f"kit '{kit.name}' not found: {kit.spiceinit} is missing; set PDK_ROOT to the folder holding {kit.pdk}")
+    init = workdir / ".spiceinit"
+    src = kit.spiceinit.read_bytes()
+    if not init.exists() or init.read_bytes() != src:
+        tmp = workdir / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+        tmp.write_bytes(src)
+        tmp.replace(init)
+    deck = workdir / name
+    deck.write_text(text)
+    return deck
+
+
+def render(name: str, dut: Dut, kit, corner: str, temp: float, workdir: Path, **opts) -> tuple[Path, dict]:
+    """Write the deck (and the kit's .spiceinit) into workdir; return its path and the context used."""
+    b = BENCHES[name]
+    ctx = b.context(dut, kit, corner, temp, Path(workdir).resolve(), **opts)
+    ctx["mid_code"] = dut.mid_code
+    deck = write_deck(kit, Path(workdir), f"{name}.cir", spice.render(b.template, **ctx))
+    ctx["deck"] = str(deck)
+    return deck, ctx
+
+
+def run(name: str, dut: Dut, kit, corner: str, temp: float, workdir: Path, timeout: float = 900, **opts) -> dict:
+    """Render, simulate and parse one bench. Raises SimulationError (naming the deck) on any failure."""
+    deck, ctx = render(name, dut, kit, corner, temp, workdir, **opts)
+    res = spice.parse_results(spice.run_deck(kit, deck, timeout), str(deck))
+    missing = [k for k in BENCHES[name].expect if k not in res]
+    if missing:
+        raise SimulationError(f"measurement(s) missing: {', '.join(missing)}", str(deck))
+    try:
+        out = BENCHES[name].parse(res, ctx)
+    except (KeyError, ValueError, ZeroDivisionError, np.linalg.LinAlgError) as e:
+        raise SimulationError(f"bench '{name}' could not be evaluated: {e!r}", str(deck)) from None
+    out["deck"] = str(deck)
+    return out

@@ -1,0 +1,122 @@
+"""IHP SG13G2 layout process facts: GDS layers, the design rules the generator relies on, PCell
+conventions and fill targets. The ONLY place in trio-ohm where layer numbers or rule values appear.
+
+Rule names follow the kit's DRC deck (libs.tech/klayout/tech/drc, values from sg13g2_tech.json).
+Where the generator keeps a larger distance than the rule, the value here is the one drawn (the
+rule minimum is given in the comment).
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+from .sg13g2 import KIT
+
+DBU = 0.001                     # um per database unit (kit GDS)
+GRID = 0.005                    # manufacturing grid [um]
+
+# ---- GDS layers (layer, datatype) -------------------------------------------------------------
+L = {
+    "activ": (1, 0), "activ_fill": (1, 22),
+    "gatpoly": (5, 0), "gatpoly_fill": (5, 22),
+    "cont": (6, 0),
+    "nsd": (7, 0), "psd": (14, 0),
+    "metal1": (8, 0), "metal1_fill": (8, 22), "metal1_pin": (8, 2), "metal1_text": (8, 25),
+    "via1": (19, 0),
+    "metal2": (10, 0), "metal2_fill": (10, 22), "metal2_pin": (10, 2), "metal2_text": (10, 25),
+    "via2": (29, 0),
+    "metal3": (30, 0), "metal3_fill": (30, 22), "metal3_pin": (30, 2), "metal3_text": (30, 25),
+    "metal4": (50, 0), "metal4_fill": (50, 22),
+    "metal5": (67, 0), "metal5_fill": (67, 22),
+    "topmetal1": (126, 0), "topmetal1_fill": (126, 22),
+    "topmetal2": (134, 0), "topmetal2_fill": (134, 22),
+    "nwell": (31, 0), "nbulay": (32, 0),
+    "tgo": (44, 0),             # ThickGateOx (hv devices)
+    "substrate": (40, 0),
+    "text": (63, 0),
+    "prboundary": (189, 0),
+}
+# Metal fill layer per metal, bottom to top
+METAL_FILL = ["metal1_fill", "metal2_fill", "metal3_fill", "metal4_fill", "metal5_fill"]
+TOP_FILL = ["topmetal1_fill", "topmetal2_fill"]
+# Layers whose net labels the kit LVS reads (labels(8|10|30, 25))
+PIN_TEXT = {"metal1": "metal1_text", "metal2": "metal2_text", "metal3": "metal3_text"}
+
+# ---- PCells (library SG13_dev; parameters are strings with unit suffix) ------------------------
+PCELL_LIB = "SG13_dev"
+PCELL = {"nmos": "nmosHV", "pmos": "pmosHV", "ptap": "ptap1", "ntap": "ntap1",
+         "via": "via_stack", "isolbox": "isolbox"}
+MODEL_TO_PCELL = {KIT.nmos.model: "nmosHV", KIT.pmos.model: "pmosHV"}
+
+
+def pcell_params(w: float, l: float, ng: int = 1) -> dict:
+    """nmosHV/pmosHV parameters from SI sizes: one instance is ONE device (m=1); the generator draws
+    m units as m instances so they can be placed (interdigitated / centroid) individually."""
+    return {"w": f"{round(w * 1e9)}n", "l": f"{round(l * 1e9)}n", "ng": int(ng), "m": 1}
+
+
+# In the PCell: Metal1.pin (8/2) boxes are the S/D contact strips, left = S, right = D (ng=1).
+PCELL_SD_PIN = "metal1_pin"
+
+
+def pycell_paths() -> list[Path]:
+    kl = KIT.klayout_dir
+    return [kl / "python", kl / "python" / "pycell4klayout-api" / "source" / "python"]
+
+
+# ---- rules used (um) ---------------------------------------------------------------------------
+R = {
+    # Cont
+    "cnt_w": 0.16,               # Cnt.a
+    "cnt_s": 0.20,               # Cnt.b 0.18 (Cnt.b1 0.20 in large arrays)
+    "cnt_act_enc": 0.07,         # Cnt.c
+    "cnt_poly_enc": 0.07,        # Cnt.d
+    "cnt_poly_to_act": 0.30,     # Cnt.e 0.14
+    "m1_cnt_enc": 0.05,          # M1.c1 0.05 (endcap)
+    # Metal / vias
+    "m1_w": 0.16, "m1_s": 0.18,  # M1.a, M1.b
+    "mn_w": 0.20, "mn_s": 0.21,  # Mn.a, Mn.b
+    "via_w": 0.19,               # V1.a, Vn.a
+    "via_enc": 0.05,             # V1.c1 / Vn.c1 (endcap; drawn on all sides)
+    "track_w": 0.40,             # routing track width (M2 tracks, M3 spines)
+    "track_pitch": 0.90,         # >= track_w + Mn.e (0.24, wide parallel run)
+    "stub_w": 0.20,              # M1 stubs from S/D strips and gate contacts
+    # Poly head over the gate end to take one gate contact
+    "poly_head": 0.70,           # above Activ; contact at cnt_poly_to_act
+    # Devices in a row
+    "dev_gap": 1.00,             # Activ to Activ of neighbour devices (Act.b 0.21; leaves room for via pads)
+    "row_to_track": 0.90,        # Activ edge to first track centre (GatPoly ext. 0.18 + pads)
+    # Taps / wells
+    "tap_w": 0.60,               # tap ring Activ width (3 x Cnt.c + Cnt.a)
+    "psd_enc": 0.18,             # pSD.c 0.03 in PWell; drawn larger
+    "nw_enc_ntap": 0.62,         # NW.e1 hv
+    "nw_enc_pact": 0.62,         # NW.c1 hv (PCell draws this)
+    "ring_gap": 1.20,            # ring Activ to device Activ
+    "nw_to_ptap": 2.00,          # NW.f1 0.62 (hv) ; NW.b1 1.8 between NWells
+    "tgo_enc": 0.27,             # TGO.c/d 0.27..0.34 (PCell draws 0.27 / 0.62)
+    "nbl_enc_nw": 1.00,          # NW_NBL: NWell ring overlap of nBuLay edge
+    "nw_ring_w": 2.40,           # iso ring NWell width (NW.a1 1.8 hv)
+    "latchup_tie": 20.0,         # LU.a/LU.b: every device within 20 um of a tie
+}
+
+# ---- fill (density rules of the kit's density.drc) ---------------------------------------------
+DENSITY = {  # layer: (min, max) global ratio
+    "activ": (0.35, 0.55),       # AFil.g / AFil.g1 (drawn + filler)
+    "gatpoly": (0.15, 1.0),      # GFil.g
+    "metal1": (0.35, 0.60),      # M1.j / M1.k
+    "metal2": (0.35, 0.60), "metal3": (0.35, 0.60), "metal4": (0.35, 0.60), "metal5": (0.35, 0.60),  # Mn.j/k
+    "topmetal1": (0.25, 0.70), "topmetal2": (0.25, 0.70),   # TM1.c/d, TM2.c/d
+}
+DENSITY_MARGIN = 0.03            # aim this far inside every limit
+FILL = {
+    # tile (w, h), pitch (x, y), keep-away from drawn shapes of the listed layers
+    "activ": {"tile": (4.0, 4.0), "pitch": (5.0, 8.4), "away": {"activ": 1.1, "cont": 1.1, "gatpoly": 1.1},
+              "nwell_band": 1.0},                      # AFil.c/c1, AFil.d (filler 1.0 off any NWell/nBuLay edge)
+    "gatpoly": {"tile": (4.2, 2.2), "offset": (0.0, 5.1), "away": {"activ": 1.1, "gatpoly": 0.8, "cont": 1.1},
+                "no_nwell": 1.1},                      # GFil.c/d, GFil.e (kept out of NWell/nBuLay)
+    "metal": {"tile": (3.6, 3.6), "pitch": (5.0, 5.0), "away": 0.6},     # MFil.a2 <= 5 um, MFil.c 0.42
+    "metal_small": {"tile": (1.6, 1.6), "pitch": (2.4, 2.4)},           # second pass in narrow gaps
+    "top": {"tile": (6.0, 6.0), "pitch": (9.0, 9.0), "away": 3.0},      # TMnFil.a1 <= 10, TMnFil.b/c 3.0
+    "keepout": 1.0,              # fill kept this far from the matched device rows (all fill layers)
+    "edge": 0.5,                 # fill kept this far inside the cell boundary
+    "margin_step": 2.0,          # boundary growth per iteration when a density is short
+}

@@ -1,0 +1,126 @@
+"""Fill drawn inside the cell boundary so that the kit's density rules pass on the cell alone.
+
+Tiles (filler datatype 22, ignored by LVS) are placed on a grid wherever a whole tile fits in the
+allowed region of its layer: inside the boundary, clear of the matched-device keep-out boxes and the
+rule distances to drawn shapes. When a layer stays below its minimum density, the boundary grows by
+a frame (FILL['margin_step']) on all sides and everything is redone.
+"""
+from __future__ import annotations
+
+from ..kits import sg13g2_layout as T
+
+
+def _region(D, keys):
+    db = D.db
+    r = db.Region()
+    for k in keys:
+        r += db.Region(D.top.begin_shapes_rec(D.li(k)))
+    return r.merged()
+
+
+def _um(D, v):
+    return int(round(v / D.ly.dbu))
+
+
+def _box(D, b):
+    return D.db.Box(_um(D, b[0]), _um(D, b[1]), _um(D, b[2]), _um(D, b[3]))
+
+
+def _tiles(D, bound, tile, pitch, offset=(0.0, 0.0)):
+    db = D.db
+    r = db.Region()
+    tw, th = _um(D, tile[0]), _um(D, tile[1])
+    px, py = _um(D, pitch[0]), _um(D, pitch[1])
+    bb = bound.bbox()
+    y = bb.bottom + _um(D, offset[1])
+    while y + th <= bb.top:
+        x = bb.left + _um(D, offset[0])
+        while x + tw <= bb.right:
+            r.insert(db.Box(x, y, x + tw, y + th))
+            x += px
+        y += py
+    return r
+
+
+def _fit(tiles, allowed):
+    return tiles.inside(allowed)
+
+
+def _fill_once(D, bbox, keepout, write=True):
+    db = D.db
+    F = T.FILL
+    edge = F["edge"]
+    area = (bbox[2] - bbox[0]) * (bbox[3] - bbox[1])
+    inner = db.Region(_box(D, (bbox[0] + edge, bbox[1] + edge, bbox[2] - edge, bbox[3] - edge)))
+    ko = db.Region()
+    for k in keepout:
+        ko.insert(_box(D, k))
+    base = inner - ko
+    nwell = _region(D, ["nwell", "nbulay"])
+    out = {}
+    new = {}
+    # Activ filler: away from Activ/Cont/GatPoly; not within 1 um of any NWell/nBuLay edge
+    A = F["activ"]
+    blk = db.Region()
+    for k, d in A["away"].items():
+        blk += _region(D, [k]).sized(_um(D, d))
+    band = nwell.sized(_um(D, A["nwell_band"])) - nwell.sized(-_um(D, A["nwell_band"]))
+    allowed = base - blk - band
+    af = _fit(_tiles(D, inner, A["tile"], A["pitch"]), allowed)
+    new["activ_fill"] = af
+    # GatPoly filler: in the rows between Activ fill rows, away from Activ (incl. filler), out of NWell
+    G = F["gatpoly"]
+    blk = db.Region()
+    for k, d in G["away"].items():
+        blk += _region(D, [k]).sized(_um(D, d))
+    blk += af.sized(_um(D, G["away"]["activ"]))
+    blk += nwell.sized(_um(D, G["no_nwell"]))
+    allowed = base - blk
+    gf = _fit(_tiles(D, inner, G["tile"], A["pitch"], G["offset"]), allowed)
+    new["gatpoly_fill"] = gf
+    # Metal1..5 filler
+    M = F["metal"]
+    S = F["metal_small"]
+    for i, key in enumerate(T.METAL_FILL):
+        drawn = _region(D, [key.replace("_fill", "")])
+        allowed = base - drawn.sized(_um(D, M["away"]))
+        big = _fit(_tiles(D, inner, M["tile"], M["pitch"]), allowed)
+        rest = allowed - big.sized(_um(D, M["away"]))
+        small = _fit(_tiles(D, inner, S["tile"], S["pitch"]), rest)
+        new[key] = big + small
+    TP = F["top"]
+    for key in T.TOP_FILL:
+        drawn = _region(D, [key.replace("_fill", "")])
+        allowed = base - drawn.sized(_um(D, TP["away"]))
+        new[key] = _fit(_tiles(D, inner, TP["tile"], TP["pitch"]), allowed)
+    # densities (drawn + filler) over the boundary
+    dens = {}
+    for lay in T.DENSITY:
+        drawn = _region(D, [lay])
+        f = new.get(lay + "_fill", db.Region())
+        a = (drawn + f).merged().area() * D.ly.dbu ** 2
+        dens[lay] = a / area
+    if write:
+        for key, r in new.items():
+            D.top.shapes(D.li(key)).insert(r)
+    out["density"] = {k: round(v, 4) for k, v in dens.items()}
+    return dens, out
+
+
+def add_fill(D, core, keepout):
+    """Grow a fill frame around core until every density is inside its limits (with margin)."""
+    F = T.FILL
+    m = T.DENSITY_MARGIN
+    frame = 0.0
+    for _ in range(60):
+        bbox = (core[0] - frame, core[1] - frame, core[2] + frame, core[3] + frame)
+        dens, out = _fill_once(D, bbox, keepout, write=False)
+        short = [k for k, (lo, hi) in T.DENSITY.items() if dens[k] < lo + m]
+        over = [k for k, (lo, hi) in T.DENSITY.items() if dens[k] > hi - m]
+        if not short:
+            break
+        frame += F["margin_step"]
+    dens, out = _fill_once(D, bbox, keepout, write=True)
+    out["frame_um"] = frame
+    out["over"] = over
+    return bbox, out

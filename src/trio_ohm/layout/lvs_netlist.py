@@ -1,0 +1,47 @@
+"""The reference netlist for the kit LVS (M prefix devices, dummies as drawn), from sizing.json.
+
+Connectivity follows docs/interfaces.md: M1, MT<i> (m=2**i), MS<i> (m=2**i), M2, M3, and the dummies
+the layout draws (counts from the shared placement plan). The drawn guard rings are plain taps
+(no ptap1/ntap1 recognition label), so the extraction produces no tap devices and none are listed.
+"""
+from __future__ import annotations
+
+from ..spice import render
+from .plan import dummy_counts, make_plan
+
+
+def _um(v: float) -> str:
+    return f"{round(v * 1e9) / 1000:g}u"
+
+
+def lvs_netlist(sizing: dict, pair: bool = False) -> str:
+    plan = make_plan(sizing, pair)
+    dev = sizing["devices"]
+    bits = int(sizing["trim"]["bits"])
+    iso = plan.iso
+
+    def D(name, key, d, g, s, b, m=1):
+        x = dev[key]
+        return {"name": name, "d": d, "g": g, "s": s, "b": b, "model": x["model"], "w": _um(x["w"]),
+                "l": _um(x["l"]), "ng": int(x.get("ng", 1)), "m": int(m)}
+    devices = []
+    tags = ["A", "B"] if pair else [""]
+    for c, n in enumerate(plan.cells):
+        t = tags[c]
+        devices.append(D(f"M1{t}", "m1", n["in"], "sg", "vdd", "vdd", dev["m1"].get("m", 1)))
+        for i in range(bits):
+            devices.append(D(f"MT{t}{i}", "m1_trim", n["in"], "sg", n[f"ts{i}"], "vdd", 2 ** i))
+            devices.append(D(f"MS{t}{i}", "sw", n[f"ts{i}"], n[f"tn{i}"], "vdd", "vdd", 2 ** i))
+        devices.append(D(f"M2{t}", "m2", n["in"], "vc", "sg", "sg" if iso else "vss", dev["m2"].get("m", 1)))
+        devices.append(D(f"M3{t}", "m3", n["in"], n["in"], "vss", "vss", dev["m3"].get("m", 1)))
+    dc = dummy_counts(plan)
+    for u in plan.nrow:
+        if u.dummy:
+            devices.append(D(u.name, "m2", u.d, u.g, u.s, u.b))
+    for r in plan.prows:
+        for u in r:
+            if u.dummy:
+                devices.append(D(u.name, "m1", u.d, u.g, u.s, u.b))
+    assert dc["n"] + dc["p"] == sum(1 for d in devices if d["name"].startswith("MD"))
+    return render("netlist/cell_lvs.spice.j2", cell=plan.cell, pins=plan.pins, devices=devices, pair=pair,
+                  m2_bulk=sizing.get("m2_bulk", "sub"))

@@ -1,0 +1,157 @@
+"""Placement plan of a trio-ohm cell (or pair): which device unit goes where, on which nets.
+
+Shared by the layout generator and the LVS netlist so that both always agree (dummy counts,
+unit order, net names). No geometry here: rows are lists of units in left-to-right order.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+
+@dataclass
+class Unit:
+    name: str            # instance name in the LVS netlist (M prefix)
+    dev: str             # key into sizing["devices"] (m1, m1_trim, sw, m2, m3)
+    s: str
+    g: str
+    d: str
+    b: str
+    matched: bool = True  # fill is kept clear of matched units
+    dummy: bool = False
+
+
+@dataclass
+class Plan:
+    cell: str
+    pins: list
+    nrow: list                      # NMOS row units
+    prows: list                     # PMOS rows (M1 + trim + dummies), bottom to top
+    swrow: list                     # switch row
+    iso: bool
+    cells: list = field(default_factory=list)   # per-cell net maps (one or two)
+    style: str = ""
+
+
+def cell_nets(bits: int, suffix: str = "") -> dict:
+    n = {"in": "in" + suffix, "vc": "vc", "sg": "sg", "vdd": "vdd", "vss": "vss"}
+    for i in range(bits):
+        n[f"tn{i}"] = f"tn{suffix}{i}"
+        n[f"ts{i}"] = f"ts{suffix}{i}"
+    return n
+
+
+def _sym_split(units: list) -> tuple[list, list]:
+    """Spread units left/right of the centre: bigger groups first, each group halved."""
+    left, right = [], []
+    for u in units:
+        (left if len(left) <= len(right) else right).append(u)
+    return left, right
+
+
+def make_plan(sizing: dict, pair: bool = False, max_prow_units: int | None = None) -> Plan:
+    bits = int(sizing["trim"]["bits"])
+    iso = sizing.get("m2_bulk", "sub") == "iso"
+    dev = sizing["devices"]
+    m2m, m3m = int(dev["m2"].get("m", 1)), int(dev["m3"].get("m", 1))
+    m1m = int(dev["m1"].get("m", 1))
+    sfx = ["a", "b"] if pair else [""]
+    nets = [cell_nets(bits, s) for s in sfx]
+    cell = sizing["cell"] + ("_pair" if pair else "")
+    if pair:
+        pins = ["ina", "inb", "vc", "sg", "vdd", "vss"] + [f"tna{i}" for i in range(bits)] + \
+               [f"tnb{i}" for i in range(bits)]
+    else:
+        pins = ["in", "vc", "sg", "vdd", "vss"] + [f"tn{i}" for i in range(bits)]
+    b2 = "sg" if iso else "vss"
+
+    def nunit(k, c, which, j):
+        n = nets[c]
+        tag = sfx[c].upper() if pair else ""
+        if which == "m2":
+            return Unit(f"M2{tag}_{j}", "m2", n["sg"], n["vc"], n["in"], b2)
+        return Unit(f"M3{tag}_{j}", "m3", n["vss"], n["in"], n["in"], "vss")
+
+    # ---- NMOS row: M2/M3 interdigitated (single) or common centroid of the two cells (pair)
+    core = []
+    if not pair:
+        mm = max(m2m, m3m)
+        c2 = c3 = 0
+        for k in range(mm):
+            seq = ["m2", "m3"] if k % 2 == 0 else ["m3", "m2"]
+            for w in seq:
+                if w == "m2" and c2 < m2m:
+                    core.append(nunit(k, 0, "m2", c2)); c2 += 1
+                elif w == "m3" and c3 < m3m:
+                    core.append(nunit(k, 0, "m3", c3)); c3 += 1
+        style = "M2/M3 interdigitated (ABBA... 1-D common centroid for m>=2), dummies at both ends"
+    else:
+        cnt = {(c, w): 0 for c in (0, 1) for w in ("m2", "m3")}
+        lim = {"m2": m2m, "m3": m3m}
+        base = [(0, "m2"), (1, "m3"), (1, "m2"), (0, "m3")]
+        for k in range(max(m2m, m3m)):
+            seq = base if k % 2 == 0 else base[::-1]
+            for c, w in seq:
+                if cnt[(c, w)] < lim[w]:
+                    core.append(nunit(k, c, w, cnt[(c, w)])); cnt[(c, w)] += 1
+        style = "pair: A2 B3 B2 A3 (mirrored per unit) common centroid of both cells, dummies at both ends"
+    if iso:
+        style += "; iso: M2 (+ its dummies) in an isolated p-well beside M3"
+    nd = int(sizing.get("dummies", {}).get("n", 2))
+    dn = "sg" if iso else "vss"
+
+    def ndum(i, net):
+        return Unit(f"MDN{i}", "m2", net, net, net, net, dummy=True)
+    if iso:
+        # separate wells: [dummy M2... dummy] [dummy M3... dummy]
+        m2s = [u for u in core if u.dev == "m2"]
+        m3s = [u for u in core if u.dev == "m3"]
+        nrow = [ndum(0, "sg")] + m2s + [ndum(1, "sg")] + [ndum(2, "vss")] + m3s + [ndum(3, "vss")]
+    else:
+        nl = nd // 2
+        nrow = [ndum(i, dn) for i in range(nl)] + core + [ndum(i, dn) for i in range(nl, max(nd, 2))] \
+            if nd >= 2 else core
+    # ---- PMOS: M1 units in the centre, trim units spread left/right by bit (biggest first)
+    trims = []
+    for i in reversed(range(bits)):
+        for j in range(2 ** i):
+            for c in range(len(nets)):
+                n = nets[c]
+                tag = sfx[c].upper() if pair else ""
+                trims.append(Unit(f"MT{tag}{i}_{j}", "m1_trim", n[f"ts{i}"], "sg", n["in"], "vdd"))
+    m1s = []
+    for j in range(m1m):
+        for c in range(len(nets)):
+            tag = sfx[c].upper() if pair else ""
+            m1s.append(Unit(f"M1{tag}_{j}", "m1", "vdd", "sg", nets[c]["in"], "vdd"))
+    left, right = _sym_split(trims)
+    seq = left[::-1] + m1s + right
+    nrows = 1
+    if max_prow_units is None:
+        max_prow_units = max(6, len(core) * 2)
+    nrows = max(1, math.ceil(len(seq) / max_prow_units))
+    per = math.ceil(len(seq) / nrows)
+    prows = []
+    ndp = int(sizing.get("dummies", {}).get("p", 2))
+    dcount = 0
+    for r in range(nrows):
+        chunk = seq[r * per:(r + 1) * per]
+        row = []
+        for _ in range(max(1, ndp // 2)):
+            row.append(Unit(f"MDP{dcount}", "m1", "vdd", "vdd", "vdd", "vdd", dummy=True)); dcount += 1
+        row += chunk
+        for _ in range(max(1, ndp - ndp // 2)):
+            row.append(Unit(f"MDP{dcount}", "m1", "vdd", "vdd", "vdd", "vdd", dummy=True)); dcount += 1
+        prows.append(row)
+    sw = []
+    for i in range(bits):
+        for c in range(len(nets)):
+            n = nets[c]
+            tag = sfx[c].upper() if pair else ""
+            for j in range(2 ** i):
+                sw.append(Unit(f"MS{tag}{i}_{j}", "sw", "vdd", n[f"tn{i}"], n[f"ts{i}"], "vdd", matched=False))
+    return Plan(cell, pins, nrow, prows, sw, iso, nets, style)
+
+
+def dummy_counts(plan: Plan) -> dict:
+    return {"n": sum(u.dummy for u in plan.nrow), "p": sum(u.dummy for r in plan.prows for u in r)}

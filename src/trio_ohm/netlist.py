@@ -1,0 +1,167 @@
+"""Stage 3: simulation netlist of one cell and of the pair, from sizing.json (docs/interfaces.md).
+
+Kit devices only; the trim is made of real PMOS fingers and PMOS switches. No ideal element ever enters
+the cell: sources live in the benches."""
+from __future__ import annotations
+
+import json
+import os
+import shutil
+import tempfile
+from pathlib import Path
+
+from . import __version__, spice
+from .errors import UsageError
+
+DEVICE_KEYS = ("m1", "m1_trim", "sw", "m2", "m3")
+
+
+def eng(x: float) -> str:
+    """A length in metres as ngspice text in micrometres, e.g. 8e-06 -> 8u."""
+    return f"{float(x) * 1e6:.6g}u"
+
+
+spice.TEMPLATES.filters.setdefault("eng", eng)
+
+
+def cell_pins(bits: int) -> list[str]:
+    return ["in", "vc", "sg", "vdd", "vss"] + [f"tn{i}" for i in range(bits)]
+
+
+def pair_pins(bits: int) -> list[str]:
+    return (["ina", "inb", "vc", "sg", "vdd", "vss"] + [f"tna{i}" for i in range(bits)]
+            + [f"tnb{i}" for i in range(bits)])
+
+
+def check_sizing(data: dict) -> None:
+    for key in ("cell", "variant", "trim", "devices", "m2_bulk"):
+        if key not in data:
+            raise UsageError(f"sizing.json lacks '{key}'")
+    missing = [k for k in DEVICE_KEYS if k not in data["devices"]]
+    if missing:
+        raise UsageError(f"sizing.json devices lack {', '.join(missing)}")
+    if data["m2_bulk"] not in ("sub", "iso"):
+        raise UsageError(f"sizing.json m2_bulk must be 'sub' or 'iso', not {data['m2_bulk']!r}")
+
+
+def render_cell(data: dict, pair: bool = False) -> str:
+    """The cell subckt (and the pair subckt after it when pair=True) as ngspice text."""
+    check_sizing(data)
+    bits = int(data["trim"]["bits"])
+    dev = {k: dict({"ng": 1, "m": 1}, **data["devices"][k]) for k in DEVICE_KEYS}
+    ns = int(dev["m1_trim"].get("ns", 1))        # a trim unit may be a series stack of ns PMOS (sizing's choice)
+    return spice.render("netlist/cell.spice.j2", variant=data["variant"], version=__version__,
+                        kit=data.get("kit", "sg13g2"), cell=data["cell"], bits=bits, d=dev, ns=ns,
+                        m2_bulk=data["m2_bulk"], dummies=data.get("dummies", {"n": 0, "p": 0}),
+                        cell_pins=cell_pins(bits), pair_pins=pair_pins(bits), pair=pair)
+
+
+def write_netlists(data: dict, outdir: Path, pairs: int = 1) -> dict[str, Path]:
+    """outdir/<cell>.spice (single cell) and, with pairs >= 1, outdir/<cell>_pair.spice (cell + pair)."""
+    outdir.mkdir(parents=True, exist_ok=True)
+    cell = data["cell"]
+    out = {"cell": outdir / f"{cell}.spice"}
+    out["cell"].write_text(render_cell(data, pair=False))
+    if pairs >= 1:
+        out["pair"] = outdir / f"{cell}_pair.spice"
+        out["pair"].write_text(render_cell(data, pair=True))
+    return out
+
+
+# ----------------------------------------------------------------------------------------------- build
+def load_sizing(kit, variant: str, trim_bits: int | None, sizing_file: Path | None, m2_bulk: str | None = None) -> dict:
+    """sizing.json data: from a file when given, else from trio_ohm.sizing.size_variant()."""
+    if sizing_file is not None:
+        try:
+            data = json.loads(Path(sizing_file).read_text())
+        except (OSError, ValueError) as e:
+            raise UsageError(f"cannot read sizing file {sizing_file}: {e}") from None
+        if data.get("variant") != variant:
+            raise UsageError(f"sizing file {sizing_file} is for variant '{data.get('variant')}', not '{variant}'")
+        if trim_bits is not None and int(data["trim"]["bits"]) != trim_bits:
+            raise UsageError(f"sizing file {sizing_file} has {data['trim']['bits']} trim bits, not {trim_bits}")
+        if m2_bulk is not None and data.get("m2_bulk") != m2_bulk:
+            raise UsageError(f"sizing file {sizing_file} has m2_bulk '{data.get('m2_bulk')}', not '{m2_bulk}'")
+        return data
+    try:
+        from . import sizing
+    except ImportError:
+        raise UsageError("the sizing stage is not available; pass --sizing FILE (e.g. tests/data/example_sizing.json)") from None
+    kw = {"m2_bulk": m2_bulk} if m2_bulk else {}
+    res = sizing.size_variant(kit, variant, trim_bits=trim_bits, **kw)
+    if not getattr(res, "feasible", True):
+        raise UsageError(f"sizing of '{variant}' is not feasible: {'; '.join(map(str, getattr(res, 'reasons', [])))}")
+    return res.data
+
+
+def layout_hook(kit, data: dict, stage_dir: Path, pairs: int) -> dict | None:
+    """LAYOUT HOOK: the layout stage (trio_ohm.layout) is called here once it exists; it writes its files
+    under stage_dir/layout/ and returns {view: {"cell_netlist": ..., "pair_netlist": ...}} entries for
+    build.json (e.g. an "extracted" view) plus its own record. Until then the build has no layout."""
+    return None
+
+
+def build_markdown(b: dict, data: dict) -> str:
+    d = data["devices"]
+    lines = [f"# trio-ohm build: {b['variant']} ({b['cell']})", "",
+             f"trio-ohm {b['trio_ohm_version']}, kit {b['kit']}, pairs {b['pairs']}, trim bits {b['trim_bits']}", "",
+             f"Cell pins: `{' '.join(b['pins']['cell'])}`  ", f"Pair pins: `{' '.join(b['pins']['pair'])}`", "",
+             "| device | model | W [um] | L [um] | ng | m |", "|---|---|---|---|---|---|"]
+    for k in DEVICE_KEYS:
+        v = d[k]
+        lines.append(f"| {k} | {v['model']} | {v['w'] * 1e6:g} | {v['l'] * 1e6:g} | {v.get('ng', 1)} | {v.get('m', 1)} |")
+    lines += ["", f"V_C {data['vc']['min']} .. {data['vc']['max']} V, R_eq (sizing) "
+              f"{data['req']['min']:.0f} .. {data['req']['max']:.0f} ohm, M2 bulk {data['m2_bulk']}", "",
+              "| file | what |", "|---|---|"]
+    for name, what in b["files"].items():
+        lines.append(f"| {name} | {what} |")
+    lines += ["", f"Layout: {'none yet (hook in trio_ohm.netlist.layout_hook)' if not b.get('layout') else b['layout']}", ""]
+    return "\n".join(lines)
+
+
+def build(kit, variant: str, out: Path, pairs: int = 1, trim_bits: int | None = None,
+          sizing_file: Path | None = None, m2_bulk: str | None = None) -> dict:
+    """Sizing -> netlists (-> layout, later) into out/, written atomically: a temp folder renamed at the end."""
+    from . import variants
+    variants.get_variant(variant)                       # one-line error for an unknown variant
+    if pairs not in (1, 2):
+        raise UsageError(f"--pairs must be 1 or 2, not {pairs}")
+    if trim_bits is not None and not 1 <= trim_bits <= 8:
+        raise UsageError(f"--trim-bits must be 1..8, not {trim_bits}")
+    data = load_sizing(kit, variant, trim_bits, sizing_file, m2_bulk)
+    check_sizing(data)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = Path(tempfile.mkdtemp(prefix=f".{out.name}.tmp-", dir=out.parent))
+    tmp.chmod(0o755)
+    try:
+        (tmp / "sizing.json").write_text(json.dumps(data, indent=1) + "\n")
+        nets = write_netlists(data, tmp / "netlist", pairs=pairs)
+        bits = int(data["trim"]["bits"])
+        b = {"trio_ohm_version": __version__, "kit": kit.name, "kit_version": kit.version(), "variant": variant,
+             "cell": data["cell"], "pair_cell": f"{data['cell']}_pair", "pairs": pairs, "trim_bits": bits,
+             "pins": {"cell": cell_pins(bits), "pair": pair_pins(bits)},
+             "views": {"schematic": {"cell_netlist": str(nets["cell"].relative_to(tmp)),
+                                     "pair_netlist": str(nets["pair"].relative_to(tmp))}},
+             "files": {"sizing.json": "sizing (copied or produced by trio_ohm.sizing)",
+                       str(nets["cell"].relative_to(tmp)): "simulation netlist, single cell",
+                       str(nets["pair"].relative_to(tmp)): "simulation netlist, cell + pair",
+                       "build.json": "this build's record", "build.md": "this report"},
+             "layout": None}
+        lay = layout_hook(kit, data, tmp, pairs)
+        if lay:
+            b["views"].update(lay.get("views", {}))
+            b["layout"] = lay.get("record")
+        (tmp / "build.json").write_text(json.dumps(b, indent=1) + "\n")
+        (tmp / "build.md").write_text(build_markdown(b, data))
+        old = None
+        if out.exists():
+            old = out.parent / f".{out.name}.old-{os.getpid()}"
+            out.rename(old)
+        tmp.rename(out)
+        if old is not None:
+            shutil.rmtree(old, ignore_errors=True)
+    except BaseException:
+        shutil.rmtree(tmp, ignore_errors=True)
+        raise
+    return b

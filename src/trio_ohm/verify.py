@@ -1,0 +1,294 @@
+"""Stage 7: verification. Every bench over corners x temperatures (+ Monte Carlo with local mismatch), run in
+parallel (one ngspice process per deck, num_threads=1), then every spec row of spec.yaml is evaluated:
+min / typ / max over the conditions, limit, margin, PASS / FAIL.
+
+Results: <build>/verify/results.json and results.md; decks and logs under <build>/benches/<view>/<corner>_<temp>/.
+"""
+from __future__ import annotations
+
+import json
+import math
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+from . import __version__, benches
+from .errors import TrioOhmError, UsageError
+
+SPEC_FILE = Path(__file__).with_name("spec.yaml")
+ALL_BENCHES = ("dc", "ac", "tran", "noise", "offset", "mc", "biquad")
+
+
+def load_spec() -> dict:
+    return yaml.safe_load(SPEC_FILE.read_text())
+
+
+@dataclass(frozen=True)
+class Job:
+    bench: str
+    corner: str
+    temp: float
+    opts: tuple = ()
+
+    @property
+    def key(self) -> str:
+        return f"{self.bench}/{self.corner}/{self.temp:g}"
+
+
+def plan(corners, temps, mc_runs: int, seed: int, benches_: tuple = ALL_BENCHES) -> list[Job]:
+    jobs = []
+    for c in corners:
+        for t in temps:
+            for b in benches_:
+                if b == "mc":
+                    if mc_runs > 0:
+                        jobs.append(Job(b, c, float(t), (("runs", mc_runs), ("seed", seed))))
+                else:
+                    jobs.append(Job(b, c, float(t)))
+    # longest first, so the pool finishes together
+    cost = {"tran": 10, "mc": 5 + mc_runs / 10, "dc": 2, "biquad": 2}
+    return sorted(jobs, key=lambda j: -cost.get(j.bench, 1))
+
+
+# Spec rows: bench that measures it, and how a figure is read from that bench's result.
+ROWS = {
+    "tuning_ratio": ("dc", lambda r: r["tuning_ratio"], 1.0, ""),
+    "i_q": ("offset", lambda r: r["i_q"], 1.0, "A"),
+    "pole_at_rmax": ("ac", lambda r: r["f_c_at_rmax"], 1.0, "Hz"),
+    "thd": ("tran", lambda r: r["thd"], 1.0, "%"),
+    "offset_untrimmed_3sigma": ("mc", lambda r: r["offset_3sigma"], 1.0, "V"),
+    "offset_trimmed": ("offset", lambda r: r["residual"], 1.0, "V"),
+    "pair_mismatch_sigma": ("mc", lambda r: r["pair_mismatch_sigma"], 1.0, "%"),
+}
+ROW_NOTES = {
+    "pole_at_rmax": "schematic view: C_p of the device models only (no wiring) until the extracted view runs",
+    "offset_untrimmed_3sigma": "|mean| + 3 sigma of the zero-current offset of both pair cells at the mid code, worst V_C",
+    "offset_trimmed": "nominal cell: best code over all 2**B codes, worst |offset| over V_C min/max",
+    "pair_mismatch_sigma": "sigma of (R_a - R_b)/R between the two cells of a pair, worst V_C",
+    "thd": "worst of R_max and R_min, 100 mV peak, 1 MHz",
+    "area": "measured by the layout stage, not by the benches",
+}
+
+
+@dataclass
+class Outcome:
+    job: Job
+    result: dict | None = None
+    error: str | None = None
+    deck: str | None = None
+    seconds: float = 0.0
+
+
+def run_job(dut, kit, root: Path, job: Job) -> Outcome:
+    t0 = time.perf_counter()
+    wd = benches.deck_dir(root, dut.view, job.corner, job.temp)
+    try:
+        res = benches.run(job.bench, dut, kit, job.corner, job.temp, wd, **dict(job.opts))
+        return Outcome(job, res, None, res["deck"], time.perf_counter() - t0)
+    except TrioOhmError as e:
+        return Outcome(job, None, str(e), getattr(e, "deck", None) or str(wd / f"{job.bench}.cir"),
+                       time.perf_counter() - t0)
+
+
+def run_all(dut, kit, root: Path, jobs: list[Job], workers: int, progress: bool = True) -> list[Outcome]:
+    """Run every job; `workers` ngspice processes at a time (threads here only wait on them)."""
+    out: dict[str, Outcome] = {}
+    bar = None
+    if progress:
+        from tqdm import tqdm
+        bar = tqdm(total=len(jobs), desc="verify", unit="sim", file=sys.stderr, leave=False)
+    if workers <= 1:
+        for j in jobs:
+            out[j.key] = run_job(dut, kit, root, j)
+            bar and bar.update(1)
+    else:
+        with ThreadPoolExecutor(max_workers=workers) as ex:
+            futs = [ex.submit(run_job, dut, kit, root, j) for j in jobs]
+            for f in as_completed(futs):
+                o = f.result()
+                out[o.job.key] = o
+                if bar:
+                    bar.update(1)
+                    if o.error:
+                        bar.write(f"FAILED {o.job.key}: {o.error}")
+    if bar:
+        bar.close()
+    return [out[j.key] for j in jobs]
+
+
+def _cond(o: Outcome) -> str:
+    return f"{o.job.corner}/{o.job.temp:g}C"
+
+
+def evaluate(spec: dict, outcomes: list[Outcome]) -> list[dict]:
+    """One entry per spec row: min/typ/max over conditions, the worst value against the limit, margin, status."""
+    rows = []
+    for name, row in spec["rows"].items():
+        e = {"row": name, "figure": row.get("figure", ""), "unit": row.get("unit", ""),
+             "min_limit": row.get("min"), "max_limit": row.get("max"), "note": ROW_NOTES.get(name, "")}
+        if name not in ROWS:
+            e.update(status="NOT MEASURED", values={})
+            rows.append(e)
+            continue
+        bench, get, _, _ = ROWS[name]
+        vals, failed = {}, []
+        for o in outcomes:
+            if o.job.bench != bench:
+                continue
+            if o.error:
+                failed.append({"condition": _cond(o), "deck": o.deck, "error": o.error})
+                continue
+            try:
+                v = float(get(o.result))
+                if not math.isfinite(v):
+                    raise ValueError("not finite")
+                vals[_cond(o)] = v
+            except (KeyError, ValueError, TypeError) as err:
+                failed.append({"condition": _cond(o), "deck": o.deck, "error": f"figure not available: {err}"})
+        e["values"] = vals
+        e["failed_simulations"] = failed
+        if vals:
+            typ_key = next((k for k in vals if k.startswith("typ/27")), None)
+            e.update(min=min(vals.values()), max=max(vals.values()), typ=vals.get(typ_key) if typ_key else None)
+        margins = []
+        if vals and e["min_limit"] is not None:
+            worst = min(vals.values())
+            margins.append((worst - e["min_limit"], worst, min(vals, key=vals.get)))
+        if vals and e["max_limit"] is not None:
+            worst = max(vals.values())
+            margins.append((e["max_limit"] - worst, worst, max(vals, key=vals.get)))
+        if margins:
+            m, worst, where = min(margins, key=lambda x: x[0])
+            lim = e["min_limit"] if e["max_limit"] is None or (e["min_limit"] is not None and worst - e["min_limit"] == m) else e["max_limit"]
+            e.update(worst=worst, worst_condition=where, margin=m,
+                     margin_pct=100 * m / abs(lim) if lim else None)
+        if failed or not vals:
+            e["status"] = "FAIL"
+        else:
+            e["status"] = "PASS" if all(mm[0] >= 0 for mm in margins) else "FAIL"
+        rows.append(e)
+    return rows
+
+
+def _fmt(v, unit=""):
+    if v is None:
+        return "-"
+    if isinstance(v, float):
+        if unit in ("%", "") and abs(v) < 1e4:
+            return f"{v:.4g}"
+        pre = [(1e9, "G"), (1e6, "M"), (1e3, "k"), (1, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n"), (1e-12, "p"), (1e-15, "f")]
+        for s, p in pre:
+            if abs(v) >= s:
+                return f"{v / s:.4g} {p}{unit}"
+        return f"{v:.3g} {unit}"
+    return str(v)
+
+
+def summary_figures(outcomes: list[Outcome]) -> dict:
+    """Figures that are not spec rows, per condition (for results.md / reports)."""
+    fig = {}
+    for o in outcomes:
+        if o.error:
+            continue
+        c, r = _cond(o), o.result
+        d = fig.setdefault(c, {})
+        if o.job.bench == "dc":
+            d.update(r_max=r["r_max"], r_min=r["r_min"], cubic_at_rmax=r["a"][0], cubic_at_rmin=r["a"][-1])
+        elif o.job.bench == "ac":
+            d.update(f_c_at_rmax=r["f_c_at_rmax"], c_p_at_rmax=r["c_p_at_rmax"])
+        elif o.job.bench == "tran":
+            d.update(thd_rmax=r["thd_rmax"], thd_rmin=r["thd_rmin"],
+                     thd_sweep={cc["label"]: cc["thd"] for cc in r["cases"]})
+        elif o.job.bench == "noise":
+            d.update(noise_1k=r["sv_1k"], noise_1M=r["sv_1M"], noise_int_1k_10M=r["v_int"])
+        elif o.job.bench == "offset":
+            d.update(offset_untrimmed=r["untrimmed_signed"], chosen_code=r["chosen_code"],
+                     offset_residual=r["residual"], trim_step=r["trim_step"])
+        elif o.job.bench == "mc":
+            d.update(mc_dr_sigma_pct=r["dr_sigma_pct"], mc_off_mean=r["off_mean"], mc_off_sigma=r["off_sigma"])
+        elif o.job.bench == "biquad":
+            d.update(biquad_w0_err_pct=r["w0_err_pct"], biquad_q_err_pct=r["q_err_pct"],
+                     biquad_f0=[w / (2 * math.pi) for w in r["w0"]])
+    return fig
+
+
+def markdown(rep: dict) -> str:
+    L = [f"# trio-ohm verify: {rep['cell']} ({rep['view']})", "",
+         f"trio-ohm {rep['trio_ohm_version']}; corners {', '.join(rep['corners'])}; temperatures "
+         f"{', '.join(f'{t:g}' for t in rep['temps'])} C; Monte Carlo {rep['mc_runs']} draws, seed {rep['seed']}; "
+         f"{rep['n_sims']} simulations in {rep['seconds']:.1f} s on {rep['jobs']} processes", "",
+         f"**{'PASS' if rep['pass'] else 'FAIL'}**", "",
+         "| row | figure | min | typ | max | limit | worst at | margin | status |", "|---|---|---|---|---|---|---|---|---|"]
+    for r in rep["rows"]:
+        u = r["unit"]
+        lim = (f">= {_fmt(r['min_limit'], u)}" if r["min_limit"] is not None else "") + \
+              (f"<= {_fmt(r['max_limit'], u)}" if r["max_limit"] is not None else "")
+        mp = r.get("margin_pct")
+        L.append(f"| {r['row']} | {r['figure']} | {_fmt(r.get('min'), u)} | {_fmt(r.get('typ'), u)} | "
+                 f"{_fmt(r.get('max'), u)} | {lim} | {r.get('worst_condition', '-')} | "
+                 f"{_fmt(r.get('margin'), u)}{f' ({mp:+.0f} %)' if mp is not None else ''} | {r['status']} |")
+    L += ["", "Notes:"]
+    for r in rep["rows"]:
+        if r["note"]:
+            L.append(f"- {r['row']}: {r['note']}")
+    if rep["failures"]:
+        L += ["", "## Failed simulations", ""]
+        for f in rep["failures"]:
+            L.append(f"- `{f['deck']}`: {f['error']}")
+    L += ["", "## Other figures (per condition)", "",
+          "| condition | R_max | R_min | f_C(R_max) | C_p | THD R_max / R_min [%] | offset untrimmed [mV] | code | "
+          "residual [mV] | MC dR/R sigma [%] | noise 1k-10M [uV rms] | biquad w0 / Q err [%] |",
+          "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for c, d in rep["figures"].items():
+        g = d.get
+        def lst(x, s=1.0, f="{:.3g}"):
+            return "/".join(f.format(v * s) for v in x) if x else "-"
+        L.append(f"| {c} | {_fmt(g('r_max'), 'ohm')} | {_fmt(g('r_min'), 'ohm')} | {_fmt(g('f_c_at_rmax'), 'Hz')} | "
+                 f"{_fmt(g('c_p_at_rmax'), 'F')} | {lst([g('thd_rmax'), g('thd_rmin')] if g('thd_rmax') is not None else None)} | "
+                 f"{lst(g('offset_untrimmed'), 1e3)} | {g('chosen_code', '-')} | "
+                 f"{_fmt(g('offset_residual', 0) * 1e3) if g('offset_residual') is not None else '-'} | "
+                 f"{lst(g('mc_dr_sigma_pct'))} | {lst(g('noise_int_1k_10M'), 1e6)} | "
+                 f"{lst(g('biquad_w0_err_pct'), 1, '{:+.2f}')} / {lst(g('biquad_q_err_pct'), 1, '{:+.2f}')} |")
+    L.append("")
+    return "\n".join(L)
+
+
+def verify(build_dir: Path, kit, corners, temps=None, mc_runs: int = 40, seed: int = 11, jobs: int | None = None,
+           view: str = "schematic", progress: bool = True, write: bool = True, benches_=ALL_BENCHES) -> dict:
+    spec = load_spec()
+    temps = [float(t) for t in (temps if temps else spec["conditions"]["temperatures"])]
+    for c in corners:
+        kit.section(c)                                  # one-line error for an unknown corner
+    if mc_runs < 0 or (0 < mc_runs < 3):
+        raise UsageError("--mc must be 0 or >= 3")
+    build_dir = Path(build_dir)
+    dut = benches.Dut.from_build(build_dir, view)
+    workers = jobs or os.cpu_count() or 1
+    todo = plan(corners, temps, mc_runs, seed, benches_)
+    t0 = time.perf_counter()
+    outcomes = run_all(dut, kit, build_dir, todo, workers, progress)
+    seconds = time.perf_counter() - t0
+    rows = evaluate(spec, outcomes)
+    failures = [{"bench": o.job.bench, "condition": _cond(o), "deck": o.deck, "error": o.error}
+                for o in outcomes if o.error]
+    rep = {"trio_ohm_version": __version__, "kit_version": kit.version(), "cell": dut.subckt, "view": view,
+           "corners": list(corners), "temps": temps, "mc_runs": mc_runs, "seed": seed, "jobs": workers,
+           "n_sims": len(todo), "mc_iterations": mc_runs * sum(1 for j in todo if j.bench == "mc"),
+           "seconds": seconds, "sim_seconds": {o.job.key: o.seconds for o in outcomes},
+           "pass": all(r["status"] != "FAIL" for r in rows) and not failures,
+           "rows": rows, "failures": failures, "figures": summary_figures(outcomes),
+           "benches": {o.job.key: o.result for o in outcomes if o.result is not None}}
+    if write:
+        out = build_dir / "verify"
+        out.mkdir(parents=True, exist_ok=True)
+        for name, text in (("results.json", json.dumps(rep, indent=1, default=float) + "\n"),
+                           ("results.md", markdown(rep))):
+            tmp = out / f".{name}.tmp"
+            tmp.write_text(text)
+            tmp.replace(out / name)
+    return rep

@@ -1,0 +1,101 @@
+"""trio-ohm build and verify on the real cell of tests/data/example_sizing.json (kit models, ngspice)."""
+from __future__ import annotations
+
+import json
+import re
+from pathlib import Path
+
+import pytest
+from click.testing import CliRunner
+
+from trio_ohm import benches, netlist, verify
+from trio_ohm.cli import main
+from trio_ohm.kits import get_kit
+
+DATA = Path(__file__).parent / "data" / "example_sizing.json"
+KIT = get_kit("sg13g2")
+
+
+@pytest.fixture(scope="module")
+def build_dir(tmp_path_factory):
+    out = tmp_path_factory.mktemp("b") / "gs"
+    r = CliRunner().invoke(main, ["build", "gain-set", "--sizing", str(DATA), "-o", str(out)])
+    assert r.exit_code == 0, r.output
+    return out
+
+
+def test_build_files_and_pins(build_dir):
+    b = json.loads((build_dir / "build.json").read_text())
+    assert b["variant"] == "gain-set" and b["pairs"] == 1 and b["trio_ohm_version"]
+    assert b["pins"]["cell"] == ["in", "vc", "sg", "vdd", "vss", "tn0", "tn1", "tn2", "tn3"]
+    assert b["pins"]["pair"][:6] == ["ina", "inb", "vc", "sg", "vdd", "vss"]
+    for f in ("sizing.json", "build.md", "netlist/trio_gain_set.spice", "netlist/trio_gain_set_pair.spice"):
+        assert (build_dir / f).exists()
+    text = (build_dir / "netlist" / "trio_gain_set.spice").read_text()
+    assert ".subckt trio_gain_set in vc sg vdd vss tn0 tn1 tn2 tn3" in text
+    # interface: M1/MT/MS/M2/M3 connectivity, m = 2**i per trim bit, M2 bulk on sg (iso)
+    assert re.search(r"^XM1 in sg vdd vdd sg13_hv_pmos ", text, re.M)
+    assert re.search(r"^XMT3 in sg ts3 vdd sg13_hv_pmos .* m=8$", text, re.M)
+    assert re.search(r"^XMS3 ts3 tn3 vdd vdd sg13_hv_pmos .* m=8$", text, re.M)
+    assert re.search(r"^XM2 in vc sg sg sg13_hv_nmos ", text, re.M)
+    assert re.search(r"^XM3 in in vss vss sg13_hv_nmos ", text, re.M)
+    body = text.split(".subckt")[1]
+    assert not re.search(r"^[VIEGFHB]\w*\s", body, re.M | re.I), "ideal source inside the cell"
+
+
+def test_build_sub_bulk(tmp_path):
+    d = json.loads(DATA.read_text()) | {"m2_bulk": "sub"}
+    assert re.search(r"^XM2 in vc sg vss ", netlist.render_cell(d), re.M)
+
+
+@pytest.mark.parametrize("args,msg", [(["nope"], "unknown variant"), (["gain-set", "--pairs", "3"], "--pairs")])
+def test_build_bad_input_writes_nothing(tmp_path, args, msg):
+    out = tmp_path / "x"
+    r = CliRunner().invoke(main, ["build", *args, "--sizing", str(DATA), "-o", str(out)])
+    assert r.exit_code != 0 and msg in r.output and len(r.output.strip().splitlines()) == 1
+    assert not out.exists() and list(tmp_path.iterdir()) == []
+
+
+def test_mc_same_seed_same_numbers(build_dir, tmp_path):
+    dut = benches.Dut.from_build(build_dir)
+    a = benches.run("mc", dut, KIT, "typ", 27.0, tmp_path / "a", runs=6, seed=11)
+    b = benches.run("mc", dut, KIT, "typ", 27.0, tmp_path / "b", runs=6, seed=11)
+    c = benches.run("mc", dut, KIT, "typ", 27.0, tmp_path / "c", runs=6, seed=12)
+    assert a["draws"] == b["draws"] and a["dr_sigma_pct"] == b["dr_sigma_pct"]
+    assert a["draws"] != c["draws"]
+    assert len(set(a["draws"][0]["ra"])) == 6            # every draw differs
+
+
+def test_verify_real_cell_short(build_dir):
+    rep = verify.verify(build_dir, KIT, ["typ"], [27], mc_runs=5, seed=11, jobs=2, progress=False)
+    assert not rep["failures"]
+    rows = {r["row"]: r for r in rep["rows"]}
+    assert set(rows) >= {"tuning_ratio", "thd", "pair_mismatch_sigma", "offset_trimmed"}
+    for name in ("tuning_ratio", "i_q", "pole_at_rmax", "thd", "offset_trimmed", "pair_mismatch_sigma"):
+        assert rows[name]["status"] in ("PASS", "FAIL") and rows[name]["typ"] is not None
+    f = rep["figures"]["typ/27C"]
+    assert 5e3 < f["r_min"] < f["r_max"] < 100e3
+    assert (build_dir / "verify" / "results.md").exists()
+    assert json.loads((build_dir / "verify" / "results.json").read_text())["seed"] == 11
+
+
+def test_verify_cli_failed_sim_named(build_dir, tmp_path):
+    import shutil
+    bad = tmp_path / "bad"
+    shutil.copytree(build_dir, bad)
+    net = bad / "netlist" / "trio_gain_set.spice"
+    net.write_text(net.read_text().replace("sg13_hv_nmos", "no_such_model"))
+    r = CliRunner().invoke(main, ["verify", str(bad), "--corners", "typ", "--temps", "27", "--mc", "0",
+                                  "--quiet", "--jobs", "2"])
+    assert r.exit_code == 1
+    rep = json.loads((bad / "verify" / "results.json").read_text())
+    assert rep["failures"] and all(f["deck"].endswith(".cir") for f in rep["failures"])
+    assert "dc.cir" in r.output
+
+
+@pytest.mark.slow
+def test_verify_default_reproducible(build_dir):
+    a = verify.verify(build_dir, KIT, ["typ", "fs", "sf"], None, 40, 11, progress=False)
+    b = verify.verify(build_dir, KIT, ["typ", "fs", "sf"], None, 40, 11, progress=False, write=False)
+    assert not a["failures"]
+    assert [r.get("values") for r in a["rows"]] == [r.get("values") for r in b["rows"]]
