@@ -25,12 +25,17 @@ class CellLaw:
     vc: float       # V_C from signal ground
 
 
-def coefficients(c: CellLaw) -> tuple[float, float, float, float]:
-    """a0..a3 of eq. (17), generalized to k_n2 != k_n3 and V_TN2 != V_TN3 (M2's body effect)."""
+def coefficients(c: CellLaw, printed_sign: bool = False) -> tuple[float, float, float, float]:
+    """a0..a3 of eq. (17), generalized to k_n2 != k_n3 and V_TN2 != V_TN3 (M2's body effect).
+
+    Eq. (17) as printed gives a1 the term -k_p1/2 (V_DD - |V_TP|)^2 lambda_p. Expanding eqs. (15a) and (4),
+    -I1 = -k_p1/2 (V_DD - |V_TP|)^2 (1 + lambda_p V_DD) + k_p1/2 (V_DD - |V_TP|)^2 lambda_p V_in: the term is
+    positive (M1's current falls as V_in rises, which adds conductance). The Level-1 reproduction confirms it;
+    printed_sign=True returns the printed form for that comparison."""
     vov3 = -c.vtn3 - c.vss
     i1 = c.kp1 / 2 * (c.vdd - c.vtp) ** 2
     a0 = c.kn3 / 2 * vov3 ** 2 * (1 - c.lam_n * c.vss) - i1 * (1 + c.lam_p * c.vdd)
-    a1 = (-i1 * c.lam_p + c.kn2 * (c.vc - c.vtn2) + c.kn3 / 2 * vov3 ** 2 * c.lam_n
+    a1 = ((-1 if printed_sign else 1) * i1 * c.lam_p + c.kn2 * (c.vc - c.vtn2) + c.kn3 / 2 * vov3 ** 2 * c.lam_n
           + c.kn3 * vov3 * (1 - c.lam_n * c.vss))
     a2 = -c.kn2 / 2 + c.kn3 / 2 * (1 - c.lam_n * c.vss) + c.kn3 * vov3 * c.lam_n
     a3 = c.kn3 / 2 * c.lam_n

@@ -6,10 +6,12 @@ symmetric supplies. Absolute voltages (what a bench applies) are written with an
 """
 from __future__ import annotations
 
+import copy
 import json
 import math
 import re
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -26,11 +28,12 @@ SPEC_FILE = Path(__file__).with_name("spec.yaml")
 GRID = 5e-9
 L_MATCH_MAX = 10e-6        # model validity (kit: L <= 10 um)
 SW_W, SW_L = 0.6e-6, 0.5e-6
-TRIM_VOV = 0.2          # V_ov of the DAC units: small, so the LSB current needs no long devices
+TRIM_VOV = 0.25         # V_ov of the DAC units: small enough that the LSB needs no long devices, large for matching
 TRIM_L = 2e-6           # shortest DAC unit length (lambda and matching)
-N_REF = 8               # the reference diode MR is N_REF DAC units
+N_REF = 16              # the reference diode MR is N_REF DAC units (its mismatch shifts every code)
 THD_TARGET_FRACTION = 0.6  # the sizer keeps THD within 60 % of the spec limit over the V_C range
-WINDOW_CONDITIONS = (("typ", 27.0), ("typ", -40.0), ("ss", 27.0))   # trim at mid code: offsets there are small
+WINDOW_CONDITIONS = (("typ", -40.0), ("ss", 27.0), ("ff", 27.0), ("typ", 27.0))  # mid code: offsets there are small
+FOOT_W, FOOT_SD = 0.6e-6, 0.8e-6   # area estimate: poly end caps; contacted S/D strip
 C_WIRE = 15e-15            # routing and pin capacitance estimate at the terminal node
 
 
@@ -252,25 +255,29 @@ def _geometry(kit, v, n: Figures, kn, vs, vt3, r_max, rows) -> dict:
     """M3 from k_n = k'_sat W/L (diode, saturated, mobility degraded at V_ov ~ 1 V); M2 with the same L and
     W/L shrunk by rho = k'_sat/k'_lin so that its triode k equals M3's (k_n2 = k_n3 of eq. 4 for the devices as
     they are: the quadratic terms of I2 and I3 then cancel, a2 of eq. 17). Area from the pair-mismatch target
-    (matching variants) or the smallest legal device; two fingers each so the layout can interleave them."""
+    (matching variants) or the smallest legal device. One instance of two gate fingers (ng=2): the kit's width
+    mismatch is an absolute 3 nm per instance, so one wide instance matches better than two narrow ones (m=2)."""
     wl3 = kn / n.kp_sat
     rho = n.kp_sat / n.kp_lin
-    pel = kit.characterized()["devices"]["n"]["pelgrom"]["kit"]
+    pel = kit.pelgrom_from_kit()["n"]
     vov3 = vs - vt3
     drive = 1 / (kn * r_max)
     # sigma(dR/R) of one cell at R_max: V_T of M2 and M3 over the drive sum of eq. (7), beta of each weighted.
     per_area = math.sqrt(2 * pel["avt"] ** 2 + (pel["abeta"] * vov3) ** 2 + (pel["abeta"] * (drive - vov3)) ** 2) / drive
     target = rows["pair_mismatch_sigma"]["max"] / 100 * v.pair_sigma_target / math.sqrt(2)
-    area = (per_area / target) ** 2 if v.min_area_for_matching else 0.0
+    # sigma^2 = per_area^2 / (W L) + 2 (dw / W)^2 with W = (W/L) L: solve for L at the target (M2's W/L, the smaller)
+    wl2 = wl3 * rho
+    l_match = math.sqrt(per_area ** 2 / wl2 + 2 * (pel["dw"] / wl2) ** 2) / target
+    area = wl2 * l_match ** 2 if v.min_area_for_matching else 0.0
     fingers, w_min = 2, kit.nmos.w_min
-    l_floor = max(w_min * fingers / (wl3 * rho), 2 * kit.nmos.l_min)
-    l = min(max(math.sqrt(area / (wl3 * rho)), l_floor), L_MATCH_MAX)
+    l_floor = max(w_min * fingers / wl2, 2 * kit.nmos.l_min)
+    l = min(max(l_match if v.min_area_for_matching else 0.0, l_floor), L_MATCH_MAX)
     if l_floor > L_MATCH_MAX:
         return {"why": f"k_n = {kn * 1e6:.1f} uA/V^2 needs W/L = {wl3 * rho:.3f} for M2: with W >= {w_min * 1e6:.2f} um "
                 f"per finger that is L = {l_floor * 1e6:.1f} um, beyond the model's {L_MATCH_MAX * 1e6:.0f} um; "
                 f"ask for a lower R_max", "m2": {}, "m3": {}}
-    return {"m2": _device(kit.nmos.model, wl3 * rho * l / fingers, l, m=fingers),
-            "m3": _device(kit.nmos.model, wl3 * l / fingers, l, m=fingers), "rho": rho, "mismatch_area": area}
+    return {"m2": _device(kit.nmos.model, wl3 * rho * l, l, ng=fingers),
+            "m3": _device(kit.nmos.model, wl3 * l, l, ng=fingers), "rho": rho, "mismatch_area": area}
 
 
 def _trim(kit, char, vs, r_max, i_q, bits, rows, p: Figures, n: Figures) -> dict:
@@ -361,16 +368,27 @@ def _predict(kit, data, n, p, vs, vpk) -> dict:
     vov3, vovp = vs - data["thresholds"]["vtn3"], vs - data["thresholds"]["vtp"]
     s_i3 = math.hypot(2 * sn["avt"] / vov3, sn["abeta"]) / math.sqrt(area(d["m3"]))
     s_i1 = math.hypot(2 * sp_["avt"] / vovp, sp_["abeta"]) / math.sqrt(area(d["m1"]))
-    out["offset_sigma"] = data["i_q"] * math.hypot(s_i1, s_i3) * out["r_max"]["r_eq"]
+    # the DAC at mid code: its reference (MNR absolute, MR as the mirror's input) moves all mid units together
+    t = data["trim"]
+    s_unit = math.hypot(2 * sp_["avt"] / TRIM_VOV, sp_["abeta"]) / math.sqrt(area(m1t))
+    s_mnr = math.hypot(2 * sn["avt"] / vov3, sn["abeta"]) / math.sqrt(area(d["mnr"]))
+    s_dac = math.sqrt(s_unit ** 2 / t["n_ref"] + s_unit ** 2 / t["mid_code"] + s_mnr ** 2)
+    i_dac = t["mid_code"] * t["lsb_current"]
+    i_m1 = data["i_q"] - i_dac
+    out["offset_sigma"] = math.sqrt((i_m1 * s_i1) ** 2 + (i_dac * s_dac) ** 2 + (data["i_q"] * s_i3) ** 2) * out["r_max"]["r_eq"]
     drive = 1 / (out["r_max"]["r_eq"] * (data["k_n"]))
-    s_r = math.sqrt(2 * sn["avt"] ** 2 + (sn["abeta"] * drive) ** 2) / math.sqrt(area(d["m2"])) / drive
+    dw = kit.pelgrom_from_kit()["n"]["dw"]             # absolute width mismatch per instance
+    s_r = math.sqrt((2 * sn["avt"] ** 2 + (sn["abeta"] * drive) ** 2) / area(d["m2"]) / drive ** 2
+                    + (dw / (d["m2"]["w"] * d["m2"]["m"])) ** 2 + (dw / (d["m3"]["w"] * d["m3"]["m"])) ** 2)
     out["pair_mismatch_sigma_pct"] = 100 * math.sqrt(2) * s_r
-    # footprint: each device (W + 2 S/D) x (L + poly ends), x2 for wiring and spacing, plus two guard rings
-    foot = lambda x: (x["w"] + 2 * ext + 0.6e-6) * (x["l"] + 2 * ext) * x["m"] * x.get("ns", 1)
-    devs = [d["m1"], d["m2"], d["m3"], d["mr"], d["mnr"]] + [dict(x, m=x["m"] * 2 ** i) for i in range(
-        data["trim"]["bits"]) for x in (m1t, d["sw"])]
-    dev_area = sum(foot(x) for x in devs) + 2 * data["dummies"]["n"] * foot(d["m3"]) / d["m3"]["m"]
-    side = math.sqrt(2 * dev_area)
+    # footprint: a device is (W + poly end caps) x (L + a contacted S/D strip each side); a DAC unit and its
+    # switch share one active strip; 40 % more for wiring and well spacing, then a guard ring 4 um each side.
+    foot = lambda w, l, m=1: (w + FOOT_W) * (l + 2 * FOOT_SD) * m
+    units = 2 ** data["trim"]["bits"] - 1 + data["trim"]["n_ref"]
+    dev_area = (sum(foot(x["w"], x["l"], x["m"] * x.get("ns", 1)) for x in (d["m1"], d["m2"], d["m3"], d["mnr"]))
+                + data["dummies"]["n"] * foot(d["m3"]["w"], d["m3"]["l"]) + data["dummies"]["p"] * foot(d["m1"]["w"], d["m1"]["l"])
+                + units * foot(max(m1t["w"], d["sw"]["w"]), m1t["l"] + d["sw"]["l"] + FOOT_SD))
+    side = math.sqrt(1.4 * dev_area)
     out["area_um2"] = (side + 2 * 4e-6) ** 2 * 1e12
     return out
 
@@ -404,9 +422,10 @@ def simulate_cell(kit, data, vc_list, corner="typ", temp=27.0, sweep=0.15, step=
         spice.simulate(kit, tmp, "check.cir", spice.render("sizing/check.cir.j2", **ctx), expect=("done",))
         out = []
         for k, vc in enumerate(vc_list):
-            arr = np.loadtxt(tmp / f"iv_{k}.txt", ndmin=2)
+            arr = np.loadtxt(tmp / f"iv_{k}.txt", ndmin=2)     # columns: V(in), I(in), I(supply)
             vin, iin = arr[:, 0] - data["v_sg"], arr[:, 1]
-            out.append(iv_figures(vin, iin, vpk) | {"vc": vc})
+            i_sup = float(np.interp(0.0, vin, arr[:, 2]))
+            out.append(iv_figures(vin, iin, vpk) | {"vc": vc, "i_supply": i_sup})
     return out
 
 
@@ -481,31 +500,41 @@ def _refine(kit, data, rows, asked, thd_goal, vpk, iterations: int = 5):
     data["simulated"] = {"corner": "typ", "temp": 27.0, "r_max": end[0], "r_min": end[1],
                          "tuning_ratio": end[0]["r_eq"] / end[1]["r_eq"], "window_ratio": ratio,
                          "vc_grid": vcs.tolist(), "r_grid": rs.tolist(), "thd_grid": [f["thd_pct"] for f in figs]}
-    if data["i_q"] > rows["i_q"]["max"]:
+    iw, lim = data["i_supply_worst"], rows["i_q"]["max"]
+    if iw["value"] > lim:
         ok = False
-        reasons.append(f"I_q = {data['i_q'] * 1e6:.1f} uA in simulation exceeds the {rows['i_q']['max'] * 1e6:g} uA "
-                       f"limit; R_max = {fmt_r(r_max_req)} needs that much k_n")
+        reasons.append(f"supply current {iw['value'] * 1e6:.1f} uA at {iw['condition']} (ngspice) exceeds the "
+                       f"{lim * 1e6:g} uA limit: R_max = {fmt_r(r_max_req)} needs that much k_n "
+                       f"(I_q = k_n/2 (V_SS + V_TN3)^2, eq. 5); the lowest R_max within it is about "
+                       f"{fmt_r(r_max_req * iw['value'] / lim)}")
     return ok, reasons
 
 
 def _best_rho(kit, data, grid, thd_goal, factors=(0.85, 0.92, 1.0, 1.08, 1.17, 1.27, 1.4)) -> None:
     """W2 that maximizes the usable window: a2 = 0 at one V_C (above) leaves the low end, where M2 fades, to
     M3's square law; a little more M2 trades THD at V_DD for THD at V_C,min. One ngspice run per trial."""
-    m2 = data["devices"]["m2"]
-    w0, best = m2["w"], (-1.0, m2["w"])
-    for f in factors:
-        m2["w"] = snap(w0 * f)
-        figs = simulate_cell(kit, data, grid)
+    w0 = data["devices"]["m2"]["w"]
+
+    def trial(f):
+        d = copy.deepcopy(data)
+        d["devices"]["m2"]["w"] = snap(w0 * f)
+        figs = simulate_cell(kit, d, grid)
         lo = _window_low(figs, thd_goal)
-        if lo is not None:
-            best = max(best, (figs[lo]["r_eq"] / figs[-1]["r_eq"], m2["w"]))
-    m2["w"] = best[1]
+        return (-1.0 if lo is None else figs[lo]["r_eq"] / figs[-1]["r_eq"]), d["devices"]["m2"]["w"]
+
+    with ThreadPoolExecutor() as pool:
+        data["devices"]["m2"]["w"] = max(pool.map(trial, factors))[1]
 
 
 def _worst_window_low(kit, data, grid, thd_goal):
     """The usable window must hold at every condition of the spec's window set: a fixed V_C range (a designer
-    drives V_C from one DAC) at the coldest temperature, where V_T is highest and M2 fades first, and at ss."""
-    lows = [_window_low(simulate_cell(kit, data, grid, corner=c, temp=t), thd_goal) for c, t in WINDOW_CONDITIONS]
+    drives V_C from one DAC) at the coldest temperature, where V_T is highest and M2 fades first, and at ss.
+    Also records the worst supply current (cold and ff draw the most) in data["i_supply_worst"]."""
+    with ThreadPoolExecutor() as pool:
+        runs = list(pool.map(lambda ct: simulate_cell(kit, data, grid, corner=ct[0], temp=ct[1]), WINDOW_CONDITIONS))
+    worst = max(((f[0]["i_supply"], f"{c} {t:g} C") for f, (c, t) in zip(runs, WINDOW_CONDITIONS)))
+    data["i_supply_worst"] = {"value": worst[0], "condition": worst[1]}
+    lows = [_window_low(f, thd_goal) for f in runs]
     return None if None in lows else max(lows)
 
 

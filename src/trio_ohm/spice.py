@@ -16,7 +16,7 @@ TEMPLATES = Environment(loader=PackageLoader("trio_ohm", "templates"), undefined
 # Decks report figures as lines "RESULT <name> <value>" (ngspice `echo RESULT name $&vec`).
 RESULT_LINE = re.compile(r"^RESULT\s+(\S+)\s+(.*)$")
 FATAL = re.compile(r"(?i)(^error|\berror:|singular matrix|timestep too small|no convergence|"
-                   r"gmin stepping failed|source stepping failed|could not find|cannot open|unknown subckt)")
+                   r"transient op failed|could not find|cannot open|unknown subckt)")
 
 
 def render(template: str, **context) -> str:

@@ -97,7 +97,7 @@ class Kit:
         return f"{head}; hv models sha256:{h.hexdigest()[:12]}"
 
     def pelgrom_from_kit(self) -> dict:
-        """A_VT [V m] and A_beta [m] as written in the kit's mismatch parameter file."""
+        """A_VT [V m], A_beta [m] and the absolute width mismatch dw [m] of one instance, from the kit's file."""
         text = (self.ngspice_dir / "models" / self.mismatch_lib).read_text()
         vals = {}
         for line in text.splitlines():
@@ -105,7 +105,8 @@ class Kit:
             if len(parts) >= 4 and parts[0] == ".param" and parts[2] == "=":
                 vals[parts[1]] = float(parts[3])
         um = 1e-6
-        return {dev.polarity: {"avt": vals[dev.avt_key] * um, "abeta": vals[dev.abeta_key] * um}
+        return {dev.polarity: {"avt": vals[dev.avt_key] * um, "abeta": vals[dev.abeta_key] * um,
+                               "dw": vals[dev.avt_key.replace("delvto", "dw")]}
                 for dev in (self.nmos, self.pmos)}
 
     @property

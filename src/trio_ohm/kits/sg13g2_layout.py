@@ -48,14 +48,24 @@ PCELL = {"nmos": "nmosHV", "pmos": "pmosHV", "ptap": "ptap1", "ntap": "ntap1",
 MODEL_TO_PCELL = {KIT.nmos.model: "nmosHV", KIT.pmos.model: "pmosHV"}
 
 
+def drawn_wl(w: float, l: float, ng: int = 1) -> tuple[float, float]:
+    """(W, L) [m] as drawn: the finger width W/ng and L snap to the 5 nm grid (half up).
+    The LVS netlist uses these values, so a W that is not ng x 5 nm comes out rounded."""
+    g = GRID * 1e-6
+    wf = int(w / ng / g + 0.5 + 1e-9) * g
+    return round(wf * ng, 12), round(int(l / g + 0.5 + 1e-9) * g, 12)
+
+
 def pcell_params(w: float, l: float, ng: int = 1) -> dict:
     """nmosHV/pmosHV parameters from SI sizes: one instance is ONE device (m=1); the generator draws
     m units as m instances so they can be placed (interdigitated / centroid) individually."""
-    return {"w": f"{round(w * 1e9)}n", "l": f"{round(l * 1e9)}n", "ng": int(ng), "m": 1}
+    wd, ld = drawn_wl(w, l, ng)
+    return {"w": f"{round(wd * 1e9)}n", "l": f"{round(ld * 1e9)}n", "ng": int(ng), "m": 1}
 
 
-# In the PCell: Metal1.pin (8/2) boxes are the S/D contact strips, left = S, right = D (ng=1).
-PCELL_SD_PIN = "metal1_pin"
+# In nmosHV/pmosHV the Metal1 drawing boxes are the S/D contact strips, left to right S, D, S, ...
+# (ng+1 strips); GatPoly extends R['gate_ext'] beyond the Activ at both gate ends.
+PCELL_SD_STRIPS = "metal1"
 
 
 def pycell_paths() -> list[Path]:
@@ -81,6 +91,7 @@ R = {
     "track_pitch": 0.90,         # >= track_w + Mn.e (0.24, wide parallel run)
     "stub_w": 0.20,              # M1 stubs from S/D strips and gate contacts
     # Poly head over the gate end to take one gate contact
+    "gate_ext": 0.18,            # Gat.c end cap drawn by the PCell (head starts at the gate end: Gat.d, Cnt.f)
     "poly_head": 0.70,           # above Activ; contact at cnt_poly_to_act
     # Devices in a row
     "dev_gap": 1.00,             # Activ to Activ of neighbour devices (Act.b 0.21; leaves room for via pads)
@@ -95,6 +106,8 @@ R = {
     "tgo_enc": 0.27,             # TGO.c/d 0.27..0.34 (PCell draws 0.27 / 0.62)
     "nbl_enc_nw": 1.00,          # NW_NBL: NWell ring overlap of nBuLay edge
     "nw_ring_w": 2.40,           # iso ring NWell width (NW.a1 1.8 hv)
+    "iso_ptap_to_nw": 1.00,      # inner (iso p-well) tap ring Activ to the NWell ring (NW.d1/f1 0.62 hv)
+    "nbl_in_nw": 1.00,           # nBuLay edge inside the NWell ring's outer edge (NW_NBL 1.0)
     "latchup_tie": 20.0,         # LU.a/LU.b: every device within 20 um of a tie
 }
 
@@ -106,17 +119,19 @@ DENSITY = {  # layer: (min, max) global ratio
     "metal2": (0.35, 0.60), "metal3": (0.35, 0.60), "metal4": (0.35, 0.60), "metal5": (0.35, 0.60),  # Mn.j/k
     "topmetal1": (0.25, 0.70), "topmetal2": (0.25, 0.70),   # TM1.c/d, TM2.c/d
 }
-DENSITY_MARGIN = 0.03            # aim this far inside every limit
+DENSITY_MARGIN = 0.005           # aim this far inside every limit (density is computed exactly, same boundary as the deck)
 FILL = {
     # tile (w, h), pitch (x, y), keep-away from drawn shapes of the listed layers
-    "activ": {"tile": (4.0, 4.0), "pitch": (5.0, 8.4), "away": {"activ": 1.1, "cont": 1.1, "gatpoly": 1.1},
-              "nwell_band": 1.0},                      # AFil.c/c1, AFil.d (filler 1.0 off any NWell/nBuLay edge)
-    "gatpoly": {"tile": (4.2, 2.2), "offset": (0.0, 5.1), "away": {"activ": 1.1, "gatpoly": 0.8, "cont": 1.1},
-                "no_nwell": 1.1},                      # GFil.c/d, GFil.e (kept out of NWell/nBuLay)
-    "metal": {"tile": (3.6, 3.6), "pitch": (5.0, 5.0), "away": 0.6},     # MFil.a2 <= 5 um, MFil.c 0.42
+    # Activ filler tiles, each crossed by a GatPoly filler strip (as the kit filler does; GFil.j end cap 0.18)
+    "activ": {"tile": (4.0, 4.0), "pitch": (5.4, 5.2), "small": (1.6, 1.6), "small_pitch": (2.6, 2.6),
+              "away": {"activ": 1.1, "cont": 1.1, "gatpoly": 1.1},
+              "nwell_band": 1.0},                      # AFil.b 0.42, AFil.c/c1, AFil.d (1 um off NWell/nBuLay edges)
+    "gatpoly": {"strip_h": 2.0, "endcap": 0.25, "away": {"activ": 1.1, "gatpoly": 0.8, "cont": 1.1, "psd": 1.1},
+                "nwell_band": 1.1},                    # GFil.c/d/j, GFil.e (1.1 off NWell/nBuLay edges, as the kit filler)
+    "metal": {"tile": (3.8, 3.8), "pitch": (5.0, 5.0), "away": 0.6},     # MFil.a2 <= 5 um, MFil.c 0.42
     "metal_small": {"tile": (1.6, 1.6), "pitch": (2.4, 2.4)},           # second pass in narrow gaps
-    "top": {"tile": (6.0, 6.0), "pitch": (9.0, 9.0), "away": 3.0},      # TMnFil.a1 <= 10, TMnFil.b/c 3.0
+    "top": {"tile": (7.0, 7.0), "pitch": (10.0, 10.0), "away": 3.0},      # TMnFil.a1 <= 10, TMnFil.b/c 3.0
     "keepout": 1.0,              # fill kept this far from the matched device rows (all fill layers)
     "edge": 0.5,                 # fill kept this far inside the cell boundary
-    "margin_step": 2.0,          # boundary growth per iteration when a density is short
+    "margin_step": 4.0,          # boundary growth per iteration when a density is short
 }

@@ -23,7 +23,8 @@ set wr_singlescale
 alter VC dc={{ vc }}
 dc VIN {{ v_sg - sweep }} {{ v_sg + sweep }} {{ step }}
 let iin = -i(VIN)
-wrdata iv_{{ loop.index0 }}.txt iin
+let isup = -i(VDD)
+wrdata iv_{{ loop.index0 }}.txt iin isup
 {% endfor %}
 echo RESULT done 1
 .endc

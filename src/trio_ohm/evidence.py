@@ -1,0 +1,195 @@
+"""Simulation evidence behind docs/spec.md: each default variant, sized, measured by ngspice on the kit's models.
+
+For every condition (corners at 27 C, typ over temperature): the trim code that nulls the zero-current offset
+and its residual, then at that code R_eq, tuning ratio, quasi-static THD and supply current at both ends of the
+V_C range; at typ: the pole f_C (schematic C_p) and THD of a 1 MHz transient; Monte Carlo of a pair at mid code:
+untrimmed offset and pair mismatch of R_eq at R_max.
+"""
+from __future__ import annotations
+
+import json
+import math
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import linearity, netlist, sizing, spice
+from .kits import get_kit
+from .variants import VARIANTS
+
+CONDITIONS = [("typ", 27.0), ("ff", 27.0), ("ss", 27.0), ("fs", 27.0), ("sf", 27.0), ("typ", -40.0), ("typ", 125.0)]
+MC_RUNS, MC_SEED = 200, 11
+
+
+def _ctx(kit, data, nl: Path, corner, temp, code, vc=None, mismatch=False, **extra):
+    return dict(model_lib=kit.model_lib, section=kit.section(corner, mismatch), corner=corner, temp=temp,
+                netlist=str(nl), supply=data["supply"], v_sg=data["v_sg"], vc=vc or data["vc"]["min"],
+                bits=data["trim"]["bits"], code=code, cell=data["cell"], **extra)
+
+
+def trim_search(kit, data, nl, corner, temp, work: Path) -> dict:
+    res = spice.simulate(kit, work, "trim.cir", spice.render("evidence/trim.cir.j2", **_ctx(kit, data, nl, corner, temp, 0)),
+                         expect=("offset",))
+    os_ = np.asarray(res["offset"])
+    code = int(np.argmin(np.abs(os_)))
+    steps = np.diff(os_)
+    return {"code": code, "residual": float(os_[code]), "untrimmed": float(os_[data["trim"]["mid_code"]]),
+            "monotonic": bool(np.all(steps > 0) or np.all(steps < 0)), "max_step": float(np.max(np.abs(steps))),
+            "covers_zero": bool(os_.min() < 0 < os_.max()), "by_code": os_.tolist()}
+
+
+def iv_at(kit, data, nl, corner, temp, code, work: Path) -> dict:
+    vpk = sizing.load_spec()["conditions"]["signal_amplitude"]
+    vcs = [data["vc"]["min"], data["vc"]["max"]]
+    ctx = _ctx(kit, data, nl, corner, temp, code, vc_list=vcs, sweep=0.15, step=0.005)
+    res = spice.simulate(kit, work, "iv.cir", spice.render("evidence/iv.cir.j2", **ctx), expect=("done",))
+    out = {}
+    for k, tag in enumerate(("r_max", "r_min")):
+        arr = np.loadtxt(work / f"iv_{k}.txt", ndmin=2)
+        out[tag] = sizing.iv_figures(arr[:, 0] - data["v_sg"], arr[:, 1], vpk) | {"i_supply": res[f"isup{k}"]}
+    out["tuning_ratio"] = out["r_max"]["r_eq"] / out["r_min"]["r_eq"]
+    return out
+
+
+def ac_tran(kit, data, nl, code, vc, r_eq, work: Path) -> dict:
+    cond = sizing.load_spec()["conditions"]
+    f, vpk = cond["signal_frequency"], cond["signal_amplitude"]
+    ctx = _ctx(kit, data, nl, "typ", 27.0, code, vc=vc, freq=f, vpk=vpk, i_pk=vpk / r_eq)
+    spice.simulate(kit, work, "ac_tran.cir", spice.render("evidence/ac_tran.cir.j2", **ctx), expect=("done",))
+    z = np.loadtxt(work / "z.txt", ndmin=2)
+    r0 = z[0, 1]
+    below = np.nonzero(z[:, 1] < r0 / math.sqrt(2))[0]
+    fc = float(np.interp(r0 / math.sqrt(2), z[below[0]:below[0] - 2:-1, 1], z[below[0]:below[0] - 2:-1, 0])) if len(below) else math.inf
+    t = np.loadtxt(work / "vt.txt", ndmin=2)
+    n = int(round(8 / f / (t[1, 0] - t[0, 0])))           # the last 8 whole periods
+    v = t[-n:, 1]
+    spec = np.abs(np.fft.rfft(v - v.mean()))
+    fund = spec[8]
+    harm = spec[16:8 * 10 + 1:8]
+    return {"r_ac": float(r0), "f_c": fc, "c_p": 1 / (2 * math.pi * r0 * fc), "thd_tran_pct": float(100 * np.sqrt(np.sum(harm ** 2)) / fund)}
+
+
+def monte_carlo(kit, data, nl, work: Path, runs=MC_RUNS, seed=MC_SEED) -> dict:
+    r = data["req"]["max"]
+    ctx = _ctx(kit, data, nl, "typ", 27.0, data["trim"]["mid_code"], mismatch=True, runs=runs, seed=seed,
+               di=10e-3 / r, mid_code=data["trim"]["mid_code"])
+    res = spice.simulate(kit, work, "mc.cir", spice.render("evidence/mc.cir.j2", **ctx), expect=("osa", "ra"))
+    osa, osb = np.asarray(res["osa"]), np.asarray(res["osb"])
+    ra, rb = np.asarray(res["ra"]), np.asarray(res["rb"])
+    d = (ra - rb) / ((ra + rb) / 2)
+    offsets = np.concatenate([osa, osb])
+    return {"runs": runs, "seed": seed, "offset_mean": float(offsets.mean()), "offset_sigma": float(offsets.std(ddof=1)),
+            "pair_mismatch_sigma_pct": float(100 * d.std(ddof=1)), "r_mean": float(np.mean(np.concatenate([ra, rb])))}
+
+
+def variant_evidence(kit, variant: str, work: Path) -> dict:
+    res = sizing.size(kit, variant, kit.vdd_nominal, None)
+    data = res.data
+    nl = work / f"{data['cell']}.spice"
+    nl.parent.mkdir(parents=True, exist_ok=True)
+    nl.write_text(netlist.render_cell(data))
+
+    def condition(ct):
+        c, t = ct
+        w = work / f"{c}_{t:g}"
+        tr = trim_search(kit, data, nl, c, t, w)
+        return f"{c}@{t:g}", {"trim": tr, "iv": iv_at(kit, data, nl, c, t, tr["code"], w)}
+
+    with ThreadPoolExecutor() as pool:
+        conds = dict(pool.map(condition, CONDITIONS))
+        mc = pool.submit(monte_carlo, kit, data, nl, work / "mc")
+        typ = conds["typ@27"]
+        at = {end: pool.submit(ac_tran, kit, data, nl, typ["trim"]["code"], data["vc"][k], typ["iv"][end]["r_eq"],
+                               work / f"ac_{end}") for end, k in (("r_max", "min"), ("r_min", "max"))}
+        return {"variant": variant, "sizing": data, "feasible": res.feasible, "conditions": conds,
+                "monte_carlo": mc.result(), "typ_ac_tran": {k: f.result() for k, f in at.items()}}
+
+
+def collect(kit=None, variants=None) -> dict:
+    kit = kit or get_kit("sg13g2")
+    with tempfile.TemporaryDirectory(prefix="trio-ohm-evidence-") as tmp:
+        return {v: variant_evidence(kit, v, Path(tmp) / v) for v in (variants or VARIANTS)}
+
+
+def summary(ev: dict) -> dict:
+    """Per variant and spec row: worst value over the conditions (the quantity the limit bounds)."""
+    out = {}
+    for v, e in ev.items():
+        c = e["conditions"].values()
+        d = e["sizing"]
+        out[v] = {
+            "tuning_ratio": min(x["iv"]["tuning_ratio"] for x in c),
+            "i_q": max(max(x["iv"]["r_max"]["i_supply"], x["iv"]["r_min"]["i_supply"]) for x in c),
+            "pole_at_rmax_schematic": e["typ_ac_tran"]["r_max"]["f_c"],
+            "c_p_schematic": e["typ_ac_tran"]["r_max"]["c_p"],
+            "thd_quasi_static_pct": max(max(x["iv"]["r_max"]["thd_pct"], x["iv"]["r_min"]["thd_pct"]) for x in c),
+            "thd_tran_1MHz_typ_pct": max(e["typ_ac_tran"][k]["thd_tran_pct"] for k in ("r_max", "r_min")),
+            "offset_untrimmed_3sigma": 3 * e["monte_carlo"]["offset_sigma"],
+            "offset_untrimmed_corner_max": max(abs(x["trim"]["untrimmed"]) for x in c),
+            "offset_trimmed": max(abs(x["trim"]["residual"]) for x in c),
+            "trim_monotonic": all(x["trim"]["monotonic"] for x in c),
+            "offset_drift_after_27C_trim": max(abs(e["conditions"][f"typ@{t:g}"]["trim"]["by_code"][
+                e["conditions"]["typ@27"]["trim"]["code"]]) for t in (-40.0, 125.0)),
+            "pair_mismatch_sigma_pct": e["monte_carlo"]["pair_mismatch_sigma_pct"],
+            "area_estimate_um2": d["predicted"]["area_um2"],
+            "r_range_typ": [e["conditions"]["typ@27"]["iv"]["r_min"]["r_eq"], e["conditions"]["typ@27"]["iv"]["r_max"]["r_eq"]],
+            "vc": d["vc"], "trim_bits": d["trim"]["bits"], "m2_bulk": d["m2_bulk"],
+        }
+    return out
+
+
+
+
+ROWS = [  # (spec row, summary key, scale, unit, format)
+    ("tuning_ratio", "tuning_ratio", 1, ":1", "{:.3f}"),
+    ("i_q", "i_q", 1e6, "uA", "{:.1f}"),
+    ("pole_at_rmax", "pole_at_rmax_schematic", 1e-6, "MHz", "{:.1f}"),
+    ("thd", "thd_quasi_static_pct", 1, "%", "{:.3f}"),
+    ("offset_untrimmed_3sigma", "offset_untrimmed_3sigma", 1e3, "mV", "{:.2f}"),
+    ("offset_trimmed", "offset_trimmed", 1e3, "mV", "{:.2f}"),
+    ("pair_mismatch_sigma", "pair_mismatch_sigma_pct", 1, "%", "{:.3f}"),
+    ("area", "area_estimate_um2", 1, "um^2", "{:.0f}"),
+]
+
+
+def markdown(summ: dict, spec: dict) -> str:
+    """The worst value of each row over the conditions, per variant, beside the limit."""
+    variants = list(summ)
+    lines = ["# Spec evidence (pre-layout, ngspice on the kit's models)", "",
+             "Written by `trio-ohm spec-evidence`; the reasoning per row is in docs/spec.md. Worst case over "
+             "typ/ff/ss/fs/sf at 27 C and typ at -40 C and 125 C, trim searched per condition; Monte Carlo "
+             f"{MC_RUNS} draws (seed {MC_SEED}) at typ, 27 C; pole from the schematic's own device capacitance.", "",
+             "| row | limit | " + " | ".join(variants) + " |", "|---|---|" + "---|" * len(variants)]
+    for row, key, scale, unit, fmt in ROWS:
+        r = spec["rows"][row]
+        lim = (">= " + fmt.format(r["min"] * (scale if unit != "%" else 1))) if "min" in r else (
+            "<= " + fmt.format(r["max"] * (scale if unit != "%" else 1)))
+        lines.append(f"| {r['figure']} [{unit}] | {lim} | " + " | ".join(fmt.format(summ[v][key] * scale)
+                                                                     for v in variants) + " |")
+    extra = [("untrimmed offset at the worst corner [mV]", "offset_untrimmed_corner_max", 1e3, "{:.1f}"),
+             ("offset drift over -40..125 C after a 27 C trim [mV]", "offset_drift_after_27C_trim", 1e3, "{:.1f}"),
+             ("THD of a 1 MHz transient at typ [%]", "thd_tran_1MHz_typ_pct", 1, "{:.3f}"),
+             ("C_p of the schematic [fF]", "c_p_schematic", 1e15, "{:.0f}")]
+    for name, key, scale, fmt in extra:
+        lines.append(f"| {name} | (reported) | " + " | ".join(fmt.format(summ[v][key] * scale) for v in variants) + " |")
+    lines += ["", "| block | R_eq at typ [kohm] | V_C [V] | trim bits | M2 bulk | trim monotonic |", "|---|---|---|---|---|---|"]
+    for v in variants:
+        s = summ[v]
+        lines.append(f"| {v} | {s['r_range_typ'][0] / 1e3:.2f} .. {s['r_range_typ'][1] / 1e3:.2f} | "
+                     f"{s['vc']['min']:.3f} .. {s['vc']['max']:.3f} | {s['trim_bits']} | {s['m2_bulk']} | "
+                     f"{'yes' if s['trim_monotonic'] else 'NO'} |")
+    return "\n".join(lines) + "\n"
+
+
+def write(summ: dict, out_dir: Path) -> list[Path]:
+    out_dir.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for name, text in (("spec-evidence.json", json.dumps(summ, indent=1, sort_keys=True, default=float) + "\n"),
+                       ("spec-evidence.md", markdown(summ, sizing.load_spec()))):
+        tmp = out_dir / f".{name}.tmp"
+        tmp.write_text(text)
+        tmp.replace(out_dir / name)
+        paths.append(out_dir / name)
+    return paths

@@ -1,0 +1,113 @@
+"""trio-ohm size: parsing, the verdict on a request, and the sized cell measured by ngspice."""
+import json
+
+import pytest
+from click.testing import CliRunner
+
+from trio_ohm import sizing
+from trio_ohm.cli import main
+from trio_ohm.errors import UsageError
+from trio_ohm.kits import get_kit
+from trio_ohm.variants import VARIANTS
+
+SPEC = sizing.load_spec()
+
+
+@pytest.mark.parametrize("text,ohms", [("8k", 8e3), ("8K", 8e3), ("8e3", 8e3), ("8000", 8e3), ("8kohm", 8e3),
+                                       ("1.2M", 1.2e6), ("24.5k", 24.5e3)])
+def test_parse_resistance(text, ohms):
+    assert sizing.parse_resistance(text) == pytest.approx(ohms)
+
+
+BAD = [
+    (["--req", "24k:8k"], "MIN must be below MAX"),
+    (["--req", "abc"], "must be MIN:MAX"),
+    (["--req", "abc:8k"], "cannot read resistance 'abc'"),
+    (["--req", "-8k:24k"], "cannot read resistance '-8k'"),
+    (["--req", "8 k:24k"], "cannot read resistance '8 k'"),
+    (["--req", "8k:24kV"], "cannot read resistance '24kV'"),
+    (["--use", "gain"], "unknown variant 'gain'; known variants: gain-set, filter-tune, micro-bias"),
+    (["--kit", "sky130"], "unknown kit 'sky130'; known kits: sg13g2"),
+    (["--supply", "5"], "--supply 5 V: the sg13g2 hv devices take 1.8 V to 3.63 V"),
+    (["--supply", "1.2"], "--supply 1.2 V"),
+    (["--trim-bits", "0"], "--trim-bits 0: give 1 to 8 bits"),
+]
+
+
+@pytest.mark.parametrize("args,msg", BAD)
+def test_bad_input_is_one_line_nonzero_and_writes_nothing(tmp_path, args, msg):
+    out = tmp_path / "out"
+    r = CliRunner().invoke(main, ["size", *args, "-o", str(out)])
+    assert r.exit_code == 2
+    assert msg in r.output
+    assert len(r.output.strip().splitlines()) == 1
+    assert not out.exists()
+
+
+@pytest.fixture(scope="module")
+def sized():
+    kit = get_kit("sg13g2")
+    return {v: sizing.size(kit, v, 3.3, None) for v in VARIANTS}
+
+
+@pytest.mark.parametrize("variant", list(VARIANTS))
+def test_each_variant_sizes_with_defaults(sized, variant):
+    res = sized[variant]
+    assert res.feasible, res.reasons
+    d = res.data
+    s = d["simulated"]
+    # ngspice puts the range where it was asked (1 %), the offset at mid code near zero, THD inside the goal
+    assert s["r_max"]["r_eq"] == pytest.approx(d["req_asked"]["max"], rel=0.01)
+    assert s["r_min"]["r_eq"] == pytest.approx(d["req_asked"]["min"], rel=0.01)
+    assert abs(s["r_max"]["offset"]) < SPEC["rows"]["offset_trimmed"]["max"]
+    for end in ("r_max", "r_min"):
+        assert s[end]["thd_pct"] <= SPEC["rows"]["thd"]["max"] * sizing.THD_TARGET_FRACTION + 1e-9
+    assert d["i_supply_worst"]["value"] <= SPEC["rows"]["i_q"]["max"]
+    assert d["vc"]["max"] <= d["supply"]
+    assert d["trim"]["range_current"] >= d["trim"]["range_needed"]
+    assert d["predicted"]["pole_at_rmax"] >= SPEC["rows"]["pole_at_rmax"]["min"]
+
+
+def test_variants_keep_their_objectives(sized):
+    """filter-tune has the lowest R and widest band, micro-bias the least current, gain-set keeps its pair-matching
+    margin; I_q R_max is fixed by the topology, so the least current goes with the highest R."""
+    iq = {v: r.data["i_supply_worst"]["value"] for v, r in sized.items()}
+    assert iq["micro-bias"] == min(iq.values())
+    rmin = {v: r.data["req"]["min"] for v, r in sized.items()}
+    assert rmin["filter-tune"] == min(rmin.values())
+    pole = {v: r.data["predicted"]["pole_at_rmax"] for v, r in sized.items()}
+    assert pole["filter-tune"] == max(pole.values())
+    limit = SPEC["rows"]["pair_mismatch_sigma"]["max"]
+    assert sized["gain-set"].data["predicted"]["pair_mismatch_sigma_pct"] <= 0.87 * limit
+
+
+def test_too_wide_range_is_refused_with_reason_nearest_and_family():
+    res = sizing.size(get_kit("sg13g2"), "gain-set", 3.3, (8e3, 24e3))
+    assert not res.feasible
+    why = res.reasons[0]
+    assert "wider than one cell can tune" in why and "Nearest one-cell requests" in why
+    n_cells = int(why.split("Smallest family covering it: ")[1].split()[0])
+    ratio = float(why.split("One cell tunes at most ")[1].split(":")[0])
+    assert ratio ** n_cells >= 3.0 > ratio ** (n_cells - 1)
+
+
+def test_current_limited_request_is_refused():
+    res = sizing.size(get_kit("sg13g2"), "filter-tune", 3.3, (2e3, 3e3))
+    assert not res.feasible
+    assert any("I_q" in r and "limit" in r for r in res.reasons)
+
+
+def test_cli_writes_reports_and_exits_one_when_infeasible(tmp_path):
+    r = CliRunner().invoke(main, ["size", "--req", "8k:24k", "--use", "gain-set", "-o", str(tmp_path)])
+    assert r.exit_code == 1
+    assert "Not feasible as asked" in r.output
+    d = json.loads((tmp_path / "sizing.json").read_text())
+    assert d["feasible"] is False and d["req_asked"] == {"min": 8e3, "max": 24e3}
+    assert (tmp_path / "sizing.md").read_text().startswith("# trio-ohm sizing: gain-set")
+
+
+def test_hand_analysis_agrees_with_simulation(sized):
+    """The square-law hand analysis (eq. 7 with the characterized k'_sat, V_T) predicts k_n within 25 % of what
+    ngspice needed: the gap is moderate inversion of M2 at V_C,min and mobility degradation."""
+    d = sized["gain-set"].data
+    assert d["k_n"] == pytest.approx(d["hand"]["k_n"], rel=0.25)
