@@ -84,9 +84,12 @@ def monte_carlo(kit, data, nl, work: Path, runs=MC_RUNS, seed=MC_SEED) -> dict:
             "pair_mismatch_sigma_pct": float(100 * d.std(ddof=1)), "r_mean": float(np.mean(np.concatenate([ra, rb])))}
 
 
-def variant_evidence(kit, variant: str, work: Path) -> dict:
+def variant_evidence(kit, variant: str, work: Path, progress=None) -> dict:
+    say = progress or (lambda _msg: None)
+    say(f"{variant}: sizing")
     res = sizing.size(kit, variant, kit.vdd_nominal, None)
     data = res.data
+    say(f"{variant}: {len(CONDITIONS)} conditions, Monte Carlo of {MC_RUNS} draws, AC and transient")
     nl = work / f"{data['cell']}.spice"
     nl.parent.mkdir(parents=True, exist_ok=True)
     nl.write_text(netlist.render_cell(data))
@@ -95,7 +98,9 @@ def variant_evidence(kit, variant: str, work: Path) -> dict:
         c, t = ct
         w = work / f"{c}_{t:g}"
         tr = trim_search(kit, data, nl, c, t, w)
-        return f"{c}@{t:g}", {"trim": tr, "iv": iv_at(kit, data, nl, c, t, tr["code"], w)}
+        out = f"{c}@{t:g}", {"trim": tr, "iv": iv_at(kit, data, nl, c, t, tr["code"], w)}
+        say(f"  {variant}: {c} {t:g} C trimmed (code {tr['code']}, residual {tr['residual'] * 1e3:.2f} mV)")
+        return out
 
     with ThreadPoolExecutor() as pool:
         conds = dict(pool.map(condition, CONDITIONS))
@@ -107,10 +112,10 @@ def variant_evidence(kit, variant: str, work: Path) -> dict:
                 "monte_carlo": mc.result(), "typ_ac_tran": {k: f.result() for k, f in at.items()}}
 
 
-def collect(kit=None, variants=None) -> dict:
+def collect(kit=None, variants=None, progress=None) -> dict:
     kit = kit or get_kit("sg13g2")
     with tempfile.TemporaryDirectory(prefix="trio-ohm-evidence-") as tmp:
-        return {v: variant_evidence(kit, v, Path(tmp) / v) for v in (variants or VARIANTS)}
+        return {v: variant_evidence(kit, v, Path(tmp) / v, progress) for v in (variants or VARIANTS)}
 
 
 def summary(ev: dict) -> dict:
