@@ -1,0 +1,12 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {CACE testbench "{{ name }}" of {{ cell }} (trio-ohm)} -200 -{{ half_h + 80 }} 0 0 0.3 0.3 {}
+C {{ "{" }}{{ cell }}.sym{{ "}" }} 0 0 0 0 {name=x1}
+{% for p in pins %}
+C {devices/lab_pin.sym} {{ p.x1 }} {{ p.y }} 0 {{ p.flip }} {name=l{{ loop.index }} lab={{ p.name | upper }}}
+{% endfor %}
+C {devices/code_shown.sym} -200 {{ half_h + 40 }} 0 0 {name=bench only_toplevel=false value="{{ code | xschem_escape }}"}
