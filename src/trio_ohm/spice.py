@@ -14,7 +14,7 @@ from .errors import SimulationError, ToolError
 TEMPLATES = Environment(loader=PackageLoader("trio_ohm", "templates"), undefined=StrictUndefined,
                         keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
 # Decks report figures as lines "RESULT <name> <value>" (ngspice `echo RESULT name $&vec`).
-RESULT_LINE = re.compile(r"^RESULT\s+(\S+)\s+(.*)$")
+RESULT_LINE = re.compile(r"^RESULT\s+(\S+)(?:\s+(.*))?$")
 FATAL = re.compile(r"(?i)(^error|\berror:|singular matrix|timestep too small|no convergence|"
                    r"transient op failed|could not find|cannot open|unknown subckt)")
 
@@ -61,14 +61,23 @@ def run_deck(kit, deck: Path, timeout: float = 600) -> str:
     return proc.stdout
 
 
+COMPLETE = "Note: Simulation executed from .control section"
+
+
 def parse_results(stdout: str, deck: str | None = None) -> dict[str, float | list[float]]:
-    """Collect RESULT lines. A value that is not a finite number is an error, never a figure."""
+    """Collect RESULT lines. A value that is not a finite number is an error, never a figure, and so is output
+    that stops before ngspice's closing note of the .control section (a truncated line can look like a number)."""
+    lines = stdout.splitlines()
+    done = [k for k, ln in enumerate(lines) if ln.strip() == COMPLETE]
+    last_result = max((k for k, ln in enumerate(lines) if RESULT_LINE.match(ln.strip())), default=-1)
+    if not done or done[-1] < last_result:
+        raise SimulationError("ngspice output ends before its .control section finished (truncated or killed)", deck)
     out: dict[str, float | list[float]] = {}
-    for line in stdout.splitlines():
+    for line in lines:
         m = RESULT_LINE.match(line.strip())
         if not m:
             continue
-        name, raw = m.group(1), m.group(2).split()
+        name, raw = m.group(1), (m.group(2) or "").split()
         try:
             vals = [float(v) for v in raw]
         except ValueError:
