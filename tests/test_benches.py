@@ -135,3 +135,27 @@ def test_thd_of_dft():
     thd, a = benches.thd_of(v, p)
     assert a == pytest.approx(0.1, rel=1e-9)
     assert thd == pytest.approx(100 * math.hypot(0.001, 0.0005) / 0.1, rel=1e-9)
+
+
+@pytest.mark.parametrize("search", ["sar", "full"])
+def test_mc_trim_search(tmp_path, search):
+    # two harness cells with offset(code) = o + 3 mV * code (rising with code, as in the cell: a finger on adds
+    # current into the terminal): the bench's SAR + best-of-(c, c+1) must find the code of least |offset|
+    # (A: -20 mV -> code 7, +1 mV; B: -10 mV -> code 3, -1 mV) and R = 10k / 12k.
+    def cell(name, o, r):
+        code = " + ".join(f"(V(tn{i}) < 1.65) * {2 ** i}" for i in range(4))
+        return f".subckt {name} {PINS}\nR1 in x {r}\nB1 x sg V = {o} + 0.003 * ({code})\n.ends {name}\n"
+    pair = tmp_path / "pair.spice"
+    pair.write_text(cell("ca", -0.020, "10k") + cell("cb", -0.010, "12k") +
+                    ".subckt hpair ina inb vc sg vdd vss tna0 tna1 tna2 tna3 tnb0 tnb1 tnb2 tnb3\n"
+                    "XA ina vc sg vdd vss tna0 tna1 tna2 tna3 ca\nXB inb vc sg vdd vss tnb0 tnb1 tnb2 tnb3 cb\n"
+                    ".ends hpair\n")
+    dut = benches.Dut(view="harness", netlist=pair, subckt="ca", bits=4, mid_code=8, vc_min=2.45, vc_max=3.3,
+                      pair_netlist=pair, pair_subckt="hpair", use_kit_models=False)
+    r = run("mc", dut, tmp_path, runs=3, seed=5, search=search)
+    assert r["codes_a"] == [7, 7, 7] and r["codes_b"] == [3, 3, 3]
+    assert r["trimmed_max"] == pytest.approx(1e-3, abs=1e-6)
+    for d in r["draws"]:
+        assert d["ra"] == pytest.approx([10e3] * 3, rel=1e-5) and d["rb"] == pytest.approx([12e3] * 3, rel=1e-5)
+        assert d["oa"] == pytest.approx([-0.020 + 0.024] * 3, abs=1e-6)     # mid code 8
+    assert r["dr_mean_pct"][0] == pytest.approx(100 * (10 - 12) / 11, rel=1e-4)

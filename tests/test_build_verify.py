@@ -27,16 +27,20 @@ def build_dir(tmp_path_factory):
 def test_build_files_and_pins(build_dir):
     b = json.loads((build_dir / "build.json").read_text())
     assert b["variant"] == "gain-set" and b["pairs"] == 1 and b["trio_ohm_version"]
-    assert b["pins"]["cell"] == ["in", "vc", "sg", "vdd", "vss", "tn0", "tn1", "tn2", "tn3"]
+    d = json.loads(DATA.read_text())
+    bits, top = d["trim"]["bits"], d["trim"]["bits"] - 1
+    tns = [f"tn{i}" for i in range(bits)]
+    assert b["pins"]["cell"] == ["in", "vc", "sg", "vdd", "vss", *tns]
     assert b["pins"]["pair"][:6] == ["ina", "inb", "vc", "sg", "vdd", "vss"]
     for f in ("sizing.json", "build.md", "netlist/trio_gain_set.spice", "netlist/trio_gain_set_pair.spice"):
         assert (build_dir / f).exists()
     text = (build_dir / "netlist" / "trio_gain_set.spice").read_text()
-    assert ".subckt trio_gain_set in vc sg vdd vss tn0 tn1 tn2 tn3" in text
+    assert f".subckt trio_gain_set in vc sg vdd vss {' '.join(tns)}" in text
     # interface: M1/MT/MS/M2/M3 connectivity, m = 2**i per trim bit, M2 bulk on sg (iso)
     assert re.search(r"^XM1 in sg vdd vdd sg13_hv_pmos ", text, re.M)
-    assert re.search(r"^XMT3 in sg ts3 vdd sg13_hv_pmos .* m=8$", text, re.M)
-    assert re.search(r"^XMS3 ts3 tn3 vdd vdd sg13_hv_pmos .* m=8$", text, re.M)
+    assert re.search(rf"^XMT{top} in gt ts{top} vdd sg13_hv_pmos .* m={2 ** top}$", text, re.M)
+    assert re.search(r"^XMR gt gt vdd vdd sg13_hv_pmos ", text, re.M)
+    assert re.search(rf"^XMS{top} ts{top} tn{top} vdd vdd sg13_hv_pmos .* m={2 ** top}$", text, re.M)
     assert re.search(r"^XM2 in vc sg sg sg13_hv_nmos ", text, re.M)
     assert re.search(r"^XM3 in in vss vss sg13_hv_nmos ", text, re.M)
     body = text.split(".subckt")[1]
@@ -75,6 +79,8 @@ def test_verify_real_cell_short(build_dir):
         assert rows[name]["status"] in ("PASS", "FAIL") and rows[name]["typ"] is not None
     f = rep["figures"]["typ/27C"]
     assert 5e3 < f["r_min"] < f["r_max"] < 100e3
+    b = rep["benches"]
+    assert b["tran/typ/27"]["trim_code"] == b["dc/typ/27"]["trim_code"] == b["offset/typ/27"]["chosen_code"]
     assert (build_dir / "verify" / "results.md").exists()
     assert json.loads((build_dir / "verify" / "results.json").read_text())["seed"] == 11
 
@@ -99,3 +105,15 @@ def test_verify_default_reproducible(build_dir):
     b = verify.verify(build_dir, KIT, ["typ", "fs", "sf"], None, 40, 11, progress=False, write=False)
     assert not a["failures"]
     assert [r.get("values") for r in a["rows"]] == [r.get("values") for r in b["rows"]]
+
+
+def test_trim_reference_stack_netlist():
+    d = json.loads(DATA.read_text())
+    d["trim"]["bits"] = 2
+    d["devices"]["mnr"] = dict(d["devices"]["mnr"], ns=3)
+    text = netlist.render_cell(d)
+    assert re.search(r"^XMNR0 nr1 sg vss vss sg13_hv_nmos ", text, re.M)
+    assert re.search(r"^XMNR1 nr2 sg nr1 vss sg13_hv_nmos ", text, re.M)
+    assert re.search(r"^XMNR2 gt sg nr2 vss sg13_hv_nmos ", text, re.M)
+    assert re.search(r"^XMT1 in gt ts1 vdd .* m=2$", text, re.M)
+    assert re.search(r"^XMS1 ts1 tn1 vdd vdd .* m=2$", text, re.M)

@@ -11,7 +11,7 @@ import json
 import math
 import os
 import threading
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -106,20 +106,25 @@ def ctx_ac(dut, kit, corner, temp, deck_dir, fstart=1e3, fstop=10e9, ppd=50):
 
 
 THD_PERIODS = 10        # periods in the DFT window
-THD_SETTLE = 3          # periods dropped before it
-THD_PPP = 256           # samples per period in the window
+THD_SETTLE = 4          # periods dropped before it (docs/spec.md: 4 periods of settling)
+THD_PPP = 128           # samples per period in the window (THD within 0.1 % of 256)
 
 
-def thd_cases(dut: Dut, vpk=0.1, freq=1e6, amps=(0.025, 0.05, 0.2, 0.4), freqs=(1e5, 3e5, 3e6, 1e7)):
-    """(label, V_C, V_pk, f): 100 mV / 1 MHz at R_max and R_min, then amplitude and frequency sweeps at R_max."""
-    cases = [("rmax", dut.vc_min, vpk, freq), ("rmin", dut.vc_max, vpk, freq)]
-    cases += [(f"amp_{a:g}", dut.vc_min, a, freq) for a in amps]
+def thd_cases(dut: Dut, vpk=0.1, freq=1e6):
+    """(label, V_C, V_pk, f): the spec row's cases, 100 mV / 1 MHz at R_max and R_min."""
+    return [("rmax", dut.vc_min, vpk, freq), ("rmin", dut.vc_max, vpk, freq)]
+
+
+def thd_sweep_cases(dut: Dut, vpk=0.1, freq=1e6, amps=(0.025, 0.05, 0.2, 0.4), freqs=(1e5, 3e5, 3e6, 1e7)):
+    """THD vs amplitude and vs frequency at R_max (V_C min) and R_min (amplitude only)."""
+    cases = [(f"amp_{a:g}", dut.vc_min, a, freq) for a in amps]
+    cases += [(f"rmin_amp_{a:g}", dut.vc_max, a, freq) for a in amps[-2:]]
     cases += [(f"freq_{f:g}", dut.vc_min, vpk, f) for f in freqs]
     return cases
 
 
-def ctx_tran(dut, kit, corner, temp, deck_dir, cases=None, f_req=1e3):
-    c = _base_context(dut, kit, "tran", corner, temp, deck_dir)
+def ctx_tran(dut, kit, corner, temp, deck_dir, cases=None, f_req=1e3, bench="tran"):
+    c = _base_context(dut, kit, bench, corner, temp, deck_dir)
     rows = []
     for label, vc, vpk, f in (cases or thd_cases(dut)):
         T = 1.0 / f
@@ -142,9 +147,14 @@ def ctx_offset(dut, kit, corner, temp, deck_dir):
     return c
 
 
-def ctx_mc(dut, kit, corner, temp, deck_dir, runs=40, seed=11, f_req=1e3):
+def ctx_mc(dut, kit, corner, temp, deck_dir, runs=40, seed=11, f_req=1e3, search="sar"):
+    """search: "full" tries every trim code per draw (the best code, as a production trim finds it; 6x slower,
+    on the example cell at fs/125 C, 40 draws, it gave the same worst residual as "sar");
+    "sar" is a successive approximation + the better of c, c+1 (B + 2 operating points per draw)."""
+    if search not in ("full", "sar"):
+        raise UsageError(f"trim search must be 'full' or 'sar', not {search!r}")
     c = _base_context(dut, kit, "mc", corner, temp, deck_dir, mismatch=True, pair=True)
-    c.update(runs=int(runs), seed=int(seed), f_req=f_req, mid_code=dut.mid_code)
+    c.update(runs=int(runs), seed=int(seed), f_req=f_req, mid_code=dut.mid_code, bits=dut.bits, search=search)
     return c
 
 
@@ -240,9 +250,14 @@ def parse_tran(res, ctx):
         out["cases"].append(dict(label=c["label"], vc=c["vc"], vpk=c["vpk"], freq=c["freq"],
                                  req=float(res[f"req_{k}"]), thd=thd, v_fund=amp))
     by = {c["label"]: c for c in out["cases"]}
-    out.update(thd_rmax=by["rmax"]["thd"], thd_rmin=by["rmin"]["thd"],
-               thd=max(by["rmax"]["thd"], by["rmin"]["thd"]))
+    if "rmax" in by and "rmin" in by:
+        out.update(thd_rmax=by["rmax"]["thd"], thd_rmin=by["rmin"]["thd"],
+                   thd=max(by["rmax"]["thd"], by["rmin"]["thd"]))
     return out
+
+
+def ctx_thd_sweep(dut, kit, corner, temp, deck_dir, cases=None, f_req=1e3):
+    return ctx_tran(dut, kit, corner, temp, deck_dir, cases or thd_sweep_cases(dut), f_req, bench="thd_sweep")
 
 
 def parse_noise(res, ctx):
@@ -266,12 +281,12 @@ def parse_offset(res, ctx):
     mid = ctx["mid_code"]
     return dict(vc=ctx["vc"], offset=off.tolist(), chosen_code=best, residual=float(worst[best]),
                 untrimmed=float(worst[mid]), untrimmed_signed=off[:, mid].tolist(),
-                i_q=float(iq[:, mid].max()), trim_step=float(np.median(abs(np.diff(off, axis=1)))))
+                i_q=float(iq[:, best].max()), i_q_mid_code=float(iq[:, mid].max()), trim_step=float(np.median(abs(np.diff(off, axis=1)))))
 
 
 def parse_mc(res, ctx):
     out = {"vc": ctx["vc"], "runs": ctx["runs"], "seed": ctx["seed"], "dr_sigma_pct": [], "dr_mean_pct": [],
-           "off_mean": [], "off_sigma": [], "draws": []}
+           "off_mean": [], "off_sigma": [], "trimmed_abs_max": [], "draws": []}
     for k, _ in enumerate(ctx["vc"]):
         ra, rb, oa, ob = (_arr(res, f"{n}_{k}") for n in ("ra", "rb", "oa", "ob"))
         dr = (ra - rb) / ((ra + rb) / 2)
@@ -280,9 +295,17 @@ def parse_mc(res, ctx):
         out["dr_mean_pct"].append(float(100 * dr.mean()))
         out["off_mean"].append(float(off.mean()))
         out["off_sigma"].append(float(off.std(ddof=1)))
-        out["draws"].append(dict(ra=ra.tolist(), rb=rb.tolist(), oa=oa.tolist(), ob=ob.tolist()))
+        ta, tb = _arr(res, f"ta_{k}"), _arr(res, f"tb_{k}")
+        out["trimmed_abs_max"].append(float(max(abs(ta).max(), abs(tb).max())))
+        out["draws"].append(dict(ra=ra.tolist(), rb=rb.tolist(), oa=oa.tolist(), ob=ob.tolist(),
+                                 ta=ta.tolist(), tb=tb.tolist()))
+    out["codes_a"] = [int(round(x)) for x in _arr(res, "ca")]
+    out["codes_b"] = [int(round(x)) for x in _arr(res, "cb")]
+    out["trimmed_max"] = max(out["trimmed_abs_max"])
     out["pair_mismatch_sigma"] = max(out["dr_sigma_pct"])
-    out["offset_3sigma"] = max(abs(m) + 3 * s for m, s in zip(out["off_mean"], out["off_sigma"]))
+    # docs/spec.md row 5: the local-mismatch part only (the corner's systematic offset is the trim's job)
+    out["offset_3sigma"] = max(3 * s for s in out["off_sigma"])
+    out["offset_mean_plus_3sigma"] = max(abs(m) + 3 * s for m, s in zip(out["off_mean"], out["off_sigma"]))
     return out
 
 
@@ -332,6 +355,7 @@ BENCHES = {b.name: b for b in (
     Bench("dc", "benches/dc.cir.j2", ctx_dc, parse_dc),
     Bench("ac", "benches/ac.cir.j2", ctx_ac, parse_ac),
     Bench("tran", "benches/tran.cir.j2", ctx_tran, parse_tran),
+    Bench("thd_sweep", "benches/tran.cir.j2", ctx_thd_sweep, parse_tran),
     Bench("noise", "benches/noise.cir.j2", ctx_noise, parse_noise),
     Bench("offset", "benches/offset.cir.j2", ctx_offset, parse_offset),
     Bench("mc", "benches/mc.cir.j2", ctx_mc, parse_mc),
@@ -365,8 +389,15 @@ def write_deck(kit, workdir: Path, name: str, text: str) -> Path:
 def render(name: str, dut: Dut, kit, corner: str, temp: float, workdir: Path, **opts) -> tuple[Path, dict]:
     """Write the deck (and the kit's .spiceinit) into workdir; return its path and the context used."""
     b = BENCHES[name]
+    code = opts.pop("code", None)
     ctx = b.context(dut, kit, corner, temp, Path(workdir).resolve(), **opts)
     ctx["mid_code"] = dut.mid_code
+    ctx["trim_code"] = dut.mid_code
+    if code is not None and name not in ("offset", "mc"):      # those two sweep / search the code themselves
+        if not 0 <= int(code) < 2 ** dut.bits:
+            raise UsageError(f"trim code {code} is outside 0..{2 ** dut.bits - 1}")
+        pins = dut.trim_pins(int(code))
+        ctx.update(trim_pins=pins, trim_nodes=[p for p, _ in pins], trim_code=int(code))
     deck = write_deck(kit, Path(workdir), f"{name}.cir", spice.render(b.template, **ctx))
     ctx["deck"] = str(deck)
     return deck, ctx
@@ -384,4 +415,5 @@ def run(name: str, dut: Dut, kit, corner: str, temp: float, workdir: Path, timeo
     except (KeyError, ValueError, ZeroDivisionError, np.linalg.LinAlgError) as e:
         raise SimulationError(f"bench '{name}' could not be evaluated: {e!r}", str(deck)) from None
     out["deck"] = str(deck)
+    out["trim_code"] = ctx["trim_code"]
     return out

@@ -127,5 +127,15 @@ def verify(build_dir, kit_name, corners, temps, mc_runs, seed, jobs, view, quiet
         sys.exit(1)
 
 
+@main.command("spec-evidence")
+@click.option("-o", "--output", type=click.Path(file_okay=False, path_type=Path), default=Path("docs"),
+              show_default=True)
+def spec_evidence(output):
+    """Size each variant with its defaults and measure every spec row by ngspice (the numbers behind docs/spec.md)."""
+    from . import evidence
+    summ = evidence.summary(evidence.collect(progress=lambda msg: click.echo(msg, err=True)))
+    click.echo(f"wrote {', '.join(str(p) for p in evidence.write(summ, output))}")
+
+
 if __name__ == "__main__":
     main()

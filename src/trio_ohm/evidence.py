@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import linearity, netlist, sizing, spice
+from . import netlist, sizing, spice
 from .kits import get_kit
 from .variants import VARIANTS
 

@@ -13,7 +13,7 @@ from pathlib import Path
 from . import __version__, spice
 from .errors import UsageError
 
-DEVICE_KEYS = ("m1", "m1_trim", "sw", "m2", "m3")
+DEVICE_KEYS = ("m1", "m1_trim", "mr", "mnr", "sw", "m2", "m3")
 
 
 def eng(x: float) -> str:
@@ -49,9 +49,8 @@ def render_cell(data: dict, pair: bool = False) -> str:
     check_sizing(data)
     bits = int(data["trim"]["bits"])
     dev = {k: dict({"ng": 1, "m": 1}, **data["devices"][k]) for k in DEVICE_KEYS}
-    ns = int(dev["m1_trim"].get("ns", 1))        # a trim unit may be a series stack of ns PMOS (sizing's choice)
     return spice.render("netlist/cell.spice.j2", variant=data["variant"], version=__version__,
-                        kit=data.get("kit", "sg13g2"), cell=data["cell"], bits=bits, d=dev, ns=ns,
+                        kit=data.get("kit", "sg13g2"), cell=data["cell"], bits=bits, d=dev,
                         m2_bulk=data["m2_bulk"], dummies=data.get("dummies", {"n": 0, "p": 0}),
                         cell_pins=cell_pins(bits), pair_pins=pair_pins(bits), pair=pair)
 

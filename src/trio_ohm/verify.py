@@ -12,7 +12,7 @@ import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import yaml
@@ -21,7 +21,7 @@ from . import __version__, benches
 from .errors import TrioOhmError, UsageError
 
 SPEC_FILE = Path(__file__).with_name("spec.yaml")
-ALL_BENCHES = ("dc", "ac", "tran", "noise", "offset", "mc", "biquad")
+ALL_BENCHES = ("dc", "ac", "tran", "thd_sweep", "noise", "offset", "mc", "biquad")
 
 
 def load_spec() -> dict:
@@ -51,26 +51,33 @@ def plan(corners, temps, mc_runs: int, seed: int, benches_: tuple = ALL_BENCHES)
                 else:
                     jobs.append(Job(b, c, float(t)))
     # longest first, so the pool finishes together
-    cost = {"tran": 10, "mc": 5 + mc_runs / 10, "dc": 2, "biquad": 2}
+    cost = {"tran": 10, "thd_sweep": 12, "mc": 5 + mc_runs / 10, "dc": 2, "biquad": 2}
     return sorted(jobs, key=lambda j: -cost.get(j.bench, 1))
 
 
 # Spec rows: bench that measures it, and how a figure is read from that bench's result.
+# A row whose bench is not in the plan (e.g. --mc 0) falls back to FALLBACK (figure of the nominal cell).
 ROWS = {
     "tuning_ratio": ("dc", lambda r: r["tuning_ratio"], 1.0, ""),
     "i_q": ("offset", lambda r: r["i_q"], 1.0, "A"),
     "pole_at_rmax": ("ac", lambda r: r["f_c_at_rmax"], 1.0, "Hz"),
     "thd": ("tran", lambda r: r["thd"], 1.0, "%"),
     "offset_untrimmed_3sigma": ("mc", lambda r: r["offset_3sigma"], 1.0, "V"),
-    "offset_trimmed": ("offset", lambda r: r["residual"], 1.0, "V"),
+    "offset_trimmed": ("mc", lambda r: r["trimmed_max"], 1.0, "V"),
     "pair_mismatch_sigma": ("mc", lambda r: r["pair_mismatch_sigma"], 1.0, "%"),
 }
+FALLBACK = {"offset_trimmed": ("offset", lambda r: r["residual"], 1.0, "V")}
 ROW_NOTES = {
     "pole_at_rmax": "schematic view: C_p of the device models only (no wiring) until the extracted view runs",
-    "offset_untrimmed_3sigma": "|mean| + 3 sigma of the zero-current offset of both pair cells at the mid code, worst V_C",
-    "offset_trimmed": "nominal cell: best code over all 2**B codes, worst |offset| over V_C min/max",
+    "offset_untrimmed_3sigma": "3 sigma (local mismatch, Monte Carlo) of the zero-current offset of both pair cells at "
+                               "the mid code, worst V_C; the corner's systematic mean is reported beside it "
+                               "(docs/spec.md row 5 excludes it: the trim removes it)",
+    "offset_trimmed": "Monte Carlo: each cell of each draw trimmed by successive approximation at V_C min (then the "
+                      "better of codes c, c+1); worst |residual| over draws, cells and V_C min/max. Without MC: the "
+                      "nominal cell's best code over all 2**B codes",
     "pair_mismatch_sigma": "sigma of (R_a - R_b)/R between the two cells of a pair, worst V_C",
-    "thd": "worst of R_max and R_min, 100 mV peak, 1 MHz",
+    "thd": "worst of R_max and R_min, 100 mV peak, 1 MHz, cell trimmed (code searched per condition)",
+    "i_q": "current from V_DD at the condition's trim code, worst V_C",
     "area": "measured by the layout stage, not by the benches",
 }
 
@@ -96,29 +103,37 @@ def run_job(dut, kit, root: Path, job: Job) -> Outcome:
 
 
 def run_all(dut, kit, root: Path, jobs: list[Job], workers: int, progress: bool = True) -> list[Outcome]:
-    """Run every job; `workers` ngspice processes at a time (threads here only wait on them)."""
-    out: dict[str, Outcome] = {}
+    """Run every job, `workers` ngspice processes at a time (threads here only wait on them). Two phases: the
+    offset benches first (they search the trim code of each condition, docs/spec.md: "trim searched per
+    condition"), then every other bench with its condition's code (mc searches its own, per draw)."""
     bar = None
     if progress:
         from tqdm import tqdm
         bar = tqdm(total=len(jobs), desc="verify", unit="sim", file=sys.stderr, leave=False)
-    if workers <= 1:
-        for j in jobs:
-            out[j.key] = run_job(dut, kit, root, j)
-            bar and bar.update(1)
-    else:
-        with ThreadPoolExecutor(max_workers=workers) as ex:
-            futs = [ex.submit(run_job, dut, kit, root, j) for j in jobs]
-            for f in as_completed(futs):
-                o = f.result()
-                out[o.job.key] = o
-                if bar:
-                    bar.update(1)
-                    if o.error:
-                        bar.write(f"FAILED {o.job.key}: {o.error}")
+    first = [j for j in jobs if j.bench == "offset"]
+    out = _run_phase(dut, kit, root, first, workers, bar)
+    codes = {(o.job.corner, o.job.temp): o.result["chosen_code"] for o in out.values() if o.result}
+    rest = [Job(j.bench, j.corner, j.temp, j.opts + ((("code", codes[j.corner, j.temp]),)
+                                                      if (j.corner, j.temp) in codes else ()))
+            for j in jobs if j.bench != "offset"]
+    out.update(_run_phase(dut, kit, root, rest, workers, bar))
     if bar:
         bar.close()
     return [out[j.key] for j in jobs]
+
+
+def _run_phase(dut, kit, root, jobs, workers, bar) -> dict[str, Outcome]:
+    out: dict[str, Outcome] = {}
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as ex:
+        futs = [ex.submit(run_job, dut, kit, root, j) for j in jobs]
+        for f in as_completed(futs):
+            o = f.result()
+            out[o.job.key] = o
+            if bar:
+                bar.update(1)
+                if o.error:
+                    bar.write(f"FAILED {o.job.key}: {o.error}")
+    return out
 
 
 def _cond(o: Outcome) -> str:
@@ -136,6 +151,9 @@ def evaluate(spec: dict, outcomes: list[Outcome]) -> list[dict]:
             rows.append(e)
             continue
         bench, get, _, _ = ROWS[name]
+        if name in FALLBACK and not any(o.job.bench == bench for o in outcomes):
+            bench, get, _, _ = FALLBACK[name]
+            e["note"] = "nominal cell (no Monte Carlo run): best of all 2**B codes, worst |offset| over V_C"
         vals, failed = {}, []
         for o in outcomes:
             if o.job.bench != bench:
@@ -202,18 +220,28 @@ def summary_figures(outcomes: list[Outcome]) -> dict:
         elif o.job.bench == "ac":
             d.update(f_c_at_rmax=r["f_c_at_rmax"], c_p_at_rmax=r["c_p_at_rmax"])
         elif o.job.bench == "tran":
-            d.update(thd_rmax=r["thd_rmax"], thd_rmin=r["thd_rmin"],
-                     thd_sweep={cc["label"]: cc["thd"] for cc in r["cases"]})
+            d.update(thd_rmax=r["thd_rmax"], thd_rmin=r["thd_rmin"])
+        elif o.job.bench == "thd_sweep":
+            d.update(thd_sweep={cc["label"]: cc["thd"] for cc in r["cases"]})
         elif o.job.bench == "noise":
             d.update(noise_1k=r["sv_1k"], noise_1M=r["sv_1M"], noise_int_1k_10M=r["v_int"])
         elif o.job.bench == "offset":
             d.update(offset_untrimmed=r["untrimmed_signed"], chosen_code=r["chosen_code"],
                      offset_residual=r["residual"], trim_step=r["trim_step"])
         elif o.job.bench == "mc":
-            d.update(mc_dr_sigma_pct=r["dr_sigma_pct"], mc_off_mean=r["off_mean"], mc_off_sigma=r["off_sigma"])
+            d.update(mc_dr_sigma_pct=r["dr_sigma_pct"], mc_off_mean=r["off_mean"], mc_off_sigma=r["off_sigma"],
+                     mc_off_mean_plus_3sigma=r["offset_mean_plus_3sigma"],
+                     mc_trimmed_abs_max=r["trimmed_abs_max"])
         elif o.job.bench == "biquad":
             d.update(biquad_w0_err_pct=r["w0_err_pct"], biquad_q_err_pct=r["q_err_pct"],
                      biquad_f0=[w / (2 * math.pi) for w in r["w0"]])
+    # trim set once at 27 C and kept (docs/spec.md row 6: the drift is reported beside the row)
+    offs = {(o.job.corner, o.job.temp): o.result for o in outcomes if o.job.bench == "offset" and o.result}
+    for (corner, temp), r in offs.items():
+        ref = offs.get((corner, 27.0))
+        if ref is not None:
+            code = ref["chosen_code"]
+            fig[f"{corner}/{temp:g}C"]["offset_with_27C_code"] = max(abs(row[code]) for row in r["offset"])
     return fig
 
 
@@ -240,10 +268,12 @@ def markdown(rep: dict) -> str:
         L += ["", "## Failed simulations", ""]
         for f in rep["failures"]:
             L.append(f"- `{f['deck']}`: {f['error']}")
-    L += ["", "## Other figures (per condition)", "",
-          "| condition | R_max | R_min | f_C(R_max) | C_p | THD R_max / R_min [%] | offset untrimmed [mV] | code | "
-          "residual [mV] | MC dR/R sigma [%] | noise 1k-10M [uV rms] | biquad w0 / Q err [%] |",
-          "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    L += ["", "## Other figures (per condition; lists are V_C min / max, biquad over its V_C grid; all benches "
+          "but offset and mc run at the condition's best code)", "",
+          "| condition | R_max | R_min | f_C(R_max) | C_p | THD R_max / R_min [%] | nominal offset at mid code [mV] | "
+          "nominal best code | its residual [mV] | MC offset mean [mV] | MC offset sigma [mV] | MC trimmed max [mV] | "
+          "MC dR/R sigma [%] | noise 1k-10M [uV rms] | biquad w0 / Q err [%] |",
+          "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for c, d in rep["figures"].items():
         g = d.get
         def lst(x, s=1.0, f="{:.3g}"):
@@ -252,8 +282,14 @@ def markdown(rep: dict) -> str:
                  f"{_fmt(g('c_p_at_rmax'), 'F')} | {lst([g('thd_rmax'), g('thd_rmin')] if g('thd_rmax') is not None else None)} | "
                  f"{lst(g('offset_untrimmed'), 1e3)} | {g('chosen_code', '-')} | "
                  f"{_fmt(g('offset_residual', 0) * 1e3) if g('offset_residual') is not None else '-'} | "
+                 f"{lst(g('mc_off_mean'), 1e3)} | {lst(g('mc_off_sigma'), 1e3)} | {lst(g('mc_trimmed_abs_max'), 1e3)} | "
                  f"{lst(g('mc_dr_sigma_pct'))} | {lst(g('noise_int_1k_10M'), 1e6)} | "
                  f"{lst(g('biquad_w0_err_pct'), 1, '{:+.2f}')} / {lst(g('biquad_q_err_pct'), 1, '{:+.2f}')} |")
+    drift = {c: d["offset_with_27C_code"] for c, d in rep["figures"].items() if "offset_with_27C_code" in d}
+    if drift:
+        L += ["", "## Trim set at 27 C and kept (nominal cell): worst |offset| over V_C", "",
+              "| condition | offset [mV] |", "|---|---|"]
+        L += [f"| {c} | {v * 1e3:.3g} |" for c, v in drift.items()]
     L.append("")
     return "\n".join(L)
 

@@ -6,7 +6,9 @@
 {% endif %}
 .include {{ netlist }}
 .temp {{ temp }}
-.options num_threads=1
+* rshunt: 1 Tohm from every node to ground, so that the op of nodes behind an off trim switch converges
+*         without gmin stepping (1.65 pA at the terminal: below 1e-5 of a trim LSB)
+.options num_threads=1 rshunt=1e12
 {% if options %}
 .options {{ options }}
 {% endif %}

@@ -1,6 +1,6 @@
 {% include "benches/_head.j2" %}
 {% include "benches/_trim.j2" %}
-* c. Transient THD: sinusoidal current of amplitude v_pk / R_eq into the terminal, around its zero-current
+* c. Transient THD ({{ bench }}): sinusoidal current of amplitude v_pk / R_eq into the terminal, around its zero-current
 *    operating point. R_eq is measured first in this deck (AC at {{ f_req }} Hz, source Iac).
 Vamp amp 0 0
 Vfrq frq 0 1
