@@ -127,6 +127,15 @@ def verify(build_dir, kit_name, corners, temps, mc_runs, seed, jobs, view, quiet
         sys.exit(1)
 
 
+@main.command("views")
+@click.argument("build_dir", type=click.Path(path_type=Path))
+def views_cmd(build_dir):
+    """Symbol, LEF, Verilog-A (OpenVAF), CACE datasheet and datasheet of a verified build."""
+    from .views import make_views
+    made = make_views(build_dir, progress=lambda msg: click.echo(msg, err=True))
+    click.echo(f"wrote {made['datasheet']['markdown']} and {len(made) - 1} views under {build_dir}/views")
+
+
 @main.command("spec-evidence")
 @click.option("-o", "--output", type=click.Path(file_okay=False, path_type=Path), default=Path("docs"),
               show_default=True)
