@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 STAMP   := .venv/.trio-ohm-installed
 
-.PHONY: setup check-tools test test-all demo characterize clean
+.PHONY: setup check-tools test test-all demo characterize spec-evidence clean
 
 setup: $(STAMP) check-tools
 
@@ -32,8 +32,17 @@ test-all: setup
 characterize: setup
 	$(TRIO) kit characterize --kit sg13g2
 
+# The main job on the default design: size, build (netlists; layout once the layout stage lands), verify over
+# typ/fs/sf, -40..125 C and 40 Monte Carlo draws, then the views and the datasheet (build/gs/datasheet/).
 demo: setup
-	$(TRIO) size --kit sg13g2 --supply 3.3 --use gain-set -o build/gs
+	$(TRIO) size --kit sg13g2 --supply 3.3 --use gain-set -o build/gs-sizing
+	$(TRIO) build gain-set --pairs 2 -o build/gs
+	@# the datasheet is written even when a row fails; the failure is still the demo's exit status
+	$(TRIO) verify build/gs --corners typ,fs,sf --mc 40 --seed 11; status=$$?; \
+	  $(TRIO) views build/gs && exit $$status
+
+spec-evidence: setup
+	$(TRIO) spec-evidence -o docs
 
 clean:
 	rm -rf build

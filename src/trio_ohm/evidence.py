@@ -25,7 +25,7 @@ MC_RUNS, MC_SEED = 200, 11
 
 def _ctx(kit, data, nl: Path, corner, temp, code, vc=None, mismatch=False, **extra):
     return dict(model_lib=kit.model_lib, section=kit.section(corner, mismatch), corner=corner, temp=temp,
-                netlist=str(nl), supply=data["supply"], v_sg=data["v_sg"], vc=vc or data["vc"]["min"],
+                netlist=str(Path(nl).resolve()), supply=data["supply"], v_sg=data["v_sg"], vc=vc or data["vc"]["min"],
                 bits=data["trim"]["bits"], code=code, cell=data["cell"], **extra)
 
 

@@ -16,7 +16,7 @@ from .verilog_a import compile_osdi, fit_model, write_verilog_a
 
 
 def make_views(build: Path, progress=print) -> dict:
-    build = Path(build)
+    build = Path(build).resolve()
     if not (build / "build.json").exists():
         raise UsageError(f"{build} is not a trio-ohm build folder (no build.json); run trio-ohm build first")
     info = json.loads((build / "build.json").read_text())
