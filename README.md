@@ -24,6 +24,8 @@ Data moves one way; each stage has one module in `src/trio_ohm/` and one folder 
 | netlist | `netlist.py` | `netlist/` | simulation and LVS netlists of the cell and the pair |
 | layout, DRC/LVS | `layout/`, `checks.py` | `layout/` | GDS (not committed), DRC/LVS reports, PNG |
 | benches, verify | `benches.py`, `verify.py` | `benches/` | ngspice decks runnable by hand, results table |
+| extraction | `extract.py` | `extract/` | Magic C (and optional R) extraction in the schematic's port order |
+| views, datasheet | `views/` (one module per view) | `views/` | xschem symbol, LEF, Verilog-A + .osdi, CACE YAML, datasheet (Markdown, PNG, HTML) |
 
 Process facts (model library, corners, devices, layers, rules) live only in `src/trio_ohm/kits/`.
 The fixed spec is `docs/spec.md` (data: `src/trio_ohm/spec.yaml`).
@@ -32,8 +34,13 @@ The fixed spec is `docs/spec.md` (data: `src/trio_ohm/spec.yaml`).
     trio-ohm kit characterize --kit sg13g2          # regenerate kits/sg13g2_devices.json (about 10 s)
     trio-ohm size --kit sg13g2 --supply 3.3 --req 20k:30k --use gain-set [-o DIR] [--trim-bits B] [--m2-bulk iso|sub]
     trio-ohm spec-evidence                          # re-measure every spec row for the three variants (about 6 min)
-    trio-ohm build gain-set --pairs 2 -o build/gs
-    trio-ohm verify build/gs --corners typ,fs,sf --mc 40 --seed 11
+    trio-ohm build gain-set --pairs 2 -o build/gs   # sizing.json, netlists, build.json (layout: see docs/verification.md)
+    trio-ohm verify build/gs --corners typ,fs,sf --mc 40 --seed 11   # every bench, every spec row, PASS/FAIL
+    trio-ohm views build/gs                          # build/gs/views/ and build/gs/datasheet/datasheet.md
+
+`make demo` runs these four on gain-set (about a minute on 8 cores, a few on 2). Every bench deck stays in
+`build/gs/benches/<view>/<corner>_<temp>/` and runs by hand there with `ngspice -b <bench>.cir`; see
+docs/verification.md for what each bench measures.
 
 `trio-ohm size` answers in a few seconds: hand analysis of eqs. (5), (7), (8) and (17) on the characterized
 figures, then Newton steps on the kit's models by ngspice. It writes the device sizes, the V_C range, I_q,
@@ -59,5 +66,8 @@ measured by ngspice, bad-input handling. `make test-all` adds the slow ones (evi
 | `ngspice is not on PATH` | install ngspice 42 or newer (with OSDI) |
 | `ngspice failed: ... (deck: PATH)` | run `ngspice -b` on that deck from its folder; its `.log` is beside it |
 | `Not feasible as asked` (exit 1) | read the reason: it names the limit and the nearest request that fits |
+| `X is not a trio-ohm build folder` | point `verify` / `views` at the folder `trio-ohm build -o` wrote |
+| `magic is not on PATH`, `openvaf is not on PATH`, `xschem is not on PATH` | install the tool or fix PATH |
+| `verify` ends with `FAIL` (exit 1) | `verify/results.md` names the row, the worst condition and the margin |
 
 Add `--debug` before the command to see a traceback.
