@@ -58,7 +58,9 @@ def read_lyrdb(path: Path) -> dict:
     return out
 
 
-def run_drc(gds, topcell: str, run_dir, kit_name: str = "sg13g2", timeout: float = 1800) -> dict:
+def run_drc(gds, topcell: str, run_dir, kit_name: str = "sg13g2", timeout: float = 1800,
+            antenna: bool = False) -> dict:
+    """Full kit DRC deck (all tables, density included; antenna rules too when antenna=True)."""
     kit = get_kit(kit_name)
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -66,11 +68,11 @@ def run_drc(gds, topcell: str, run_dir, kit_name: str = "sg13g2", timeout: float
         old.unlink()
     script = kit.klayout_dir / "tech" / "drc" / "run_drc.py"
     cmd = [_python(), str(script), f"--path={Path(gds).resolve()}", f"--topcell={topcell}",
-           f"--run_dir={run_dir}"]
+           f"--run_dir={run_dir}"] + (["--antenna"] if antenna else [])
     rc, log, secs = _run(cmd, run_dir, kit, timeout)
     (run_dir / "trio_drc.log").write_text(log)
     dbs = sorted(run_dir.glob("*.lyrdb"))
-    if not dbs:
+    if rc not in (0, 1) or not dbs:
         raise ToolError(f"DRC produced no report database (exit {rc}); log {run_dir / 'trio_drc.log'}")
     items: dict[str, int] = {}
     for db in dbs:
@@ -88,6 +90,8 @@ def run_lvs(gds, netlist, topcell: str, run_dir, kit_name: str = "sg13g2", timeo
     kit = get_kit(kit_name)
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
+    for old in list(run_dir.glob("*.log")) + list(run_dir.glob("*.lvsdb")) + list(run_dir.glob("*_extracted.cir")):
+        old.unlink()
     script = kit.klayout_dir / "tech" / "lvs" / "run_lvs.py"
     cmd = [_python(), str(script), f"--layout={Path(gds).resolve()}", f"--netlist={Path(netlist).resolve()}",
            f"--topcell={topcell}", "--run_mode=deep", f"--run_dir={run_dir}"]

@@ -43,7 +43,16 @@ def _tiles(D, bound, tile, pitch, offset=(0.0, 0.0)):
 
 
 def _fit(tiles, allowed):
-    return tiles.inside(allowed)
+    """Tiles lying wholly inside allowed: AND them, keep the pieces that are still whole tiles
+    (tiles never touch each other, so a whole piece is a whole tile)."""
+    import klayout.db as db
+    sizes = {(b.width(), b.height()) for b in (p.bbox() for p in tiles.each())}
+    out = db.Region()
+    for p in (tiles & allowed).each():
+        b = p.bbox()
+        if p.is_box() and (b.width(), b.height()) in sizes:
+            out.insert(b)
+    return out
 
 
 def _fill_once(D, bbox, keepout, write=True):
@@ -65,18 +74,26 @@ def _fill_once(D, bbox, keepout, write=True):
     for k, d in A["away"].items():
         blk += _region(D, [k]).sized(_um(D, d))
     band = nwell.sized(_um(D, A["nwell_band"])) - nwell.sized(-_um(D, A["nwell_band"]))
-    allowed = base - blk - band
-    af = _fit(_tiles(D, inner, A["tile"], A["pitch"]), allowed)
-    new["activ_fill"] = af
-    # GatPoly filler: in the rows between Activ fill rows, away from Activ (incl. filler), out of NWell
+    a_allowed = base - blk - band
+    af = _fit(_tiles(D, inner, A["tile"], A["pitch"]), a_allowed)
+    # second Activ pass with small tiles in what is left (off the big tiles)
+    rest = a_allowed - af.sized(_um(D, A["small_away"]))
+    af_small = _fit(_tiles(D, inner, A["small"], A["small_pitch"]), rest)
+    new["activ_fill"] = af + af_small
+    # GatPoly filler: one strip across the middle of every big Activ tile, end caps beyond the tile
     G = F["gatpoly"]
     blk = db.Region()
     for k, d in G["away"].items():
         blk += _region(D, [k]).sized(_um(D, d))
-    blk += af.sized(_um(D, G["away"]["activ"]))
-    blk += nwell.sized(_um(D, G["no_nwell"]))
+    blk += nwell.sized(_um(D, G["nwell_band"])) - nwell.sized(-_um(D, G["nwell_band"]))
     allowed = base - blk
-    gf = _fit(_tiles(D, inner, G["tile"], A["pitch"], G["offset"]), allowed)
+    strips = db.Region()
+    ec, sh = _um(D, G["endcap"]), _um(D, G["strip_h"])
+    for p in af.each():
+        b = p.bbox()
+        yc = (b.bottom + b.top) // 2
+        strips.insert(db.Box(b.left - ec, yc - sh // 2, b.right + ec, yc + sh // 2))
+    gf = _fit(strips, allowed)
     new["gatpoly_fill"] = gf
     # Metal1..5 filler
     M = F["metal"]
@@ -112,7 +129,7 @@ def add_fill(D, core, keepout):
     F = T.FILL
     m = T.DENSITY_MARGIN
     frame = 0.0
-    for _ in range(60):
+    for _ in range(40):
         bbox = (core[0] - frame, core[1] - frame, core[2] + frame, core[3] + frame)
         dens, out = _fill_once(D, bbox, keepout, write=False)
         short = [k for k, (lo, hi) in T.DENSITY.items() if dens[k] < lo + m]

@@ -40,10 +40,15 @@ def load_pcells():
         for p in T.pycell_paths():
             if str(p) not in sys.path:
                 sys.path.insert(0, str(p))
-        import io
         import contextlib
-        with contextlib.redirect_stdout(io.StringIO()):
-            import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+        import fcntl
+        import io
+        import tempfile
+        # the kit's pycell loader writes fixed-name files in /tmp: serialize concurrent imports
+        with open(Path(tempfile.gettempdir()) / "trio_ohm_pycell.lock", "w") as lk:
+            fcntl.flock(lk, fcntl.LOCK_EX)
+            with contextlib.redirect_stdout(io.StringIO()):
+                import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
         lib = db.Library.library_by_name(T.PCELL_LIB)
     if lib is None:
         from ..errors import ToolError
@@ -62,8 +67,7 @@ class Placed:
     unit: Unit
     x0: float          # activ left
     act: tuple         # activ box (x0,y0,x1,y1)
-    s: tuple           # S strip box
-    d: tuple           # D strip box
+    strips: list       # S/D strip boxes, left to right (even index = S, odd = D)
     gate: tuple        # gate poly box
     bbox: tuple
 
@@ -116,10 +120,10 @@ class Drawer:
             r = db.Region(c.begin_shapes_rec(self.li(key)))
             return sorted([(b.left * d, b.bottom * d, b.right * d, b.top * d) for b in (p.bbox() for p in r.each())])
         act = db.Region(c.begin_shapes_rec(self.li("activ"))).bbox()
-        pins = boxes(T.PCELL_SD_PIN)
+        strips = boxes(T.PCELL_SD_STRIPS)       # S/D contact strips left to right: S, D, S, D ...
         gate = db.Region(c.begin_shapes_rec(self.li("gatpoly"))).bbox()
         bb = c.dbbox()
-        return {"act": (act.left * d, act.bottom * d, act.right * d, act.top * d), "s": pins[0], "d": pins[-1],
+        return {"act": (act.left * d, act.bottom * d, act.right * d, act.top * d), "strips": strips,
                 "gate": (gate.left * d, gate.bottom * d, gate.right * d, gate.top * d),
                 "bbox": (bb.left, bb.bottom, bb.right, bb.top)}
 
@@ -144,43 +148,50 @@ class CellBuilder:
     def dev_cell(self, u: Unit):
         d = self.sz["devices"][u.dev]
         kind = "nmos" if d["model"] == self.kit_nmos else "pmos"
-        return self.D.pcell(kind, T.pcell_params(d["w"], d["l"], int(d.get("ng", 1))))
+        ng = int(d.get("ng", 1))
+        if u.fingers > 1:   # fingers units of (w, ng) in parallel = one device of fingers*w, fingers*ng
+            wd, _ = T.drawn_wl(d["w"], d["l"], ng)
+            return self.D.pcell(kind, T.pcell_params(wd * u.fingers, d["l"], ng * u.fingers))
+        return self.D.pcell(kind, T.pcell_params(d["w"], d["l"], ng))
 
     @property
     def kit_nmos(self):
         from ..kits.sg13g2 import KIT
         return KIT.nmos.model
 
-    def row(self, units, y0, x0=0.0):
+    def row(self, units, y0, x0=0.0, split=None, split_gap=0.0):
         """Place units left to right with Activ bottoms at y0."""
         R = T.R
         placed = []
         x = x0
         prev_right = None
-        for u in units:
+        for k, u in enumerate(units):
             c, g = self.dev_cell(u)
             ax0 = g["act"][0]
             # leave dev_gap between Activ boxes, but also keep PCell outlines (wells/TGO) apart-or-merged
             if prev_right is None:
                 xa = x - g["bbox"][0]
             else:
-                xa = prev_right + R["dev_gap"] - ax0
+                xa = prev_right + (split_gap if k == split else R["dev_gap"]) - ax0
             xa = _g(xa)
             self.D.place(c, xa, y0 - g["act"][1])
             dy = y0 - g["act"][1]
-            placed.append(Placed(u, xa, _mv(g["act"], xa, dy), _mv(g["s"], xa, dy), _mv(g["d"], xa, dy),
+            placed.append(Placed(u, xa, _mv(g["act"], xa, dy), [_mv(b, xa, dy) for b in g["strips"]],
                                  _mv(g["gate"], xa, dy), _mv(g["bbox"], xa, dy)))
             prev_right = xa + g["act"][2]
         return placed
 
-    def block(self, units, y_base, bottom_nets, top_nets):
-        """A row with its S/D channel below and gate channel above. y_base = block bottom.
-        Returns (placed, top_y)."""
+    def block(self, units, y_base, bottom_nets, top_nets, x0=0.0, split=None, split_gap=0.0,
+              flip_units=None, flip_nets=None, flip_gates=None):
+        """A row with its S/D channel below and its gate channel above; y_base = block bottom.
+        With flip_units, a second row sits above the gate channel with its gate heads facing down
+        (it shares the gate channel: its own gate tracks flip_gates above the first row's, so stubs from
+        below and from above never meet) and its own S/D channel above it. Returns (placed, top_y)."""
         R = T.R
         nb, nt = len(bottom_nets), len(top_nets)
-        y_row = y_base + 0.5 + R["track_w"] / 2 + (nb - 1) * R["track_pitch"] + R["row_to_track"]
+        y_row = y_base + R["block_margin"] + R["track_w"] / 2 + (nb - 1) * R["track_pitch"] + R["row_to_track"]
         y_row = _g(y_row)
-        placed = self.row(units, y_row)
+        placed = self.row(units, y_row, x0, split, split_gap)
         wmax = max(p.act[3] for p in placed) - y_row
         bt = {}
         for i, n in enumerate(bottom_nets):
@@ -191,34 +202,72 @@ class CellBuilder:
         for i, n in enumerate(top_nets):
             t = Track(n, _g(y_t0 + i * R["track_pitch"]))
             self.tracks.append(t); tt[n] = t
-        top_y = (y_t0 + (nt - 1) * R["track_pitch"] if nt else y_row + wmax + R["poly_head"]) + R["track_w"] / 2 + 0.5
+        y_tl = y_t0 + (nt - 1) * R["track_pitch"] if nt else y_row + wmax + R["poly_head"]
+        top_y = y_tl + R["track_w"] / 2 + R["block_margin"]
+        self._wire_row(placed, bt, tt, up=True)
+        self._tgo_and_record(placed, y_row, wmax, True, y_base, top_y)
+        if flip_units:
+            gt2 = {}
+            for i, n in enumerate(flip_gates):
+                t = Track(n, _g(y_tl + (i + 1) * R["track_pitch"]))
+                self.tracks.append(t); gt2[n] = t
+            y_tl += len(flip_gates) * R["track_pitch"]
+            y_row2 = _g(y_tl + R["row_to_track"] + R["poly_head"])
+            placed2 = self.row(flip_units, y_row2, x0)
+            wmax2 = max(p.act[3] for p in placed2) - y_row2
+            st = {}
+            y_s0 = y_row2 + wmax2 + R["row_to_track"]
+            for i, n in enumerate(flip_nets):
+                t = Track(n, _g(y_s0 + i * R["track_pitch"]))
+                self.tracks.append(t); st[n] = t
+            top2 = y_s0 + (len(flip_nets) - 1) * R["track_pitch"] + R["track_w"] / 2 + R["block_margin"]
+            self._wire_row(placed2, st, gt2, up=False)
+            self._tgo_and_record(placed2, y_row2, wmax2, False, top_y - R["block_margin"], top2)
+            placed = placed + placed2
+            top_y = top2
+        return placed, top_y
+
+    def _wire_row(self, placed, sd_tracks, gate_tracks, up: bool):
+        """S/D stubs to the S/D channel (below when up, above otherwise); gate head + contact on the
+        other side of the Activ and an M1 stub to the gate channel."""
+        R = T.R
         D = self.D
         for p in placed:
-            # S/D stubs down to the S/D tracks
-            for strip, net in ((p.s, p.unit.s), (p.d, p.unit.d)):
+            for k, strip in enumerate(p.strips):
+                net = p.unit.s if k % 2 == 0 else p.unit.d
                 xc = (strip[0] + strip[2]) / 2
-                t = bt[net]
-                D.rect("metal1", xc - R["stub_w"] / 2, t.y, xc + R["stub_w"] / 2, strip[3])
+                t = sd_tracks[net]
+                D.rect("metal1", xc - R["stub_w"] / 2, t.y, xc + R["stub_w"] / 2, strip[3] if up else strip[1])
                 self._via1(t, xc)
-            # gate: poly head above the Activ, one contact, M1 stub up to the gate track
             gx0, gx1 = p.gate[0], p.gate[2]
-            at = p.act[3]
-            D.rect("gatpoly", gx0, at, gx1, at + R["poly_head"])
             xc = _g((gx0 + gx1) / 2)
-            cy = at + R["cnt_poly_to_act"]
             cw = R["cnt_w"]
-            D.rect("cont", xc - cw / 2, cy, xc + cw / 2, cy + cw)
             e = R["m1_cnt_enc"]
+            if up:   # head above the gate ends (bridges the fingers when ng > 1)
+                at = p.act[3]
+                D.rect("gatpoly", gx0, p.gate[3], gx1, at + R["poly_head"])
+                cy = at + R["cnt_poly_to_act"]
+            else:    # head below the Activ
+                ab = p.act[1]
+                D.rect("gatpoly", gx0, ab - R["poly_head"], gx1, p.gate[1])
+                cy = ab - R["cnt_poly_to_act"] - cw
+            D.rect("cont", xc - cw / 2, cy, xc + cw / 2, cy + cw)
             D.rect("metal1", xc - cw / 2 - e, cy - e, xc + cw / 2 + e, cy + cw + e)
-            t = tt[p.unit.g]
+            t = gate_tracks[p.unit.g]
             D.rect("metal1", xc - R["stub_w"] / 2, cy, xc + R["stub_w"] / 2, t.y)
             self._via1(t, xc)
-        # one ThickGateOx over the whole row (the PCells draw one each)
+
+    def _tgo_and_record(self, placed, y_row, wmax, up, y0, y1):
+        """One ThickGateOx over the whole row incl. the gate heads (the PCells draw one each)."""
+        R = T.R
         bx0 = min(p.bbox[0] for p in placed); bx1 = max(p.bbox[2] for p in placed)
         by0 = min(p.bbox[1] for p in placed); by1 = max(p.bbox[3] for p in placed)
-        D.rect("tgo", bx0, by0, bx1, max(by1, y_row + wmax + R["poly_head"] + T.R["tgo_enc"]))
-        self.blocks.append({"placed": placed, "bbox": (bx0, by0, bx1, by1), "y0": y_base, "y1": top_y})
-        return placed, top_y
+        if up:
+            by1 = max(by1, y_row + wmax + R["poly_head"] + R["tgo_enc"])
+        else:
+            by0 = min(by0, y_row - R["poly_head"] - R["tgo_enc"])
+        self.D.rect("tgo", bx0, by0, bx1, by1)
+        self.blocks.append({"placed": placed, "bbox": (bx0, by0, bx1, by1), "y0": y0, "y1": y1})
 
     def _via1(self, t: Track, xc):
         R = T.R
@@ -230,11 +279,11 @@ class CellBuilder:
         t.vias.append(xc)
 
     # ---------------------------------------------------------------- rings
-    def ring(self, box, kind: str, net: str):
+    def ring(self, box, kind: str, net: str, w: float | None = None):
         """Tap ring (Activ+Cont+M1) just outside box; kind 'ptap' (pSD, in PWell) or 'ntap'."""
         R = T.R
         D = self.D
-        w = R["tap_w"]
+        w = R["tap_w"] if w is None else w
         x0, y0, x1, y1 = box
         ox0, oy0, ox1, oy1 = x0 - w, y0 - w, x1 + w, y1 + w
         for (a, b, c, d) in ((ox0, oy0, ox1, y0), (ox0, y1, ox1, oy1), (ox0, y0, x0, y1), (x1, y0, ox1, y1)):
@@ -252,70 +301,116 @@ class CellBuilder:
         def line(xa, ya, xb, yb):
             n = int(((xb - xa) + (yb - ya)) / pitch)
             for i in range(n):
-                cx = xa + (xb - xa) * (i + 0.5) / n
-                cy = ya + (yb - ya) * (i + 0.5) / n
+                cx = _g(xa + (xb - xa) * (i + 0.5) / n)
+                cy = _g(ya + (yb - ya) * (i + 0.5) / n)
                 D.rect("cont", cx - cw / 2, cy - cw / 2, cx + cw / 2, cy + cw / 2)
-        line(ox0 + m + 0.3, oy0 + m, ox1 - m - 0.3, oy0 + m)
-        line(ox0 + m + 0.3, oy1 - m, ox1 - m - 0.3, oy1 - m)
-        line(ox0 + m, oy0 + m + 0.6, ox0 + m, oy1 - m - 0.6)
-        line(ox1 - m, oy0 + m + 0.6, ox1 - m, oy1 - m - 0.6)
+        ci = R["ring_cnt_inset"]
+        line(ox0 + m + ci, oy0 + m, ox1 - m - ci, oy0 + m)
+        line(ox0 + m + ci, oy1 - m, ox1 - m - ci, oy1 - m)
+        line(ox0 + m, oy0 + m + 2 * ci, ox0 + m, oy1 - m - 2 * ci)
+        line(ox1 - m, oy0 + m + 2 * ci, ox1 - m, oy1 - m - 2 * ci)
         return (ox0, oy0, ox1, oy1)
 
     # ---------------------------------------------------------------- build
+    def _order(self, nets):
+        """Channel order: the matched node (in) nearest the row, then DAC, trim, supplies."""
+        def key(n):
+            for i, p in enumerate(("in", "gt", "ts", "tn", "vc", "sg", "nr", "vdd", "vss")):
+                if n.startswith(p):
+                    return (i, n)
+            return (99, n)
+        return sorted(set(nets), key=key)
+
+    def _nets(self, units):
+        bot = self._order([u.s for u in units] + [u.d for u in units])
+        top = self._order([u.g for u in units])
+        return bot, top
+
     def build(self):
         R = T.R
         P = self.plan
-        bits = int(self.sz["trim"]["bits"])
-        nets = P.cells
-        ins = [n["in"] for n in nets]
-        ts = [n[f"ts{i}"] for n in nets for i in range(bits)]
-        tn = [n[f"tn{i}"] for n in nets for i in range(bits)]
-        sub = "sg" if P.iso else "vss"
         # NMOS region
         y = 0.0
-        nbot = ins + ["sg", "vss"]
-        ntop = ["vc"] + ins + ["vss"]
-        self.nmos_placed, ytop_n = self.block(P.nrow, y, nbot, ntop)
+        if P.iso:
+            # M2 group (dummy, M2 units, dummy) in an isolated p-well: ptap ring (sg) inside an NWell
+            # ring (ntap, vdd) over nBuLay; the M3 group stays in the substrate (vss)
+            k = next(i for i, u in enumerate(P.nrow) if u.dev == "m2" and u.dummy and i > 0) + 1
+            ws = self._iso_width()
+            bot, top = self._nets(P.nrow)
+            bot = self._order(bot + ["vdd"])
+            self.nmos_placed, ytop_n = self.block(P.nrow, ws, bot, top, x0=ws, split=k, split_gap=2 * ws)
+            ytop_n += ws
+            self._iso_rings(self.blocks[-1], k, ws)
+        else:
+            self.nmos_placed, ytop_n = self.block(P.nrow, y, *self._nets(P.nrow))
         nblock = len(self.blocks) - 1
-        # PMOS region: switch row, then PMOS rows
+        # PMOS region: switch rows, then PMOS rows; an ntap tie strip between blocks (latch-up LU.a)
         y_p = ytop_n + 2 * R["ring_gap"] + 2 * R["tap_w"] + R["nw_to_ptap"] + 2 * R["nw_enc_ntap"]
-        self.sw_placed, yy = self.block(P.swrow, y_p, ts + ["vdd"], tn)
-        self.p_placed = []
-        for row in P.prows:
-            placed, yy = self.block(row, yy, ins + ts + ["vdd"], ["sg", "vdd"])
-            self.p_placed += placed
+        yy = y_p
+        self.ties = []
+        rows = list(P.swrow) + list(P.prows)
+        groups = [rows[i:i + 2] for i in range(0, len(rows), 2)]   # pairs share one gate channel
+        for k, grp in enumerate(groups):
+            bot, top = self._nets(grp[0])
+            if len(grp) == 2:
+                top2, gates2 = self._nets(grp[1])
+                placed, yy = self.block(grp[0], yy, bot, top, flip_units=grp[1], flip_nets=top2,
+                                        flip_gates=gates2)
+            else:
+                placed, yy = self.block(grp[0], yy, bot, top)
+            if k < len(groups) - 1:
+                self.ties.append(yy + R["ring_gap"] - R["block_margin"])
+                yy += 2 * R["ring_gap"] + R["tap_w"] - 2 * R["block_margin"]
         # x extents
-        xl = min(b["bbox"][0] for b in self.blocks) - 0.5
-        xr = max(b["bbox"][2] for b in self.blocks) + 0.5
+        xl = min(b["bbox"][0] for b in self.blocks) - R["block_margin"]
+        xr = max(b["bbox"][2] for b in self.blocks) + R["block_margin"]
         # spines: nets with tracks in more than one channel
         by_net = {}
         for t in self.tracks:
             by_net.setdefault(t.net, []).append(t)
         spine_nets = [n for n in by_net if len(by_net[n]) > 1]
         self.spines = {}
-        x = xr + 0.5
+        x = xr + R["block_margin"]
         for n in spine_nets:
             self.spines[n] = _g(x + R["track_w"] / 2)
             x += R["track_pitch"]
-        xr2 = x + 0.5
+        xr2 = x + R["block_margin"]
         # inner boxes
-        nbox = (xl, self.blocks[nblock]["y0"], xr2, ytop_n)
+        if P.iso:
+            xl = min(xl, 0.0)
+        nbox = (xl, 0.0 if P.iso else self.blocks[nblock]["y0"], xr2, ytop_n)
         pbox = (xl, y_p, xr2, yy)
         g = R["ring_gap"]
         self.nring = self.ring((nbox[0] - g, nbox[1] - g, nbox[2] + g, nbox[3] + g), "ptap", "vss")
         self.pring = self.ring((pbox[0] - g, pbox[1] - g, pbox[2] + g, pbox[3] + g), "ntap", "vdd")
+        for yt in self.ties:     # tie strips across the PMOS region, merged with the ring sides
+            x0, x1 = self.pring[0], self.pring[2]
+            yt = _g(yt)
+            self.D.rect("activ", x0, yt, x1, yt + R["tap_w"])
+            self.D.rect("metal1", x0, yt, x1, yt + R["tap_w"])
+            cw, pitch = R["cnt_w"], R["cnt_w"] + R["cnt_s"]
+            ci = R["ring_cnt_inset"]
+            n = int((x1 - x0 - 2 * R["tap_w"] - 2 * ci) / pitch)
+            for i in range(n):
+                cx = _g(x0 + R["tap_w"] + ci + (i + 0.5) * (x1 - x0 - 2 * R["tap_w"] - 2 * ci) / n)
+                cy = _g(yt + R["tap_w"] / 2)
+                self.D.rect("cont", cx - cw / 2, cy - cw / 2, cx + cw / 2, cy + cw / 2)
         e = R["nw_enc_ntap"]
         self.nwell = (self.pring[0] - e, self.pring[1] - e, self.pring[2] + e, self.pring[3] + e)
         self.D.rect("nwell", *self.nwell)
         # tracks: M2 from the left end of the region to the spine (or last via)
         h = R["track_w"] / 2
         for t in self.tracks:
-            x0 = min(t.x0, xl + 0.3)
+            x0 = min(t.x0, xl + R["ring_cnt_inset"])
             x1 = max(t.x1, self.spines.get(t.net, t.x1 - h) + h)
-            in_n = t.y < ytop_n + 0.1
+            in_n = t.y < ytop_n
+            rg = None
             if (t.net == "vss" and in_n) or (t.net == "vdd" and not in_n):
                 rg = self.nring if in_n else self.pring
-                xv = rg[0] + R["tap_w"] / 2
+            elif P.iso and in_n and t.net in ("sg", "vdd") and t.y < self.iso_outer[3]:
+                rg = self.isoptap if t.net == "sg" else self.isonw
+            if rg is not None:
+                xv = _g(rg[0] + (self.iso_tw if rg is getattr(self, "isonw", None) else R["tap_w"]) / 2)
                 x0 = xv - h
                 self._via_only(xv, t.y)
             t.x0, t.x1 = x0, x1
@@ -326,13 +421,13 @@ class CellBuilder:
             for yv in ys:
                 hv = R["via_w"] / 2
                 self.D.rect("via2", xs - hv, yv - hv, xs + hv, yv + hv)
-        # pin labels on the M2 tracks (kit LVS reads labels(10, 25)); left end of the first track
+        # pin labels on the M2 tracks (Metal2 text layer, read by the kit LVS); left end of the first track
         self.pins = {}
         for pn in P.pins:
             t = by_net[pn][0]
-            px, py = _g(t.x0 + 0.2), t.y
+            px, py = _g(t.x0 + R["pin_len"] / 2), t.y
             self.D.text(T.PIN_TEXT["metal2"], pn, px, py)
-            self.D.rect("metal2_pin", t.x0, t.y - h, t.x0 + 0.4, t.y + h)
+            self.D.rect("metal2_pin", t.x0, t.y - h, t.x0 + R["pin_len"], t.y + h)
             self.pins[pn] = (px, py)
         # keep-out for fill: the matched rows (+ keep-out distance)
         k = T.FILL["keepout"]
@@ -342,6 +437,36 @@ class CellBuilder:
                 self.keepout.append((x0 - k, y0 - k, x1 + k, y1 + k))
         self.core = (self.nring[0], self.nring[1], self.pring[2], self.nwell[3])
         self.core = (min(self.nring[0], self.nwell[0]), self.nring[1], max(self.nring[2], self.nwell[2]), self.nwell[3])
+
+    def _iso_width(self):
+        R = T.R
+        return R["ring_gap"] + R["tap_w"] + R["iso_ptap_to_nw"] + R["nw_ring_w"] + R["nw_to_ptap"]
+
+    def _iso_rings(self, blk, k, ws):
+        R = T.R
+        D = self.D
+        pl = blk["placed"][:k]
+        x0 = min(p.bbox[0] for p in pl) - R["iso_dev_margin"]
+        x1 = max(p.bbox[2] for p in pl) + R["iso_dev_margin"]
+        y0, y1 = blk["y0"], blk["y1"]
+        g = R["ring_gap"]
+        o = R["iso_ring_pull"]
+        inner = self.ring((x0 - g, y0 - g + o, x1 + g, y1 + g - o), "ptap", "sg")
+        e = R["iso_ptap_to_nw"]
+        nwi = (inner[0] - e, inner[1] - e, inner[2] + e, inner[3] + e)
+        w = R["nw_ring_w"]
+        nwo = (nwi[0] - w, nwi[1] - w, nwi[2] + w, nwi[3] + w)
+        for (a, b, c, d) in ((nwo[0], nwo[1], nwo[2], nwi[1]), (nwo[0], nwi[3], nwo[2], nwo[3]),
+                             (nwo[0], nwi[1], nwi[0], nwi[3]), (nwi[2], nwi[1], nwo[2], nwi[3])):
+            D.rect("nwell", a, b, c, d)
+        m = R["nbl_in_nw"]
+        D.rect("nbulay", nwo[0] + m, nwo[1] + m, nwo[2] - m, nwo[3] - m)
+        # ntap ring in the middle of the NWell ring
+        tw = self.iso_tw = w - 2 * R["nw_enc_ntap"]
+        c = (w - tw) / 2
+        self.isonw = self.ring((nwi[0] - c, nwi[1] - c, nwi[2] + c, nwi[3] + c), "ntap", "vdd", tw)
+        self.isoptap = inner
+        self.iso_outer = nwo
 
     def _via_only(self, xv, yv):
         R = T.R
@@ -361,9 +486,14 @@ def draw_cell(sizing: dict, out_gds: Path, pair: bool = False, fill: bool = True
         bbox, info = add_fill(b.D, b.core, b.keepout)
     x0, y0, x1, y1 = bbox
     b.D.rect("prboundary", x0, y0, x1, y1)
+    rounded = {}
+    for k, d in sizing["devices"].items():
+        wd, ld = T.drawn_wl(d["w"], d["l"], int(d.get("ng", 1)))
+        if abs(wd - d["w"]) > 1e-13 or abs(ld - d["l"]) > 1e-13:
+            rounded[k] = {"w": wd, "l": ld}
     out_gds.parent.mkdir(parents=True, exist_ok=True)
     b.D.ly.write(str(out_gds))
     return {"cell": b.plan.cell, "gds": str(out_gds), "area_um2": round((x1 - x0) * (y1 - y0), 2),
             "bbox_um": [round(v, 3) for v in bbox], "core_bbox_um": [round(v, 3) for v in b.core],
             "pins": b.pins, "style": b.plan.style, "dummies": dummy_counts(b.plan),
-            "pmos_rows": len(b.plan.prows), "fill": info}
+            "pmos_rows": len(b.plan.prows), "fill": info, "rounded_to_grid": rounded}

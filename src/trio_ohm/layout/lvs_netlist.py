@@ -1,11 +1,12 @@
 """The reference netlist for the kit LVS (M prefix devices, dummies as drawn), from sizing.json.
 
-Connectivity follows docs/interfaces.md: M1, MT<i> (m=2**i), MS<i> (m=2**i), M2, M3, and the dummies
+Connectivity follows docs/interfaces.md: M1, MNR, MR, MT<i> (m=2**i), MS<i> (m=2**i), M2, M3, and the dummies
 the layout draws (counts from the shared placement plan). The drawn guard rings are plain taps
 (no ptap1/ntap1 recognition label), so the extraction produces no tap devices and none are listed.
 """
 from __future__ import annotations
 
+from ..kits.sg13g2_layout import drawn_wl
 from ..spice import render
 from .plan import dummy_counts, make_plan
 
@@ -22,15 +23,25 @@ def lvs_netlist(sizing: dict, pair: bool = False) -> str:
 
     def D(name, key, d, g, s, b, m=1):
         x = dev[key]
-        return {"name": name, "d": d, "g": g, "s": s, "b": b, "model": x["model"], "w": _um(x["w"]),
-                "l": _um(x["l"]), "ng": int(x.get("ng", 1)), "m": int(m)}
+        wd, ld = drawn_wl(x["w"], x["l"], int(x.get("ng", 1)))
+        return {"name": name, "d": d, "g": g, "s": s, "b": b, "model": x["model"], "w": _um(wd),
+                "l": _um(ld), "ng": int(x.get("ng", 1)), "m": int(m)}
     devices = []
     tags = ["A", "B"] if pair else [""]
     for c, n in enumerate(plan.cells):
         t = tags[c]
         devices.append(D(f"M1{t}", "m1", n["in"], "sg", "vdd", "vdd", dev["m1"].get("m", 1)))
+        if "mnr" in dev:
+            ns = int(dev["mnr"].get("ns", 1))
+            for k in range(ns):
+                lo = "vss" if k == 0 else f"{n['nr']}{k}"
+                hi = n["gt"] if k == ns - 1 else f"{n['nr']}{k + 1}"
+                devices.append(D(f"MNR{t}" + (str(k) if ns > 1 else ""), "mnr", hi, "sg", lo, "vss",
+                                 dev["mnr"].get("m", 1)))
+        if "mr" in dev:
+            devices.append(D(f"MR{t}", "mr", n["gt"], n["gt"], "vdd", "vdd", dev["mr"].get("m", 1)))
         for i in range(bits):
-            devices.append(D(f"MT{t}{i}", "m1_trim", n["in"], "sg", n[f"ts{i}"], "vdd", 2 ** i))
+            devices.append(D(f"MT{t}{i}", "m1_trim", n["in"], n["gt"], n[f"ts{i}"], "vdd", 2 ** i))
             devices.append(D(f"MS{t}{i}", "sw", n[f"ts{i}"], n[f"tn{i}"], "vdd", "vdd", 2 ** i))
         devices.append(D(f"M2{t}", "m2", n["in"], "vc", "sg", "sg" if iso else "vss", dev["m2"].get("m", 1)))
         devices.append(D(f"M3{t}", "m3", n["in"], n["in"], "vss", "vss", dev["m3"].get("m", 1)))

@@ -19,6 +19,7 @@ class Unit:
     b: str
     matched: bool = True  # fill is kept clear of matched units
     dummy: bool = False
+    fingers: int = 1      # >1: 'fingers' units drawn as ONE multi-finger PCell (parallel, shared S/D)
 
 
 @dataclass
@@ -27,14 +28,18 @@ class Plan:
     pins: list
     nrow: list                      # NMOS row units
     prows: list                     # PMOS rows (M1 + trim + dummies), bottom to top
-    swrow: list                     # switch row
+    swrow: list                     # switch rows (list of rows)
     iso: bool
     cells: list = field(default_factory=list)   # per-cell net maps (one or two)
     style: str = ""
 
 
+SW_MAX_FINGERS = 32        # switch units merged into one multi-finger PCell (ng = units x ng of one unit)
+
+
 def cell_nets(bits: int, suffix: str = "") -> dict:
-    n = {"in": "in" + suffix, "vc": "vc", "sg": "sg", "vdd": "vdd", "vss": "vss"}
+    n = {"in": "in" + suffix, "vc": "vc", "sg": "sg", "vdd": "vdd", "vss": "vss", "gt": "gt" + suffix,
+         "nr": "nr" + suffix}
     for i in range(bits):
         n[f"tn{i}"] = f"tn{suffix}{i}"
         n[f"ts{i}"] = f"ts{suffix}{i}"
@@ -96,7 +101,8 @@ def make_plan(sizing: dict, pair: bool = False, max_prow_units: int | None = Non
                     core.append(nunit(k, c, w, cnt[(c, w)])); cnt[(c, w)] += 1
         style = "pair: A2 B3 B2 A3 (mirrored per unit) common centroid of both cells, dummies at both ends"
     if iso:
-        style += "; iso: M2 (+ its dummies) in an isolated p-well beside M3"
+        style = ("iso: M2 units (dummy at both ends) in an isolated p-well (ptap ring sg, NWell/ntap ring vdd "
+                 "over nBuLay) beside M3 units (dummy at both ends) in the substrate; M2/M3 cannot interdigitate")
     nd = int(sizing.get("dummies", {}).get("n", 2))
     dn = "sg" if iso else "vss"
 
@@ -111,31 +117,56 @@ def make_plan(sizing: dict, pair: bool = False, max_prow_units: int | None = Non
         nl = nd // 2
         nrow = [ndum(i, dn) for i in range(nl)] + core + [ndum(i, dn) for i in range(nl, max(nd, 2))] \
             if nd >= 2 else core
-    # ---- PMOS: M1 units in the centre, trim units spread left/right by bit (biggest first)
+    # ---- MNR (DAC reference sink): at the right end of the NMOS row, outside the dummies
+    for c in range(len(nets)):
+        n = nets[c]
+        tag = sfx[c].upper() if pair else ""
+        ns = int(dev["mnr"].get("ns", 1)) if "mnr" in dev else 0
+        for k in range(ns):
+            lo = n["vss"] if k == 0 else f"{n['nr']}{k}"
+            hi = n["gt"] if k == ns - 1 else f"{n['nr']}{k + 1}"
+            for j in range(int(dev["mnr"].get("m", 1))):
+                nrow.append(Unit(f"MNR{tag}{k}_{j}", "mnr", lo, "sg", hi, "vss", matched=False))
+    # ---- PMOS: M1 units in the centre, MR and trim units spread left/right by bit (biggest first)
     trims = []
     for i in reversed(range(bits)):
         for j in range(2 ** i):
             for c in range(len(nets)):
                 n = nets[c]
                 tag = sfx[c].upper() if pair else ""
-                trims.append(Unit(f"MT{tag}{i}_{j}", "m1_trim", n[f"ts{i}"], "sg", n["in"], "vdd"))
+                trims.append(Unit(f"MT{tag}{i}_{j}", "m1_trim", n[f"ts{i}"], n["gt"], n["in"], "vdd"))
+    mrs = []
+    if "mr" in dev:
+        for j in range(int(dev["mr"].get("m", 1))):
+            for c in range(len(nets)):
+                n = nets[c]
+                tag = sfx[c].upper() if pair else ""
+                mrs.append(Unit(f"MR{tag}_{j}", "mr", "vdd", n["gt"], n["gt"], "vdd"))
     m1s = []
     for j in range(m1m):
         for c in range(len(nets)):
             tag = sfx[c].upper() if pair else ""
             m1s.append(Unit(f"M1{tag}_{j}", "m1", "vdd", "sg", nets[c]["in"], "vdd"))
+    ml, mr_ = _sym_split(mrs)
     left, right = _sym_split(trims)
-    seq = left[::-1] + m1s + right
-    nrows = 1
-    if max_prow_units is None:
-        max_prow_units = max(6, len(core) * 2)
-    nrows = max(1, math.ceil(len(seq) / max_prow_units))
+    seq = left[::-1] + ml[::-1] + m1s + mr_ + right
+
+    def uw(u):   # rough unit pitch [um] for row splitting (L + S/D + gap)
+        ng = int(dev[u.dev].get("ng", 1)) * u.fingers
+        return ng * (dev[u.dev]["l"] * 1e6 + 0.6) + 1.1
+    ndp = int(sizing.get("dummies", {}).get("p", 2))
+    tot = sum(uw(u) for u in seq)
+    row_h = 3.0 + 0.9 * (bits + 5)
+    nrows = max(1, round(math.sqrt(tot / row_h / 1.5)))
+    if max_prow_units is not None:
+        nrows = max(nrows, math.ceil(len(seq) / max_prow_units))
     per = math.ceil(len(seq) / nrows)
     prows = []
-    ndp = int(sizing.get("dummies", {}).get("p", 2))
     dcount = 0
     for r in range(nrows):
         chunk = seq[r * per:(r + 1) * per]
+        if not chunk:
+            continue
         row = []
         for _ in range(max(1, ndp // 2)):
             row.append(Unit(f"MDP{dcount}", "m1", "vdd", "vdd", "vdd", "vdd", dummy=True)); dcount += 1
@@ -143,14 +174,29 @@ def make_plan(sizing: dict, pair: bool = False, max_prow_units: int | None = Non
         for _ in range(max(1, ndp - ndp // 2)):
             row.append(Unit(f"MDP{dcount}", "m1", "vdd", "vdd", "vdd", "vdd", dummy=True)); dcount += 1
         prows.append(row)
+    row_w = max(sum(uw(u) for u in r) for r in prows)
     sw = []
     for i in range(bits):
         for c in range(len(nets)):
             n = nets[c]
             tag = sfx[c].upper() if pair else ""
-            for j in range(2 ** i):
-                sw.append(Unit(f"MS{tag}{i}_{j}", "sw", "vdd", n[f"tn{i}"], n[f"ts{i}"], "vdd", matched=False))
-    return Plan(cell, pins, nrow, prows, sw, iso, nets, style)
+            # the 2**i switch units of bit i: multi-finger devices of up to SW_MAX_FINGERS units each
+            left_units = 2 ** i
+            j = 0
+            while left_units > 0:
+                f = min(left_units, SW_MAX_FINGERS)
+                sw.append(Unit(f"MS{tag}{i}_{j}", "sw", "vdd", n[f"tn{i}"], n[f"ts{i}"], "vdd", matched=False,
+                               fingers=f))
+                left_units -= f
+                j += 1
+    swrows, cur, w = [], [], 0.0
+    for u in sw:
+        if cur and w + uw(u) > row_w:
+            swrows.append(cur); cur, w = [], 0.0
+        cur.append(u); w += uw(u)
+    if cur:
+        swrows.append(cur)
+    return Plan(cell, pins, nrow, prows, swrows, iso, nets, style)
 
 
 def dummy_counts(plan: Plan) -> dict:

@@ -1,0 +1,161 @@
+"""Layout stage: generator, kit DRC (full deck, density included), kit LVS, broken-layout detection."""
+from __future__ import annotations
+
+import json
+import os
+from pathlib import Path
+
+import pytest
+
+DATA = Path(__file__).parent / "data" / "example_sizing.json"
+KIT_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+HAVE_KIT = (KIT_ROOT / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py").exists()
+HAVE_KPY = Path(os.environ.get("TRIO_OHM_KLAYOUT_PYTHON", "/opt/eda/bin/python")).exists()
+needs_kit = pytest.mark.skipif(not (HAVE_KIT and HAVE_KPY), reason="IHP SG13G2 kit or its klayout python missing")
+
+
+def example(bulk="sub"):
+    s = json.loads(DATA.read_text())
+    s["m2_bulk"] = bulk
+    return s
+
+
+def small(bits=2, m=1):
+    """A small variant of the example (fast CI): fewer trim bits and units."""
+    s = example()
+    s["trim"]["bits"] = bits
+    for k in ("m2", "m3", "m1"):
+        s["devices"][k]["m"] = m
+    if "mr" in s["devices"]:
+        s["devices"]["mr"]["m"] = 2
+    return s
+
+
+def draw_and_check(s, tmp: Path, pair=False):
+    from trio_ohm.checks import run_drc, run_lvs
+    from trio_ohm.layout import draw_cell, lvs_netlist
+    gds = tmp / "cell.gds"
+    info = draw_cell(s, gds, pair=pair)
+    net = tmp / "cell.spice"
+    net.write_text(lvs_netlist(s, pair))
+    drc = run_drc(gds, info["cell"], tmp / "drc")
+    lvs = run_lvs(gds, net, info["cell"], tmp / "lvs")
+    return info, drc, lvs
+
+
+def test_plan_and_netlist_agree():
+    from trio_ohm.layout import lvs_netlist, make_plan
+    s = example()
+    plan = make_plan(s)
+    text = lvs_netlist(s)
+    head = next(ln for ln in text.splitlines() if ln.startswith(".subckt"))
+    bits = s["trim"]["bits"]
+    assert head.split()[2:] == ["in", "vc", "sg", "vdd", "vss"] + [f"tn{i}" for i in range(bits)]
+    assert text.count("\nMDN") == sum(u.dummy for u in plan.nrow)
+    assert "M2 in vc sg vss sg13_hv_nmos" in text and "M3 in in vss vss sg13_hv_nmos" in text
+    assert f"MT{bits - 1} in gt ts{bits - 1} vdd" in text and f"m={2 ** (bits - 1)}" in text
+    pt = lvs_netlist(s, pair=True)
+    assert pt.splitlines()[2].split()[1:8] == ["trio_gain_set_pair", "ina", "inb", "vc", "sg", "vdd", "vss"]
+
+
+def test_layers_only_in_kit_module():
+    """No GDS layer numbers outside the kit layout module (spot check of the backend sources)."""
+    import re
+    src = Path(__file__).parents[1] / "src" / "trio_ohm" / "layout"
+    for f in src.glob("*.py"):
+        assert not re.search(r"\(\s*(8|10|30|31)\s*,\s*(0|2|22|25)\s*\)", f.read_text()), f
+
+
+@needs_kit
+def test_small_cell_drc_lvs_clean(tmp_path):
+    """Fast CI check: a 2-bit, m=1 variant passes the full DRC deck and LVS."""
+    info, drc, lvs = draw_and_check(small(), tmp_path)
+    assert drc["count"] == 0, drc["items_by_rule"]
+    assert lvs["match"], lvs["log"]
+    assert info["area_um2"] > 0 and set(info["pins"]) >= {"in", "vc", "sg", "vdd", "vss", "tn0", "tn1"}
+
+
+@needs_kit
+@pytest.mark.slow
+@pytest.mark.parametrize("bulk", ["sub", "iso"])
+def test_example_cell_drc_lvs_clean(tmp_path, bulk):
+    info, drc, lvs = draw_and_check(example(bulk), tmp_path)
+    assert drc["count"] == 0, drc["items_by_rule"]
+    assert lvs["match"], lvs["log"]
+    from trio_ohm.layout import render_png
+    assert render_png(tmp_path / "cell.gds", tmp_path / "cell.png").stat().st_size > 1000
+
+
+@needs_kit
+@pytest.mark.slow
+@pytest.mark.parametrize("bulk", ["sub", "iso"])
+def test_example_pair_drc_lvs_clean(tmp_path, bulk):
+    info, drc, lvs = draw_and_check(example(bulk), tmp_path, pair=True)
+    assert drc["count"] == 0, drc["items_by_rule"]
+    assert lvs["match"], lvs["log"]
+
+
+@needs_kit
+@pytest.mark.slow
+@pytest.mark.parametrize("bits,m", [(3, 2), (5, 1)])
+def test_variants_drc_lvs_clean(tmp_path, bits, m):
+    info, drc, lvs = draw_and_check(small(bits, m), tmp_path)
+    assert drc["count"] == 0, drc["items_by_rule"]
+    assert lvs["match"], lvs["log"]
+
+
+def _edit(gds_in: Path, gds_out: Path, top: str, how: str):
+    import klayout.db as db
+    from trio_ohm.kits import sg13g2_layout as T
+    ly = db.Layout()
+    ly.read(str(gds_in))
+    c = ly.cell(top)
+    li = ly.layer(*T.L["via1"])
+    shapes = list(c.shapes(li).each())
+    s = shapes[len(shapes) // 2]
+    if how == "delete":
+        c.shapes(li).erase(s)
+    else:
+        s.transform(db.Trans(db.Vector(int(0.3 / ly.dbu), 0)))
+    ly.write(str(gds_out))
+
+
+@needs_kit
+def test_broken_layout_is_caught(tmp_path):
+    """A deleted via opens a net (LVS mismatch); a moved via breaks enclosure rules (DRC > 0)."""
+    from trio_ohm.checks import run_drc, run_lvs
+    from trio_ohm.layout import draw_cell, lvs_netlist
+    s = small()
+    gds = tmp_path / "ok.gds"
+    info = draw_cell(s, gds)
+    net = tmp_path / "cell.spice"
+    net.write_text(lvs_netlist(s))
+    _edit(gds, tmp_path / "deleted.gds", info["cell"], "delete")
+    assert not run_lvs(tmp_path / "deleted.gds", net, info["cell"], tmp_path / "lvs_del")["match"]
+    _edit(gds, tmp_path / "moved.gds", info["cell"], "move")
+    assert run_drc(tmp_path / "moved.gds", info["cell"], tmp_path / "drc_mov")["count"] > 0
+
+
+def test_laygo2_technology_derivation(tmp_path):
+    """laygo2 (optional) technology from the kit PCells: templates, grids, export through klayout.db."""
+    laygo2 = pytest.importorskip("laygo2")
+    pytest.importorskip("gdspy")
+    from trio_ohm.layout.laygo2_tech import export_gds, technology
+    s = example()
+    tech = technology(s)
+    t, g = tech.tech_templates, tech.tech_grids
+    assert {"m2_unit", "m3_unit", "m1_unit", "sw_unit", "via1_M1M2"} <= set(t.keys())
+    assert {"placement_basic", "routing_12", "routing_23"} <= set(g.keys())
+    dsn = laygo2.object.database.Design(name="l2demo", libname="trio_l2")
+    x = 0
+    for n, k in [("A", "m2_unit"), ("B", "m3_unit")]:
+        i = t[k].generate(name=n)
+        i.xy = [x - i.bbox[0][0], 0]
+        dsn.append(i)
+        x = i.bbox[1][0] + 1000
+    dsn.append(g["routing_12"].route(mn=[[0, -2], [10, -2]]))
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(export_gds(dsn, tech, tmp_path / "l2.gds"))
+    top = ly.top_cell()
+    assert top.name == "l2demo" and top.dbbox().width() > 2 * s["devices"]["m2"]["l"] * 1e6
