@@ -28,8 +28,10 @@ SPEC_FILE = Path(__file__).with_name("spec.yaml")
 GRID = 5e-9
 L_MATCH_MAX = 10e-6        # model validity (kit: L <= 10 um)
 SW_W, SW_L = 0.6e-6, 0.5e-6
-TRIM_VOV = 0.25         # V_ov of the DAC units: small enough that the LSB needs no long devices, large for matching
+TRIM_VOV = 0.2          # V_ov of the DAC units: small enough that the LSB needs no long devices, large for matching
 TRIM_L = 2e-6           # shortest DAC unit length (lambda and matching)
+TRIM_LSB_FRACTION = 0.8  # LSB x R_max at 27 C over the trimmed-offset limit: R_eq is 1.35x at 125 C and unit
+                        # mismatch widens the worst step, so the residual (half the worst step) stays inside it
 N_REF = 16              # the reference diode MR is N_REF DAC units (its mismatch shifts every code)
 THD_TARGET_FRACTION = 0.6  # the sizer keeps THD within 60 % of the spec limit over the V_C range
 WINDOW_CONDITIONS = (("typ", -40.0), ("ss", 27.0), ("ff", 27.0), ("typ", 27.0))  # mid code: offsets there are small
@@ -206,7 +208,8 @@ def size(kit, variant, supply: float, req: tuple[float, float] | None, trim_bits
         "trim": trim, "devices": dev, "dummies": {"n": 2, "p": 2}, "geometry": geometry,
         "hand": {"ratio_max": a["ratio"], "vc_min": a["vc_lo"] + vs, "k_n": kn, "i_q": i_q},
     }
-    data["predicted"] = _predict(kit, data, n, p, vs, vpk)
+    # devices that cannot be drawn have no geometry to predict from: the verdict is the reason alone
+    data["predicted"] = _predict(kit, data, n, p, vs, vpk) if not geo_reasons else {}
     verdict = hand_reasons
     if refine and not geo_reasons:
         _, verdict = _refine(kit, data, rows, asked, thd_goal, vpk)
@@ -284,11 +287,11 @@ def _trim(kit, char, vs, r_max, i_q, bits, rows, p: Figures, n: Figures) -> dict
     """M1 = always-on unit + a binary current DAC. The DAC's unit PMOS (gate at node gt) mirrors a reference
     diode MR made of N_REF units, fed by the NMOS MNR whose gate sits at signal ground, so every step tracks
     M3's own process and temperature drift. Bit i = 2**i units, each with a series PMOS switch (tn<i>, active
-    low): identical units make the code monotonic. LSB = 1.2x the trimmed-offset limit at R_max (residual
-    LSB/2 plus unit mismatch); mid code is the a0 balance of eq. (5). The range needed is the corner spread of
+    low): identical units make the code monotonic. LSB = TRIM_LSB_FRACTION of the trimmed-offset limit at
+    R_max; mid code is the a0 balance of eq. (5). The range needed is the corner spread of
     I1/I3 on the characterized figures plus 3 sigma of mismatch. bits=None takes the bits needed."""
     lim = rows["offset_trimmed"]["max"]
-    i_lsb = 1.2 * lim / r_max
+    i_lsb = TRIM_LSB_FRACTION * lim / r_max
     vovp = vs - p.vt0
     ref_n = figures(char, "n", L_MATCH_MAX)
     spread = []
@@ -572,17 +575,21 @@ def report_markdown(res: SizingResult, rows: dict) -> str:
                       ("sw", "series switch per trim unit, gate tn<i> (active low)"), ("m2", "triode, gate V_C"),
                       ("m3", "diode")):
         x = dv[key]
+        if not x:                                       # not drawable: the verdict above says why
+            lines.append(f"| {key.upper()} | - | - | - | - | {note}: cannot be drawn |")
+            continue
         lines.append(f"| {key.upper()} | {x['model']} | {um(x['w'])} | {um(x['l'])} | {x['m']} | {note} |")
     t = d["trim"]
     lines += ["", f"Trim: {t['bits']} bits, mid code {t['mid_code']}, LSB {t['lsb_current'] * 1e9:.0f} nA "
               f"({t['lsb_voltage_at_rmax'] * 1e3:.2f} mV at R_max), range {t['range_current'] * 1e6:.2f} uA "
-              f"(needed {t['range_needed'] * 1e6:.2f} uA, {t['bits_needed']} bits).", "",
-              "| predicted | at R_max | at R_min |", "|---|---|---|"]
+              f"(needed {t['range_needed'] * 1e6:.2f} uA, {t['bits_needed']} bits).", ""]
+    if P:
+        lines += ["| predicted | at R_max | at R_min |", "|---|---|---|"]
     for k, f in (("V_C [V]", "{:.3f}"), ("r_eq", "{:.0f}"), ("a0", "{:.3e}"), ("a1", "{:.3e}"), ("a2", "{:.3e}"),
-                 ("a3", "{:.3e}"), ("thd_eq17_pct", "{:.3f}"), ("thd_large_signal_pct", "{:.3f}")):
+                 ("a3", "{:.3e}"), ("thd_eq17_pct", "{:.3f}"), ("thd_large_signal_pct", "{:.3f}")) if P else ():
         key = "vc" if k.startswith("V_C") else k
         lines.append(f"| {k} | {f.format(P['r_max'][key])} | {f.format(P['r_min'][key])} |")
-    lines += ["", f"C_p estimate {P['c_p'] * 1e15:.0f} fF; pole at R_max {P['pole_at_rmax'] / 1e6:.1f} MHz "
+    lines += [] if not P else ["", f"C_p estimate {P['c_p'] * 1e15:.0f} fF; pole at R_max {P['pole_at_rmax'] / 1e6:.1f} MHz "
               f"(limit {rows['pole_at_rmax']['min'] / 1e6:g} MHz). Offset sigma (untrimmed) {P['offset_sigma'] * 1e3:.2f} mV "
               f"(3 sigma {3 * P['offset_sigma'] * 1e3:.1f} mV, limit {rows['offset_untrimmed_3sigma']['max'] * 1e3:g} mV). "
               f"Pair mismatch sigma {P['pair_mismatch_sigma_pct']:.3f} % (limit {rows['pair_mismatch_sigma']['max']:g} %). "

@@ -38,17 +38,17 @@ Measured worst cases (pre-layout, every condition above), from `docs/spec-eviden
 
 | row | limit | gain-set | filter-tune | micro-bias |
 |---|---|---|---|---|
-| R_max/R_min over the V_C range [:1] | >= 1.400 | 1.420 | 1.440 | 1.420 |
-| Quiescent current [uA] | <= 40.0 | 18.5 | 34.8 | 16.8 |
-| Pole f_C at R_max (C_p from extraction) [MHz] | >= 20.0 | 46.3 | 56.3 | 45.5 |
-| THD at 100 mV peak, 1 MHz [%] | <= 1.000 | 0.495 | 0.508 | 0.513 |
-| Zero-current offset, untrimmed 3 sigma [mV] | <= 20.00 | 9.64 | 10.52 | 9.36 |
-| Zero-current offset after trim [mV] | <= 2.00 | 1.30 | 1.20 | 1.23 |
-| Pair mismatch in R_eq, sigma [%] | <= 0.500 | 0.291 | 0.227 | 0.306 |
-| Area [um^2] | <= 3000 | 2641 | 2657 | 2698 |
-| untrimmed offset at the worst corner [mV] | (reported) | 37.1 | 38.8 | 37.7 |
-| offset drift over -40..125 C after a 27 C trim [mV] | (reported) | 25.6 | 32.7 | 27.8 |
-| THD of a 1 MHz transient at typ [%] | (reported) | 0.401 | 0.369 | 0.387 |
+| R_max/R_min over the V_C range [:1] | >= 1.400 | 1.421 | 1.440 | 1.422 |
+| Quiescent current [uA] | <= 40.0 | 17.8 | 33.3 | 16.1 |
+| Pole f_C at R_max (C_p from extraction) [MHz] | >= 20.0 | 46.3 | 56.2 | 45.4 |
+| THD at 100 mV peak, 1 MHz [%] | <= 1.000 | 0.503 | 0.486 | 0.510 |
+| Zero-current offset, untrimmed 3 sigma [mV] | <= 20.00 | 6.94 | 7.20 | 6.87 |
+| Zero-current offset after trim [mV] | <= 2.00 | 0.66 | 0.87 | 0.87 |
+| Pair mismatch in R_eq, sigma [%] | <= 0.500 | 0.290 | 0.228 | 0.307 |
+| Area [um^2] | <= 3000 | 2690 | 2794 | 2733 |
+| untrimmed offset at the worst corner [mV] | (reported) | 48.1 | 48.6 | 48.8 |
+| offset drift over -40..125 C after a 27 C trim [mV] | (reported) | 40.5 | 45.5 | 41.2 |
+| THD of a 1 MHz transient at typ [%] | (reported) | 0.395 | 0.390 | 0.395 |
 | C_p of the schematic [fF] | (reported) | 115 | 177 | 106 |
 
 ### 1. Tuning ratio: revised from 2:1 to 1.4:1
@@ -94,20 +94,21 @@ untrimmed fs/sf cell sits +-40 mV off signal ground and distorts several percent
 
 ### 5. Untrimmed offset, 3 sigma: 20 mV confirmed
 V_os = (I1 - I3(0)) R_eq: the a0 of eq. (17) over a1. Its local-mismatch part comes from M1, M3 and the trim
-DAC's mirror (the mid code carries about 40 % of I1). Hand estimate 3 sigma ~ 7-9 mV, Monte Carlo 9.4-10.5 mV.
+DAC's mirror (the mid code carries about 40 % of I1). Hand estimate 3 sigma ~ 6 mV, Monte Carlo 6.9-7.2 mV.
 Confirmed with margin. Not part of this row: the systematic offset of the fs/sf corners (+-40 mV) and of
 temperature, which the trim is there to remove.
 
 ### 6. Offset after trim: 2 mV confirmed, at the temperature of the trim
 The trim is an n-bit current DAC beside M1 (units mirrored from a reference diode fed by an NMOS at signal
-ground, so a step tracks M3's own drift; identical units keep the code monotonic). The LSB is set to 1.2x the
-limit at R_max (residual LSB/2 plus unit mismatch) and the range to the corner spread of I1/I3 (+-16 % of I_q,
+ground, so a step tracks M3's own drift; identical units keep the code monotonic). The LSB is set to 0.8x the
+limit at R_max: R_eq is 1.35x higher at 125 C and unit mismatch widens the worst step, and the residual is half
+the worst step (a first sizing at 1.2x left 2.5 mV in the worst Monte Carlo draw at fs, 125 C) and the range to the corner spread of I1/I3 (+-16 % of I_q,
 from the characterization) plus 3 sigma of mismatch: that takes **7 bits**, not the 4 of the user's example
 command (`trio-ohm size` reports the bits a request needs, and warns when fewer are asked for). Measured: the
-best code leaves at most 1.2-1.3 mV at every corner and temperature when the trim is searched there.
+best code leaves at most 0.7-0.9 mV (0.95 mV in 40 Monte Carlo draws, trimmed per draw) at every corner and temperature when the trim is searched there.
 Engineering reason for stating the temperature: k'_n and k'_p and the two thresholds drift differently
 (characterization: k'_n falls 38 % and k'_p 30 % from 27 C to 125 C), so a trim set once at 27 C drifts by
-26-33 mV at -40 C or 125 C (reported as a separate figure in the evidence and in every sign-off). No trim
+40-46 mV at -40 C or 125 C (reported as a separate figure in the evidence and in every sign-off). No trim
 resolution fixes that; holding 2 mV over temperature needs a periodic (background) trim or a different M1 bias.
 The row is therefore the residual at the temperature where the trim is done, at every corner; the drift is
 reported beside it and is an open question for the user.
@@ -120,10 +121,16 @@ gate fingers, not m = 2). A pair is sqrt(2) worse. At the model's longest L (10 
 30 kohm at 0.43 % predicted (gain-set, 15 % margin) and 33 kohm near the limit (micro-bias). Monte Carlo
 measures 0.23-0.31 %: the hand formula is conservative (it treats M2 at V_C,min as in strong inversion).
 
-### 8. Area: 3000 um^2 confirmed (to be measured on the layout)
+### 8. Area: 3000 um^2 confirmed as the limit; the first drawn layout does not meet it
 Estimate from the sizing (devices with contacted diffusion, +40 % wiring, a guard ring 4 um each side):
-2640-2700 um^2, dominated by the 127 units of the 7-bit trim DAC and by M2/M3 at L = 10 um. The layout stage
-reports the drawn area; a block over the limit fails the row at sign-off.
+2690-2790 um^2, dominated by the 127 units of the 7-bit trim DAC (DAC units at V_ov = 0.2 V so that they stay
+short) and by M2/M3 at L = 10 um; the sum of W L over every transistor is about 365 um^2. The first layout the
+generator draws (one kit PCell per trim unit, routing channels between rows, an isolated well for M2 and a
+density-fill frame that grows until every layer's minimum density is met inside the cell) measures about
+25,000 um^2 of core and 40,000 um^2 with the fill frame, and its long terminal wiring adds about 340 fF to C_p
+(the extracted pole drops to about 12 MHz). Both are layout problems, not limits of the circuit: the limit
+stays, and compaction of the DAC array and of the terminal routing is the open layout work. A block over the
+limit fails the row at sign-off.
 
 ## Variants (defaults of `trio-ohm size --use NAME`)
 
