@@ -38,3 +38,21 @@ def test_fit_is_physical(model):
     assert 0 < fit["i_lsb"] < 1e-6                  # one DAC unit: tens of nA
     assert 20e-15 < fit["c_p"] < 500e-15
     assert fit["nf"] >= 0.6                         # a MOS resistor is never quieter than 2/3 of 4kT/R
+
+
+def test_model_fitted_on_extracted_netlist_tracks_it(tmp_path):
+    """The issue's check: the model fitted from post-layout sweeps against the extracted transistor netlist."""
+    from trio_ohm import extract
+    from trio_ohm.layout import draw_cell
+    kit = get_kit("sg13g2")
+    data = json.loads(DATA.read_text())
+    data["trim"]["bits"], data["trim"]["mid_code"] = 2, 2
+    data["devices"]["mr"]["m"] = 2
+    draw_cell(data, tmp_path / "cell.gds")
+    pex = Path(extract.extract(tmp_path / "cell.gds", data["cell"], netlist.cell_pins(2), tmp_path / "pex")["netlist"])
+    fit = views.fit_model(kit, data, pex, tmp_path / "fit", "extracted")
+    osdi = views.compile_osdi(views.write_verilog_a(fit, tmp_path / "views"))
+    cmp = views.compare_model(kit, data, pex, osdi, tmp_path / "cmp")
+    assert cmp["r_error_max"] < 0.02
+    assert abs(cmp["offset_model"] - cmp["offset_transistor"]) < 1e-3
+    assert cmp["pole_model"] == pytest.approx(cmp["pole_transistor"], rel=0.10)
