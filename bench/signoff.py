@@ -18,6 +18,7 @@ import time
 from pathlib import Path
 
 TRIO = [sys.executable, "-m", "trio_ohm.cli"]
+os.environ["TRIO_OHM_CACHE"] = "off"     # time the simulations, not the simulation cache (README)
 
 
 def timed(args, cwd) -> float:

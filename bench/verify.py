@@ -17,6 +17,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
+os.environ["TRIO_OHM_CACHE"] = "off"     # time the simulations, not the simulation cache
 
 from trio_ohm import netlist, verify  # noqa: E402
 from trio_ohm.kits import get_kit  # noqa: E402

@@ -19,7 +19,7 @@ KIT = get_kit("sg13g2")
 @pytest.fixture(scope="module")
 def build_dir(tmp_path_factory):
     out = tmp_path_factory.mktemp("b") / "gs"
-    r = CliRunner().invoke(main, ["build", "gain-set", "--sizing", str(DATA), "-o", str(out)])
+    r = CliRunner().invoke(main, ["build", "gain-set", "--no-layout", "--sizing", str(DATA), "-o", str(out)])
     assert r.exit_code == 0, r.output
     return out
 
@@ -55,7 +55,7 @@ def test_build_sub_bulk(tmp_path):
 @pytest.mark.parametrize("args,msg", [(["nope"], "unknown variant"), (["gain-set", "--pairs", "3"], "--pairs")])
 def test_build_bad_input_writes_nothing(tmp_path, args, msg):
     out = tmp_path / "x"
-    r = CliRunner().invoke(main, ["build", *args, "--sizing", str(DATA), "-o", str(out)])
+    r = CliRunner().invoke(main, ["build", *args, "--no-layout", "--sizing", str(DATA), "-o", str(out)])
     assert r.exit_code != 0 and msg in r.output and len(r.output.strip().splitlines()) == 1
     assert not out.exists() and list(tmp_path.iterdir()) == []
 

@@ -7,7 +7,6 @@ same benches run on the schematic netlist of `trio-ohm build` or, later, on an e
 """
 from __future__ import annotations
 
-import json
 import math
 import os
 import threading
@@ -42,12 +41,10 @@ class Dut:
     @classmethod
     def from_build(cls, build_dir: Path, view: str = "schematic") -> "Dut":
         """The cell and pair netlists written by `trio-ohm build` into build_dir."""
+        from .netlist import open_build
         build_dir = Path(build_dir)
         bj = build_dir / "build.json"
-        if not bj.exists():
-            raise UsageError(f"{build_dir} is not a build folder (no build.json); run: trio-ohm build VARIANT -o {build_dir}")
-        b = json.loads(bj.read_text())
-        s = json.loads((build_dir / "sizing.json").read_text())
+        b, s = open_build(build_dir)                    # one-line errors for a missing, foreign or stale build
         views = b["views"]
         if view not in views:
             raise UsageError(f"view '{view}' is not in {bj}; known views: {', '.join(views)}")

@@ -14,7 +14,27 @@ DEBUG = {"on": False}
 
 
 class Group(click.Group):
-    """Expected failures print one line and exit 2; --debug shows the traceback."""
+    """Expected failures print one line and exit 2 (1 for a verdict: infeasible request, failing spec row);
+    --debug shows the traceback. Click's own usage errors are one line too; Ctrl-C exits 130."""
+
+    def main(self, args=None, prog_name=None, complete_var=None, standalone_mode=True, **extra):
+        if not standalone_mode:
+            return super().main(args, prog_name, complete_var, standalone_mode, **extra)
+        try:
+            rv = super().main(args, prog_name, complete_var, standalone_mode=False, **extra)
+        except click.exceptions.UsageError as e:
+            where = f" (see: {e.ctx.command_path} --help)" if e.ctx is not None else ""
+            click.echo(f"trio-ohm: error: {e.format_message()}{where}", err=True)
+            sys.exit(2)
+        except click.exceptions.ClickException as e:
+            click.echo(f"trio-ohm: error: {e.format_message()}", err=True)
+            sys.exit(e.exit_code)
+        except click.exceptions.Abort:
+            click.echo("trio-ohm: interrupted; results finished before the interruption are kept (verify/ and "
+                       "views/ stay as they were) and finished simulations are cached: run the command again",
+                       err=True)
+            sys.exit(130)
+        sys.exit(rv if isinstance(rv, int) else 0)
 
     def invoke(self, ctx):
         try:
@@ -47,8 +67,14 @@ def kit_characterize(kit_name, output):
     """Extract V_T0, gamma, k', lambda(L) per corner and check the Pelgrom coefficients by Monte Carlo."""
     from . import characterize
     from .kits import get_kit
+    from . import verify as verify_mod
     k = get_kit(kit_name)
+    if output is not None:
+        check_output_dir(Path(output).parent if str(Path(output).parent) else Path("."))
+    verify_mod.check_tools(k)
     data = characterize.characterize(k, progress=lambda s: click.echo(f"  characterized {s}", err=True))
+    if output is not None:
+        Path(output).parent.mkdir(parents=True, exist_ok=True)
     click.echo(f"wrote {characterize.write(k, data, output)}")
 
 
@@ -67,6 +93,8 @@ def kit_characterize(kit_name, output):
 def size(kit_name, supply, req, variant, trim_bits, m2_bulk, output):
     """Size one cell: eq. (7) and the a0 balance of eq. (5) on the characterized kit."""
     from . import sizing
+    if output:
+        check_output_dir(output)
     result = sizing.size_cli(kit_name, supply, req, variant, trim_bits, m2_bulk)
     click.echo(result.markdown)
     if output:
@@ -85,28 +113,41 @@ def size(kit_name, supply, req, variant, trim_bits, m2_bulk, output):
               help="M2's bulk: p-substrate (sub) or isolated p-well at signal ground (iso); default: the wider.")
 @click.option("--sizing", "sizing_file", type=click.Path(dir_okay=False, path_type=Path), default=None,
               help="Use this sizing.json instead of running the sizing (e.g. tests/data/example_sizing.json).")
+@click.option("--layout/--no-layout", default=True, show_default=True,
+              help="Draw the layout, run the kit's DRC and LVS and extract it (the extracted view).")
 @click.option("-o", "--output", type=click.Path(file_okay=False, path_type=Path), required=True,
               help="Build folder (written atomically).")
-def build(variant, kit_name, pairs, trim_bits, m2_bulk, sizing_file, output):
-    """Sizing -> netlists of the cell and the pair (-> layout) into one build folder."""
+def build(variant, kit_name, pairs, trim_bits, m2_bulk, sizing_file, layout, output):
+    """Sizing -> netlists -> layout, DRC, LVS, extraction of the cell (and the pair) into one build folder.
+    Exits 1 when the layout is not DRC and LVS clean (the build folder is still written, to look at)."""
     from . import netlist
     from .kits import get_kit
+    check_output_dir(output)
     b = netlist.build(get_kit(kit_name), variant, output, pairs=pairs, trim_bits=trim_bits, sizing_file=sizing_file,
-                      m2_bulk=m2_bulk)
+                      m2_bulk=m2_bulk, layout=layout, progress=lambda msg: click.echo(msg, err=True))
     click.echo(f"wrote {output}: {', '.join(b['files'])}")
+    lay = b.get("layout")
+    if lay:
+        for blk in lay["blocks"]:
+            click.echo(f"  {blk['cell']}: {blk['area_um2']:.0f} um^2, DRC {blk['drc']['count']} items, "
+                       f"LVS {'match' if blk['lvs']['match'] else 'MISMATCH'}")
+        if not lay["clean"]:
+            sys.exit(1)
 
 
 @main.command()
-@click.argument("build_dir", type=click.Path(file_okay=False, exists=True, path_type=Path))
+@click.argument("build_dir", type=click.Path(path_type=Path))
 @click.option("--kit", "kit_name", default="sg13g2", show_default=True)
 @click.option("--corners", default="typ,fs,sf", show_default=True, help="Comma list of typ, fs, sf, ss, ff.")
 @click.option("--temps", default=None, help="Comma list of temperatures [C] (default: those of spec.yaml).")
-@click.option("--mc", "mc_runs", type=int, default=40, show_default=True, help="Monte Carlo draws per condition.")
-@click.option("--seed", type=int, default=11, show_default=True)
+@click.option("--mc", "mc_runs", type=int, default=40, show_default=True,
+              help="Monte Carlo draws per condition; 0 runs none (the rows that need it then fail as not measured).")
+@click.option("--seed", type=int, default=11, show_default=True, help="Monte Carlo seed (non-negative integer).")
 @click.option("--jobs", type=int, default=None, help="Parallel ngspice processes (default: all cores).")
 @click.option("--view", default="schematic", show_default=True, help="Netlist view of build.json to verify.")
+@click.option("--use", "variant", default=None, help="Refuse the build unless it holds this variant.")
 @click.option("--quiet", is_flag=True, help="No progress bar.")
-def verify(build_dir, kit_name, corners, temps, mc_runs, seed, jobs, view, quiet):
+def verify(build_dir, kit_name, corners, temps, mc_runs, seed, jobs, view, variant, quiet):
     """Every bench over corners x temperatures + Monte Carlo; every spec row with margin and PASS/FAIL."""
     from . import verify as verify_mod
     from .errors import UsageError
@@ -115,24 +156,28 @@ def verify(build_dir, kit_name, corners, temps, mc_runs, seed, jobs, view, quiet
         tl = [float(t) for t in temps.split(",")] if temps else None
     except ValueError:
         raise UsageError(f"--temps must be a comma list of numbers, not {temps!r}") from None
-    rep = verify_mod.verify(build_dir, get_kit(kit_name), [c.strip() for c in corners.split(",") if c.strip()],
-                            tl, mc_runs, seed, jobs, view, progress=not quiet)
+    cl = [c.strip() for c in corners.split(",") if c.strip()]
+    rep = verify_mod.verify(build_dir, get_kit(kit_name), cl, tl, mc_runs, seed, jobs, view, progress=not quiet,
+                            variant=variant)
     for r in rep["rows"]:
         click.echo(f"{r['status']:>12}  {r['row']}")
     for f in rep["failures"]:
-        click.echo(f"  failed simulation: {f['deck']}: {f['error']}", err=True)
-    click.echo(f"wrote {build_dir / 'verify' / 'results.md'} ({rep['n_sims']} simulations, {rep['seconds']:.1f} s): "
-               f"{'PASS' if rep['pass'] else 'FAIL'}")
+        click.echo(f"  failed simulation: {f['bench']} at {f['condition']}: {f['error']} (deck {f['deck']})",
+                   err=True)
+    hits = rep["cache"]["hits"]
+    click.echo(f"wrote {build_dir / 'verify' / 'results.md'} ({rep['n_sims']} simulations, {hits} from the cache, "
+               f"{rep['seconds']:.1f} s): {'PASS' if rep['pass'] else 'FAIL'}")
     if not rep["pass"]:
         sys.exit(1)
 
 
 @main.command("views")
 @click.argument("build_dir", type=click.Path(path_type=Path))
-def views_cmd(build_dir):
+@click.option("--use", "variant", default=None, help="Refuse the build unless it holds this variant.")
+def views_cmd(build_dir, variant):
     """Symbol, LEF, Verilog-A (OpenVAF), CACE datasheet and datasheet of a verified build."""
     from .views import make_views
-    made = make_views(build_dir, progress=lambda msg: click.echo(msg, err=True))
+    made = make_views(build_dir, progress=lambda msg: click.echo(msg, err=True), variant=variant)
     click.echo(f"wrote {made['datasheet']['markdown']} and {len(made) - 1} views under {build_dir}/views")
 
 
@@ -141,9 +186,34 @@ def views_cmd(build_dir):
               show_default=True)
 def spec_evidence(output):
     """Size each variant with its defaults and measure every spec row by ngspice (the numbers behind docs/spec.md)."""
-    from . import evidence
+    from . import evidence, spice, verify as verify_mod
+    from .kits import get_kit
+    check_output_dir(output)
+    spice.ngspice_path()
+    verify_mod.check_tools(get_kit("sg13g2"))
     summ = evidence.summary(evidence.collect(progress=lambda msg: click.echo(msg, err=True)))
     click.echo(f"wrote {', '.join(str(p) for p in evidence.write(summ, output))}")
+
+
+def check_output_dir(path: Path) -> None:
+    """Before a long run: the output folder is a folder we can write into (or can be made)."""
+    import os
+    import tempfile
+    from .errors import UsageError
+    path = Path(path)
+    if path.exists() and not path.is_dir():
+        raise UsageError(f"{path} is a file, not a folder")
+    parent = path if path.exists() else next((p for p in path.parents if p.exists()), Path("."))
+    try:
+        if not parent.is_dir():
+            raise OSError(f"{parent} is not a folder")
+        if parent == path:                              # an existing folder: leave it untouched
+            if not os.access(parent, os.W_OK | os.X_OK):
+                raise OSError("permission denied")
+        else:
+            os.rmdir(tempfile.mkdtemp(prefix=".trio-ohm-probe-", dir=parent))     # can we make a folder there?
+    except OSError as e:
+        raise UsageError(f"cannot write into {path}: {parent} is not a writable folder ({e})") from None
 
 
 if __name__ == "__main__":

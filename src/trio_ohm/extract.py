@@ -29,6 +29,9 @@ def run_magic(gds: Path, topcell: str, run_dir: Path, resistance: bool = False, 
     kit = get_kit(kit_name)
     run_dir.mkdir(parents=True, exist_ok=True)
     magicrc = kit.root / "libs.tech" / "magic" / f"{kit.pdk}.magicrc"
+    if not magicrc.exists():
+        raise ToolError(f"kit '{kit.name}' not found: {magicrc} is missing; set PDK_ROOT to the folder holding {kit.pdk}")
+    exe = magic_path()
     out = run_dir / f"{topcell}_pex.spice"
     script = run_dir / "extract.tcl"
     script.write_text(spice.render("extract/magic_pex.tcl.j2", topcell=topcell, gds=str(Path(gds).resolve()),
@@ -36,15 +39,21 @@ def run_magic(gds: Path, topcell: str, run_dir: Path, resistance: bool = False, 
                                    flatten=FLATTEN, kit=kit.name, pdk=kit.pdk, magicrc=magicrc,
                                    script_name=script.name))
     log = run_dir / "extract.log"
+    out.unlink(missing_ok=True)                         # a netlist left by an earlier run is never taken for this one's
     t0 = time.time()
     try:
-        proc = subprocess.run([magic_path(), "-dnull", "-noconsole", "-rcfile", str(magicrc), script.name],
+        proc = subprocess.run([exe, "-dnull", "-noconsole", "-rcfile", str(magicrc), script.name],
                               cwd=run_dir, env=kit.env(), capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
+    except subprocess.TimeoutExpired as e:
+        partial = e.stdout.decode(errors="replace") if isinstance(e.stdout, bytes) else (e.stdout or "")
+        log.write_text(partial + f"\n--- killed after {timeout:.0f} s ---\n")
         raise ToolError(f"magic extraction timed out after {timeout:.0f} s; log {log}") from None
+    except OSError as e:
+        raise ToolError(f"magic could not be started ({e}); reinstall Magic 8.3 or fix PATH") from None
     log.write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr + f"\n--- {time.time() - t0:.1f} s ---\n")
     if proc.returncode != 0 or not out.exists():
-        raise ToolError(f"magic extraction failed (exit {proc.returncode}); log {log}")
+        why = f"killed by signal {-proc.returncode}" if proc.returncode < 0 else f"exit {proc.returncode}"
+        raise ToolError(f"magic extraction failed ({why}); log {log}")
     return out
 
 

@@ -75,8 +75,14 @@ def load_sizing(kit, variant: str, trim_bits: int | None, sizing_file: Path | No
             data = json.loads(Path(sizing_file).read_text())
         except (OSError, ValueError) as e:
             raise UsageError(f"cannot read sizing file {sizing_file}: {e}") from None
+        if not isinstance(data, dict):
+            raise UsageError(f"sizing file {sizing_file} is not a sizing.json (no JSON object)")
+        if data.get("feasible") is False:
+            raise UsageError(f"sizing file {sizing_file} records an infeasible request; size again with a request "
+                             f"one cell can meet (trio-ohm size names the nearest)")
         if data.get("variant") != variant:
             raise UsageError(f"sizing file {sizing_file} is for variant '{data.get('variant')}', not '{variant}'")
+        check_sizing(data)
         if trim_bits is not None and int(data["trim"]["bits"]) != trim_bits:
             raise UsageError(f"sizing file {sizing_file} has {data['trim']['bits']} trim bits, not {trim_bits}")
         if m2_bulk is not None and data.get("m2_bulk") != m2_bulk:
@@ -93,11 +99,78 @@ def load_sizing(kit, variant: str, trim_bits: int | None, sizing_file: Path | No
     return res.data
 
 
-def layout_hook(kit, data: dict, stage_dir: Path, pairs: int) -> dict | None:
-    """LAYOUT HOOK: the layout stage (trio_ohm.layout) is called here once it exists; it writes its files
-    under stage_dir/layout/ and returns {view: {"cell_netlist": ..., "pair_netlist": ...}} entries for
-    build.json (e.g. an "extracted" view) plus its own record. Until then the build has no layout."""
-    return None
+def open_build(build_dir, variant: str | None = None) -> tuple[dict, dict]:
+    """build.json and sizing.json of a folder `trio-ohm build` wrote, checked: it exists, is complete, was made by
+    this trio-ohm version and (when asked) holds `variant`. Every failure is one UsageError line."""
+    build_dir = Path(build_dir)
+    again = f"trio-ohm build {variant or (variant_of(build_dir) or 'VARIANT')} -o {build_dir}"
+    if not build_dir.exists():
+        raise UsageError(f"build folder {build_dir} does not exist; make it with: {again}")
+    if not build_dir.is_dir():
+        raise UsageError(f"{build_dir} is a file, not a trio-ohm build folder")
+    bj = build_dir / "build.json"
+    if not bj.exists():
+        what = "it is empty" if not any(build_dir.iterdir()) else "no build.json"
+        raise UsageError(f"{build_dir} is not a trio-ohm build folder ({what}); make it with: {again}")
+    try:
+        info = json.loads(bj.read_text())
+        if not isinstance(info, dict):
+            raise ValueError("not an object")
+    except (OSError, ValueError) as e:
+        raise UsageError(f"{bj} is damaged ({e}); rebuild with: {again}") from None
+    made_by = info.get("trio_ohm_version")
+    if made_by != __version__:
+        raise UsageError(f"{build_dir} was built by trio-ohm {made_by or '(unknown)'}, this is trio-ohm {__version__}; "
+                         f"rebuild with: {again}")
+    if variant is not None:
+        from . import variants
+        variants.get_variant(variant)
+        if info.get("variant") != variant:
+            raise UsageError(f"{build_dir} holds a '{info.get('variant')}' build, not '{variant}'; "
+                             f"point at the {variant} build or run: trio-ohm build {variant} -o DIR")
+    missing = [k for k in ("kit", "variant", "cell", "pair_cell", "pins", "views") if k not in info]
+    if missing:
+        raise UsageError(f"{bj} lacks {', '.join(missing)}; rebuild with: {again}")
+    try:
+        data = json.loads((build_dir / "sizing.json").read_text())
+    except (OSError, ValueError) as e:
+        raise UsageError(f"{build_dir}/sizing.json is missing or damaged ({e}); rebuild with: {again}") from None
+    check_sizing(data)
+    for view, files in info["views"].items():
+        for f in (files or {}).values():
+            if isinstance(f, str) and not (build_dir / f).is_file():
+                raise UsageError(f"{build_dir} lacks {f} (view '{view}'); rebuild with: {again}")
+    return info, data
+
+
+def check_layout_tools(kit) -> None:
+    """What the layout stage needs, named before any work: the klayout Python module (drawing, DRC, LVS),
+    Magic (extraction) and the kit's Magic and KLayout setup under $PDK_ROOT."""
+    from .errors import ToolError
+    from .extract import magic_path
+    try:
+        import klayout.db  # noqa: F401
+    except ImportError:
+        raise ToolError("the klayout Python module is missing (layout, DRC, LVS); run: .venv/bin/pip install klayout, "
+                        "or build --no-layout") from None
+    magic_path()
+    for need in (kit.root / "libs.tech" / "magic" / f"{kit.pdk}.magicrc", kit.klayout_dir):
+        if not need.exists():
+            raise ToolError(f"kit '{kit.name}' not found: {need} is missing; set PDK_ROOT to the folder holding {kit.pdk}")
+
+
+def variant_of(build_dir) -> str | None:
+    try:
+        return json.loads((Path(build_dir) / "build.json").read_text()).get("variant")
+    except (OSError, ValueError, AttributeError):
+        return None
+
+
+def layout_hook(kit, data: dict, stage_dir: Path, pairs: int, pins: dict, progress=None) -> dict:
+    """The layout stage: draw, fill, kit DRC and LVS, PNG and Magic extraction under stage_dir/layout/. Returns
+    the "extracted" view for build.json and the layout record (area, DRC count, LVS result, times)."""
+    from .layout.stage import run_layout
+    return run_layout(kit, data, stage_dir, pairs, pins, progress or (lambda _m: None))
 
 
 def build_markdown(b: dict, data: dict) -> str:
@@ -114,22 +187,49 @@ def build_markdown(b: dict, data: dict) -> str:
               "| file | what |", "|---|---|"]
     for name, what in b["files"].items():
         lines.append(f"| {name} | {what} |")
-    lines += ["", f"Layout: {'none yet (hook in trio_ohm.netlist.layout_hook)' if not b.get('layout') else b['layout']}", ""]
+    lay = b.get("layout")
+    if not lay:
+        lines += ["", "Layout: not drawn (build --no-layout).", ""]
+    else:
+        lines += ["", f"## Layout ({lay['backend']} backend): {'DRC and LVS clean' if lay['clean'] else 'NOT CLEAN'}", "",
+                  "| block | area [um^2] | core [um^2] | placement | DRC items | LVS | extracted C | times draw/DRC/LVS/PEX [s] |",
+                  "|---|---|---|---|---|---|---|---|"]
+        for k in lay["blocks"]:
+            x = k["extraction"]
+            lines.append(f"| {k['cell']} | {k['area_um2']:.0f} | {k['core_area_um2']:.0f} | {k['style']} | "
+                         f"{k['drc']['count']} | {'match' if k['lvs']['match'] else 'MISMATCH'} | "
+                         f"{x['capacitors']} caps, {x['c_total'] * 1e15:.0f} fF | {k['draw_seconds']}/{k['drc']['seconds']}/"
+                         f"{k['lvs']['seconds']}/{x['seconds']} |")
+        lines.append("")
     return "\n".join(lines)
 
 
 def build(kit, variant: str, out: Path, pairs: int = 1, trim_bits: int | None = None,
-          sizing_file: Path | None = None, m2_bulk: str | None = None) -> dict:
-    """Sizing -> netlists (-> layout, later) into out/, written atomically: a temp folder renamed at the end."""
+          sizing_file: Path | None = None, m2_bulk: str | None = None, layout: bool = True,
+          progress=None) -> dict:
+    """Sizing -> netlists -> layout (DRC, LVS, extraction) into out/, written atomically: a temp folder renamed
+    at the end. layout=False stops after the netlists (no extracted view)."""
     from . import variants
     variants.get_variant(variant)                       # one-line error for an unknown variant
     if pairs not in (1, 2):
         raise UsageError(f"--pairs must be 1 or 2, not {pairs}")
     if trim_bits is not None and not 1 <= trim_bits <= 8:
         raise UsageError(f"--trim-bits must be 1..8, not {trim_bits}")
+    out = Path(out)
+    if out.exists():
+        if not out.is_dir():
+            raise UsageError(f"-o {out} is a file; give a folder for the build")
+        if any(out.iterdir()):
+            if not (out / "build.json").exists():
+                raise UsageError(f"-o {out} is a folder that is not a trio-ohm build and not empty; "
+                                 f"refusing to replace it: choose another -o")
+            old_variant = variant_of(out)
+            if old_variant != variant:
+                raise UsageError(f"-o {out} holds a '{old_variant}' build, not '{variant}'; remove it or choose another -o")
+    if layout:
+        check_layout_tools(kit)                         # before the sizing: name what is missing, write nothing
     data = load_sizing(kit, variant, trim_bits, sizing_file, m2_bulk)
     check_sizing(data)
-    out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = Path(tempfile.mkdtemp(prefix=f".{out.name}.tmp-", dir=out.parent))
     tmp.chmod(0o755)
@@ -147,7 +247,7 @@ def build(kit, variant: str, out: Path, pairs: int = 1, trim_bits: int | None = 
                        str(nets["pair"].relative_to(tmp)): "simulation netlist, cell + pair",
                        "build.json": "this build's record", "build.md": "this report"},
              "layout": None}
-        lay = layout_hook(kit, data, tmp, pairs)
+        lay = layout_hook(kit, data, tmp, pairs, b["pins"], progress) if layout else None
         if lay:
             b["views"].update(lay.get("views", {}))
             b["layout"] = lay.get("record")

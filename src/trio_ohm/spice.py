@@ -1,10 +1,16 @@
 """Running ngspice on rendered decks: one place that knows how to call the simulator and read it back."""
 from __future__ import annotations
 
+import hashlib
+import json
 import math
+import os
 import re
 import shutil
 import subprocess
+import tempfile
+import threading
+import time
 from pathlib import Path
 
 from jinja2 import Environment, PackageLoader, StrictUndefined
@@ -45,20 +51,190 @@ def write_deck(kit, workdir: Path, name: str, text: str) -> Path:
     return deck
 
 
-def run_deck(kit, deck: Path, timeout: float = 600) -> str:
-    """Run one deck in batch mode; return stdout, raising SimulationError on a failure of any kind."""
+def run_deck(kit, deck: Path, timeout: float = 600, cache: bool = True) -> str:
+    """Run one deck in batch mode; return stdout, raising SimulationError on a failure of any kind.
+
+    A finished, successful run is kept in the simulation cache (see `cache_dir`) under the hash of everything
+    that decides its output; an identical deck later is answered from there: the same stdout, the same .log
+    beside the deck and the same files the deck wrote (wrdata / wr_singlescale / write)."""
     log = deck.with_suffix(".log")
+    key = None
+    if cache and cache_dir() is not None:
+        try:
+            key = deck_key(kit, deck)
+        except OSError:                                 # an unreadable include: ngspice will say so itself
+            key = None
+    if key is not None and _restore(key, deck):
+        return (_entry(key) / "stdout.txt").read_text()
+    started = time.time()
     try:
         proc = subprocess.run([ngspice_path(), "-b", deck.name], cwd=deck.parent, env=kit.env(),
                               capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice timed out after {timeout:.0f} s", str(deck)) from None
-    log.write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
+    except subprocess.TimeoutExpired as e:
+        out = e.stdout.decode(errors="replace") if isinstance(e.stdout, bytes) else (e.stdout or "")
+        log.write_text(out + f"\n--- killed after {timeout:.0f} s ---\n")
+        raise SimulationError(f"ngspice timed out after {timeout:.0f} s; log {log}", str(deck)) from None
+    log_text = proc.stdout + "\n--- stderr ---\n" + proc.stderr
+    log.write_text(log_text)
     fatal = [ln for ln in (proc.stdout + proc.stderr).splitlines() if FATAL.search(ln)]
     if proc.returncode != 0 or fatal:
         why = fatal[0].strip() if fatal else f"exit code {proc.returncode}"
+        if proc.returncode < 0:
+            why = f"killed by signal {-proc.returncode}"
         raise SimulationError(f"ngspice failed: {why}; log {log}", str(deck))
+    if key is not None and COMPLETE in proc.stdout:
+        _store(key, deck, proc.stdout, log_text, started)
     return proc.stdout
+
+
+# ----------------------------------------------------------------------------------------- simulation cache
+# Key: sha256 over the ngspice version, the deck text, the .spiceinit beside it, and the bytes of every file
+# they pull in (.include / .inc / .lib, recursively; osdi / pre_osdi binaries), found as ngspice finds them
+# (the deck's folder, then the kit's model folder). Value: stdout, the .log text and the output files.
+# Location: $TRIO_OHM_CACHE, else $XDG_CACHE_HOME/trio-ohm/ngspice (~/.cache/trio-ohm/ngspice);
+# TRIO_OHM_CACHE=off disables it. Entries are written to a temporary folder and renamed: never half-written.
+CACHE_VERSION = "1"
+CACHE_STATS = {"hits": 0, "misses": 0, "stored": 0}
+_LOCK = threading.Lock()
+_PULLS = re.compile(r"^[ \t]*(\.include|\.inc|\.lib|osdi|pre_osdi)[ \t]+(\S+)([ \t]+\S+)?", re.I | re.M)
+_WRITES = re.compile(r"^[ \t]*(?:wrdata|wrs2p|write|wrnodev)[ \t]+(\S+)", re.I | re.M)
+_FILE_HASH: dict = {}
+_NGSPICE_VERSION: dict = {}
+
+
+def cache_dir() -> Path | None:
+    env = os.environ.get("TRIO_OHM_CACHE")
+    if env is not None and env.strip().lower() in ("", "0", "off", "no", "false"):
+        return None
+    if env:
+        return Path(env).expanduser()
+    base = os.environ.get("XDG_CACHE_HOME") or str(Path.home() / ".cache")
+    return Path(base) / "trio-ohm" / "ngspice"
+
+
+def reset_cache_stats() -> None:
+    with _LOCK:
+        for k in CACHE_STATS:
+            CACHE_STATS[k] = 0
+
+
+def _count(what: str) -> None:
+    with _LOCK:
+        CACHE_STATS[what] += 1
+
+
+def ngspice_version() -> str:
+    exe = ngspice_path()
+    if exe not in _NGSPICE_VERSION:
+        try:
+            p = subprocess.run([exe, "-v"], capture_output=True, text=True, timeout=60)
+            _NGSPICE_VERSION[exe] = (p.stdout + p.stderr).strip()
+        except (OSError, subprocess.TimeoutExpired) as e:
+            raise ToolError(f"ngspice at {exe} does not run ({e}); reinstall ngspice (>= 42, with OSDI)") from None
+    return _NGSPICE_VERSION[exe]
+
+
+def _resolve(name: str, here: Path, kit) -> Path | None:
+    env = kit.env()
+    name = re.sub(r"\$\{?(\w+)\}?", lambda m: env.get(m.group(1), m.group(0)), name.strip("'\""))
+    p = Path(name)
+    for cand in ([p] if p.is_absolute() else [here / p, kit.ngspice_dir / "models" / p]):
+        if cand.is_file():
+            return cand.resolve()
+    return None
+
+
+def _file_digest(path: Path, kit, seen: set) -> str:
+    """Digest of a file and, for a netlist or library, of everything it includes."""
+    st = path.stat()
+    memo = (str(path), st.st_mtime_ns, st.st_size)
+    if memo in _FILE_HASH:
+        return _FILE_HASH[memo]
+    h = hashlib.sha256()
+    data = path.read_bytes()
+    h.update(data)
+    if path.suffix.lower() != ".osdi" and b"\0" not in data[:4096]:
+        h.update(_pulls_digest(data.decode(errors="replace"), path.parent, kit, seen | {str(path)}).encode())
+    _FILE_HASH[memo] = h.hexdigest()
+    return _FILE_HASH[memo]
+
+
+def _pulls_digest(text: str, here: Path, kit, seen: set) -> str:
+    h = hashlib.sha256()
+    for m in _PULLS.finditer(text):
+        if m.group(1).lower() == ".lib" and not m.group(3):
+            continue                                    # ".lib SECTION" opens a section, pulls in nothing
+        f = _resolve(m.group(2), here, kit)
+        h.update(f"{m.group(1)} {m.group(2)}\n".encode())
+        if f is None:
+            h.update(b"<unresolved>")
+        elif str(f) not in seen:
+            h.update(_file_digest(f, kit, seen).encode())
+    return h.hexdigest()
+
+
+def deck_key(kit, deck: Path) -> str:
+    text = deck.read_text()
+    init = deck.parent / ".spiceinit"
+    init_text = init.read_text() if init.exists() else ""
+    h = hashlib.sha256()
+    for part in (CACHE_VERSION, ngspice_version(), deck.name, text, init_text,
+                 _pulls_digest(text, deck.parent, kit, set()), _pulls_digest(init_text, deck.parent, kit, set())):
+        h.update(part.encode())
+        h.update(b"\0")
+    return h.hexdigest()
+
+
+def _entry(key: str) -> Path:
+    return cache_dir() / key[:2] / key
+
+
+def _restore(key: str, deck: Path) -> bool:
+    entry = _entry(key)
+    meta_file = entry / "meta.json"
+    try:
+        meta = json.loads(meta_file.read_text())
+        files = {name: (entry / "files" / name).read_bytes() for name in meta["files"]}
+        log_text = (entry / "log.txt").read_text()
+        (entry / "stdout.txt").stat()
+    except (OSError, ValueError, KeyError):
+        if meta_file.exists() or entry.exists():
+            shutil.rmtree(entry, ignore_errors=True)    # a damaged entry: drop it, the run stores a good one
+        _count("misses")
+        return False
+    for name, data in files.items():
+        tmp = deck.parent / f".{name}.{os.getpid()}.{threading.get_ident()}.tmp"
+        tmp.write_bytes(data)
+        tmp.replace(deck.parent / name)
+    deck.with_suffix(".log").write_text(log_text)
+    _count("hits")
+    return True
+
+
+def _store(key: str, deck: Path, stdout: str, log_text: str, started: float) -> None:
+    """Keep a finished run. A deck whose output files cannot all be named is not kept."""
+    names = sorted(set(_WRITES.findall(deck.read_text())))
+    for n in names:
+        f = deck.parent / n
+        if "/" in n or "$" in n or not f.is_file() or f.stat().st_mtime < started - 1:
+            return
+    entry = _entry(key)
+    try:
+        entry.parent.mkdir(parents=True, exist_ok=True)
+        tmp = Path(tempfile.mkdtemp(prefix=f".{key[:12]}.tmp-", dir=entry.parent))
+        try:
+            (tmp / "files").mkdir()
+            for n in names:
+                shutil.copyfile(deck.parent / n, tmp / "files" / n)
+            (tmp / "stdout.txt").write_text(stdout)
+            (tmp / "log.txt").write_text(log_text)
+            (tmp / "meta.json").write_text(json.dumps({"deck": str(deck), "files": names}) + "\n")
+            tmp.rename(entry)
+            _count("stored")
+        except OSError:
+            shutil.rmtree(tmp, ignore_errors=True)       # another process stored it first, or the disk is full
+    except OSError:
+        pass                                            # an unwritable cache never fails a simulation
 
 
 COMPLETE = "Note: Simulation executed from .control section"

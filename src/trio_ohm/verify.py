@@ -9,6 +9,7 @@ from __future__ import annotations
 import json
 import math
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -124,7 +125,8 @@ def run_all(dut, kit, root: Path, jobs: list[Job], workers: int, progress: bool 
 
 def _run_phase(dut, kit, root, jobs, workers, bar) -> dict[str, Outcome]:
     out: dict[str, Outcome] = {}
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as ex:
+    ex = ThreadPoolExecutor(max_workers=max(1, workers))
+    try:
         futs = [ex.submit(run_job, dut, kit, root, j) for j in jobs]
         for f in as_completed(futs):
             o = f.result()
@@ -133,6 +135,10 @@ def _run_phase(dut, kit, root, jobs, workers, bar) -> dict[str, Outcome]:
                 bar.update(1)
                 if o.error:
                     bar.write(f"FAILED {o.job.key}: {o.error}")
+    except BaseException:
+        ex.shutdown(wait=True, cancel_futures=True)     # interrupted: start nothing more; nothing is written
+        raise
+    ex.shutdown(wait=True)
     return out
 
 
@@ -294,37 +300,139 @@ def markdown(rep: dict) -> str:
     return "\n".join(L)
 
 
-def verify(build_dir: Path, kit, corners, temps=None, mc_runs: int = 40, seed: int = 11, jobs: int | None = None,
-           view: str = "schematic", progress: bool = True, write: bool = True, benches_=ALL_BENCHES) -> dict:
-    spec = load_spec()
-    temps = [float(t) for t in (temps if temps else spec["conditions"]["temperatures"])]
+def check_tools(kit) -> None:
+    """Before anything runs: ngspice on PATH and the kit under $PDK_ROOT (one line each, naming the fix)."""
+    from . import spice
+    from .errors import ToolError
+    spice.ngspice_path()
+    if not kit.spiceinit.exists():
+        raise ToolError(f"kit '{kit.name}' not found: {kit.spiceinit} is missing; set PDK_ROOT to the folder "
+                        f"holding {kit.pdk}")
+
+
+# Fields of the report that depend on the machine and the clock, not on the design: kept out of results.json
+# (which is byte-identical for the same build, conditions and seed, serial or parallel, cached or not) and
+# written to verify/timing.json instead; results.md shows them in its header line.
+RUN_FIELDS = ("seconds", "sim_seconds", "jobs", "cache")
+
+
+def check_args(corners, temps, mc_runs, seed, jobs, kit) -> None:
+    if not corners:
+        raise UsageError("--corners is empty; give a comma list of typ, fs, sf, ss, ff")
     for c in corners:
         kit.section(c)                                  # one-line error for an unknown corner
-    if mc_runs < 0 or (0 < mc_runs < 3):
-        raise UsageError("--mc must be 0 or >= 3")
+    if len(set(corners)) != len(corners):
+        raise UsageError(f"--corners names a corner twice: {','.join(corners)}")
+    for t in temps:
+        if not math.isfinite(t) or not -55.0 <= t <= 175.0:
+            raise UsageError(f"temperature {t:g} C is outside the range trio-ohm verifies, -55..175 C")
+    if len(set(temps)) != len(temps):
+        raise UsageError("--temps names a temperature twice")
+    if mc_runs < 0 or 0 < mc_runs < 3:
+        raise UsageError(f"--mc must be 0 (no Monte Carlo) or at least 3 draws, not {mc_runs}")
+    if not isinstance(seed, int) or seed < 0:
+        raise UsageError(f"--seed must be a non-negative integer, not {seed!r}")
+    if jobs is not None and jobs < 1:
+        raise UsageError(f"--jobs must be at least 1, not {jobs}")
+
+
+def verify(build_dir: Path, kit, corners, temps=None, mc_runs: int = 40, seed: int = 11, jobs: int | None = None,
+           view: str = "schematic", progress: bool = True, write: bool = True, benches_=ALL_BENCHES,
+           variant: str | None = None) -> dict:
+    from . import netlist, spice
+    spec = load_spec()
+    temps = [float(t) for t in (temps if temps else spec["conditions"]["temperatures"])]
+    corners = list(corners)
+    check_args(corners, temps, mc_runs, seed, jobs, kit)
     build_dir = Path(build_dir)
+    netlist.open_build(build_dir, variant)
     dut = benches.Dut.from_build(build_dir, view)
+    check_tools(kit)
     workers = jobs or os.cpu_count() or 1
     todo = plan(corners, temps, mc_runs, seed, benches_)
+    before = dict(spice.CACHE_STATS)
     t0 = time.perf_counter()
     outcomes = run_all(dut, kit, build_dir, todo, workers, progress)
     seconds = time.perf_counter() - t0
     rows = evaluate(spec, outcomes)
+    if mc_runs == 0:
+        for r in rows:
+            if r["row"] in ROWS and ROWS[r["row"]][0] == "mc" and r["row"] not in FALLBACK:
+                r["note"] = "not measured: --mc 0 runs no Monte Carlo (this row needs it, so it fails)"
     failures = [{"bench": o.job.bench, "condition": _cond(o), "deck": o.deck, "error": o.error}
                 for o in outcomes if o.error]
     rep = {"trio_ohm_version": __version__, "kit_version": kit.version(), "cell": dut.subckt, "view": view,
-           "corners": list(corners), "temps": temps, "mc_runs": mc_runs, "seed": seed, "jobs": workers,
+           "corners": list(corners), "temps": temps, "mc_runs": mc_runs, "seed": seed,
            "n_sims": len(todo), "mc_iterations": mc_runs * sum(1 for j in todo if j.bench == "mc"),
-           "seconds": seconds, "sim_seconds": {o.job.key: o.seconds for o in outcomes},
            "pass": all(r["status"] != "FAIL" for r in rows) and not failures,
            "rows": rows, "failures": failures, "figures": summary_figures(outcomes),
-           "benches": {o.job.key: o.result for o in outcomes if o.result is not None}}
+           "benches": {o.job.key: o.result for o in outcomes if o.result is not None},
+           # run fields (RUN_FIELDS): not in results.json
+           "seconds": seconds, "sim_seconds": {o.job.key: o.seconds for o in outcomes}, "jobs": workers,
+           "cache": {k: spice.CACHE_STATS[k] - before[k] for k in before}}
     if write:
-        out = build_dir / "verify"
-        out.mkdir(parents=True, exist_ok=True)
-        for name, text in (("results.json", json.dumps(rep, indent=1, default=float) + "\n"),
-                           ("results.md", markdown(rep))):
-            tmp = out / f".{name}.tmp"
-            tmp.write_text(text)
-            tmp.replace(out / name)
+        write_results(build_dir, rep)
     return rep
+
+
+def results_json(rep: dict) -> str:
+    """The deterministic part of the report as text: no wall times, no process count, no cache counts."""
+    return json.dumps({k: v for k, v in rep.items() if k not in RUN_FIELDS}, indent=1, default=float) + "\n"
+
+
+def write_results(build_dir: Path, rep: dict) -> Path:
+    """<build>/verify/ replaced as a whole: results.json, results.md and timing.json are written into a
+    temporary folder beside it, which then takes its place (other files already in verify/ are carried over).
+    An interrupted run leaves the previous verify/ untouched."""
+    import shutil
+    import tempfile
+    out = Path(build_dir) / "verify"
+    clean_stale(Path(build_dir), ".verify")
+    tmp = Path(tempfile.mkdtemp(prefix=f".verify.tmp-{os.getpid()}-", dir=build_dir))
+    try:
+        tmp.chmod(0o755)
+        if out.is_dir():
+            for f in out.iterdir():
+                if f.is_file() and f.name not in ("results.json", "results.md", "timing.json"):
+                    shutil.copy2(f, tmp / f.name)
+        (tmp / "results.json").write_text(results_json(rep))
+        (tmp / "results.md").write_text(markdown(rep))
+        (tmp / "timing.json").write_text(json.dumps({k: rep[k] for k in RUN_FIELDS if k in rep}, indent=1) + "\n")
+        old = None
+        if out.exists():
+            old = Path(build_dir) / f".verify.old-{os.getpid()}"
+            out.rename(old)
+        tmp.rename(out)
+        if old is not None:
+            shutil.rmtree(old, ignore_errors=True)
+    except BaseException:
+        shutil.rmtree(tmp, ignore_errors=True)
+        raise
+    return out
+
+
+def clean_stale(folder: Path, stem: str) -> None:
+    """Remove temporary folders (<stem>.tmp-PID-*, <stem>.old-PID) an interrupted run left behind, when that
+    process is gone; restore <stem> from its .old copy if the swap itself was cut between its two renames."""
+    import shutil
+    for p in folder.glob(f"{stem}.*-*"):
+        m = re.match(rf"^{re.escape(stem)}\.(tmp|old)-(\d+)", p.name)
+        if not m or _alive(int(m.group(2))):
+            continue
+        final = folder / stem.lstrip(".")
+        if m.group(1) == "old" and not final.exists():
+            p.rename(final)
+        else:
+            shutil.rmtree(p, ignore_errors=True)
+
+
+def _alive(pid: int) -> bool:
+    if pid == os.getpid():
+        return False
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True

@@ -1,29 +1,61 @@
-"""trio-ohm views DIR: every view of a verified build, written into DIR/views/ and DIR/datasheet/."""
+"""trio-ohm views DIR: every view of a verified build, written into DIR/views/ and DIR/datasheet/.
+
+Both folders are made in a temporary folder beside them (DIR/.views.tmp-PID-*) and swapped in at the end, so an
+interrupted or failed run leaves the previous views/ and datasheet/ as they were."""
 from __future__ import annotations
 
-import json
+import os
+import re
 import shutil
+import tempfile
 from pathlib import Path
 
-from ..errors import UsageError
+from .. import netlist
+from ..errors import ToolError, UsageError
 from ..kits import get_kit
 from ..sizing import load_spec
+from ..verify import _alive, check_tools
 from .cace import write_cace
 from .datasheet import build_datasheet
 from .lef import lef_from_gds
 from .symbol import write_symbol
-from .verilog_a import compile_osdi, fit_model, write_verilog_a
+from .verilog_a import compile_osdi, fit_model, openvaf_path, write_verilog_a
+
+OUTPUTS = ("views", "datasheet")
 
 
-def make_views(build: Path, progress=print) -> dict:
+def make_views(build: Path, progress=print, variant: str | None = None) -> dict:
     build = Path(build).resolve()
-    if not (build / "build.json").exists():
-        raise UsageError(f"{build} is not a trio-ohm build folder (no build.json); run trio-ohm build first")
-    info = json.loads((build / "build.json").read_text())
-    data = json.loads((build / "sizing.json").read_text())
+    info, data = netlist.open_build(build, variant)
+    if not sorted((build / "verify").glob("results*.json")):
+        raise UsageError(f"{build} has no verify results; run trio-ohm verify {build} first")
     kit = get_kit(info["kit"])
-    out = build / "views"
-    out.mkdir(exist_ok=True)
+    layout = info.get("layout") or {}
+    gds = build / layout["gds"] if layout.get("gds") else None
+    # every tool this run needs, before anything is made
+    check_tools(kit)
+    openvaf_path()
+    if gds and gds.exists():
+        try:
+            import klayout.db  # noqa: F401
+        except ImportError:
+            raise ToolError("the klayout Python module is missing (needed for the LEF); "
+                            "run: .venv/bin/pip install klayout") from None
+    _clean_stale(build)
+    stage = Path(tempfile.mkdtemp(prefix=f".views.tmp-{os.getpid()}-", dir=build))
+    try:
+        stage.chmod(0o755)
+        made = _make(build, stage, info, data, kit, gds, progress)
+        _swap(build, stage)
+    except BaseException:
+        shutil.rmtree(stage, ignore_errors=True)
+        raise
+    return _relocate(made, stage, build)
+
+
+def _make(build: Path, stage: Path, info: dict, data: dict, kit, gds, progress) -> dict:
+    out = stage / "views"
+    out.mkdir()
     cell, pair = info["cell"], info["pair_cell"]
     views = info["views"]
     source = "extracted" if "extracted" in views else "schematic"
@@ -34,13 +66,11 @@ def make_views(build: Path, progress=print) -> dict:
     made = {"symbol": str(write_symbol(data, info["pins"]["cell"], cell, f"{cell}.spice", out, n_analog=5)),
             "pair_symbol": str(write_symbol(data, info["pins"]["pair"], pair, f"{pair}.spice", out, n_analog=6))}
     progress(f"views: symbols {cell}.sym, {pair}.sym")
-    fit = fit_model(kit, data, cell_nl, build / "views_work", source)
+    fit = fit_model(kit, data, cell_nl, stage / "work", source)
     va = write_verilog_a(fit, out)
     made["verilog_a"] = str(va)
-    made["osdi"] = str(compile_osdi(va))
+    made["osdi"] = str(compile_osdi(va, log_dir=stage / "work"))
     progress(f"views: Verilog-A fitted from the {source} netlist, compiled by OpenVAF")
-    layout = info.get("layout") or {}
-    gds = build / layout["gds"] if layout.get("gds") else None
     if gds and gds.exists():
         made["lef"] = lef_from_gds(gds, cell, info["pins"]["cell"], out / f"{cell}.lef")["lef"]
         progress(f"views: LEF {cell}.lef")
@@ -50,7 +80,44 @@ def make_views(build: Path, progress=print) -> dict:
     write_symbol(data, info["pins"]["cell"], cell, f"{cell}.spice", cace / "templates", n_analog=5)
     made["cace"] = str(write_cace(data, load_spec(), info["pins"]["cell"], cace))
     progress("views: CACE datasheet")
-    made["datasheet"] = build_datasheet(build)
-    progress(f"views: datasheet {made['datasheet']['markdown']}")
-    shutil.rmtree(build / "views_work", ignore_errors=True)
+    made["datasheet"] = build_datasheet(build, stage / "datasheet")
+    progress(f"views: datasheet {build / 'datasheet' / 'datasheet.md'}")
+    return made
+
+
+def _swap(build: Path, stage: Path) -> None:
+    """Replace build/views and build/datasheet by the staged ones. Each swap is two renames; the previous
+    folder is kept as .views.old-PID until both are in, so a cut between them is repaired by the next run."""
+    old = build / f".views.old-{os.getpid()}"
+    old.mkdir()
+    for name in OUTPUTS:
+        if (build / name).exists():
+            (build / name).rename(old / name)
+    for name in OUTPUTS:
+        (stage / name).rename(build / name)
+    shutil.rmtree(old, ignore_errors=True)
+    shutil.rmtree(stage, ignore_errors=True)
+
+
+def _clean_stale(build: Path) -> None:
+    """What an interrupted run left: its staging folder (removed) and, if it was cut inside the swap, the
+    previous views/ or datasheet/ (put back where the new one is missing)."""
+    for p in build.glob(".views.*-*"):
+        m = re.match(r"^\.views\.(tmp|old)-(\d+)", p.name)
+        if not m or _alive(int(m.group(2))):
+            continue
+        if m.group(1) == "old":
+            for name in OUTPUTS:
+                if not (build / name).exists() and (p / name).exists():
+                    (p / name).rename(build / name)
+        shutil.rmtree(p, ignore_errors=True)
+
+
+def _relocate(made, stage: Path, build: Path):
+    if isinstance(made, dict):
+        return {k: _relocate(v, stage, build) for k, v in made.items()}
+    if isinstance(made, list):
+        return [_relocate(v, stage, build) for v in made]
+    if isinstance(made, str) and made.startswith(str(stage)):
+        return str(build) + made[len(str(stage)):]
     return made

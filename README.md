@@ -58,16 +58,50 @@ against eq. (17), the stored kit figures against a fresh characterization, the s
 measured by ngspice, bad-input handling. `make test-all` adds the slow ones (evidence re-run, full verify).
 
 ## When something goes wrong
+Every expected failure is one line on stderr, `trio-ohm: error: ...`, and exit status 2; nothing is written
+(a verdict — an infeasible request, a failing spec row, a layout that is not clean — exits 1 instead).
+Add `--debug` before the command to see a traceback.
+
 | message | what to do |
 |---|---|
-| `trio-ohm: error: unknown kit 'X'; known kits: sg13g2` | use `--kit sg13g2` |
-| `trio-ohm: error: cannot read resistance 'X'` | write 8k, 8000, 8e3, 1.2M or 8kohm; no spaces, no sign |
+| `unknown kit 'X'; known kits: sg13g2` | use `--kit sg13g2` |
+| `unknown variant 'X'; known variants: ...` | `gain-set`, `filter-tune` or `micro-bias` |
+| `unknown corner 'tt'; known corners: typ, ff, ss, fs, sf` | trio-ohm's corner names, not the kit's sections |
+| `cannot read resistance 'X'` | write 8k, 8000, 8e3, 1.2M or 8kohm (m / M is mega); no spaces, no sign |
+| `--req 'X' must be MIN:MAX` / `MIN must be below MAX` | e.g. `--req 20k:30k` |
+| `Not feasible as asked` (exit 1) | read the reason: it names the limit and the nearest request that fits |
+| `--mc must be 0 (no Monte Carlo) or at least 3 draws` | `--mc 0` runs no Monte Carlo; the rows that need it (untrimmed offset, pair mismatch) then FAIL as not measured |
+| `--seed must be a non-negative integer`, `Invalid value for '--seed'` | give an integer such as `--seed 11` |
+| `--jobs must be at least 1`, `temperature X C is outside ...` | fix the option |
+| `No such option`, `Invalid value for ...`, `Missing argument ...` | see `trio-ohm COMMAND --help` |
+| `build folder X does not exist` / `X is not a trio-ohm build folder (it is empty)` | point `verify` / `views` at the folder `trio-ohm build -o` wrote |
+| `X was built by trio-ohm A, this is trio-ohm B` | rebuild: `trio-ohm build VARIANT -o X` (the message gives the command) |
+| `X holds a 'gain-set' build, not 'filter-tune'` | `--use` named another variant than the build holds; point at the right build |
+| `X/build.json is damaged`, `X lacks netlist/...` | a build cut short or edited by hand: rebuild it |
+| `-o X is a folder that is not a trio-ohm build and not empty` | build never replaces a folder it did not make; choose another `-o` |
+| `sizing file X records an infeasible request` | size again with a request one cell can meet |
+| `X has no verify results` | run `trio-ohm verify X` before `trio-ohm views X` |
 | `kit 'sg13g2' not found: .../.spiceinit is missing` | set `PDK_ROOT` to the folder that holds `ihp-sg13g2` |
 | `ngspice is not on PATH` | install ngspice 42 or newer (with OSDI) |
-| `ngspice failed: ... (deck: PATH)` | run `ngspice -b` on that deck from its folder; its `.log` is beside it |
-| `Not feasible as asked` (exit 1) | read the reason: it names the limit and the nearest request that fits |
-| `X is not a trio-ohm build folder` | point `verify` / `views` at the folder `trio-ohm build -o` wrote |
-| `magic is not on PATH`, `openvaf is not on PATH`, `xschem is not on PATH` | install the tool or fix PATH |
-| `verify` ends with `FAIL` (exit 1) | `verify/results.md` names the row, the worst condition and the margin |
+| `magic is not on PATH`, `openvaf is not on PATH` | install the tool or fix PATH (`build --no-layout` needs no Magic) |
+| `the klayout Python module is missing` | `.venv/bin/pip install klayout` (or `make setup`) |
+| `ngspice failed: ...; log L (deck: D)` | run `ngspice -b` on that deck from its folder; the log is beside it |
+| `ngspice timed out after N s; log L (deck: D)` | the deck does not settle: read the log (gmin / source stepping failures) |
+| `measurement 'x' is missing or not finite (deck: D)` | the deck ran but a figure is NaN or absent: read the deck's log |
+| `openvaf failed on X.va: ...; log L`, `magic extraction failed (...); log L` | read the log named |
+| `verify` ends with `FAIL` (exit 1) | `verify/results.md` names the row, the worst condition and the margin; a failed simulation is listed with its bench, condition and deck |
+| `trio-ohm: interrupted; ...` (exit 130) | Ctrl-C: the previous `verify/`, `views/`, `datasheet/` are untouched; run the command again (finished simulations come from the cache) |
 
-Add `--debug` before the command to see a traceback.
+Interrupted runs and the simulation cache:
+- `build`, `verify` and `views` write into a temporary folder beside their output (`.NAME.tmp-PID-*`) and swap it
+  in at the end: an interrupted or failed run leaves the previous output whole and no half-written file. The
+  next run removes the temporary folders of a run whose process is gone.
+- Every successful ngspice run is cached in `$TRIO_OHM_CACHE` (default `~/.cache/trio-ohm/ngspice`, or
+  `$XDG_CACHE_HOME/trio-ohm/ngspice`) under the SHA-256 of the deck text, every file it includes (netlists,
+  model libraries, recursively), the `.spiceinit` beside it, the OSDI files it loads and `ngspice -v`. A hit
+  restores the deck's stdout, its `.log` and the files it wrote with `wrdata`; a failed run is never cached.
+  `TRIO_OHM_CACHE=off` disables it; deleting the folder is always safe. A second identical `verify` takes
+  seconds and gives a byte-identical `verify/results.json`.
+- `verify/results.json` holds no wall-clock figures: the same build, conditions and seed give the same bytes,
+  serial or parallel. Times, the process count and the cache hits go to `verify/timing.json` (and the header
+  of `results.md`). `size -o` writes the same `sizing.json` for the same request.

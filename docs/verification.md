@@ -62,3 +62,22 @@ Same seed -> the same numbers, serial or parallel (checked by bench/verify.py an
 
 Conditions: verify runs the full cross product of the named corners and the spec's temperatures (spec.md asks
 for temperatures at typ and corners at 27 C; the cross product is a superset).
+
+## Robustness (issue 8)
+- `verify` checks its arguments and the build before anything runs: corners (trio-ohm names: typ, fs, sf, ss,
+  ff), temperatures (-55..175 C), `--mc` (0 = no Monte Carlo: `offset_trimmed` falls back to the nominal cell's
+  best code, `offset_untrimmed_3sigma` and `pair_mismatch_sigma` FAIL as not measured; 1 and 2 are refused, as
+  are negatives), `--seed` (non-negative integer), `--jobs` (>= 1), `--use VARIANT` (the build must hold it),
+  and the build folder (`netlist.open_build`: exists, complete, made by this trio-ohm version). Then ngspice
+  and the kit. Each failure is one line, exit 2, nothing written.
+- `verify/` is written as a whole through `.verify.tmp-PID-*` and a rename; `results.json` carries no
+  wall-clock fields (`verify.RUN_FIELDS`: `seconds`, `sim_seconds`, `jobs`, `cache` go to `timing.json`), so the
+  same build, conditions and seed give byte-identical JSON, serial or parallel, cached or not.
+- A Ctrl-C cancels the benches not yet started, waits for the running ones and writes nothing; the next run
+  reuses every finished simulation from the cache (`spice.run_deck`; key and location in README, "When
+  something goes wrong"). `spice.CACHE_STATS` counts hits, misses and stored entries.
+- A failed simulation (ngspice error, crash, timeout, missing or non-finite measurement, a bench that cannot be
+  evaluated) is listed under `failures` with bench, condition, deck and error (the error names the log), and
+  fails every row that needed it (`failed_simulations` of the row).
+- `views` makes `views/` and `datasheet/` in `.views.tmp-PID-*` and swaps both in at the end; it checks ngspice,
+  OpenVAF, the kit (and the klayout module when there is a GDS) before it starts.
