@@ -117,3 +117,25 @@ def test_trim_reference_stack_netlist():
     assert re.search(r"^XMNR2 gt sg nr2 vss sg13_hv_nmos ", text, re.M)
     assert re.search(r"^XMT1 in gt ts1 vdd .* m=2$", text, re.M)
     assert re.search(r"^XMS1 ts1 tn1 vdd vdd .* m=2$", text, re.M)
+
+
+def test_view_both_runs_schematic_only_without_layout(tmp_path):
+    from trio_ohm import verify as verify_mod
+    out = tmp_path / "b"
+    r = CliRunner().invoke(main, ["build", "gain-set", "--no-layout", "--sizing", str(DATA), "-o", str(out)])
+    assert r.exit_code == 0, r.output
+    assert verify_mod.views_to_run(out, "both") == ["schematic"]
+    assert verify_mod.views_to_run(out, "extracted") == ["extracted"]
+
+
+def test_post_layout_verdict_puts_views_side_by_side():
+    """compare_views: the shift is extracted worst over schematic worst, and the verdict is the extracted one."""
+    from trio_ohm import verify as verify_mod
+    row = lambda worst, status: {"row": "pole_at_rmax", "figure": "Pole", "worst": worst, "min_limit": 20e6,
+                                 "max_limit": None, "margin_pct": 100 * (worst / 20e6 - 1), "status": status}
+    base = {"cell": "c", "corners": ["typ"], "temps": [27.0], "mc_runs": 4, "seed": 11}
+    sch = dict(base, rows=[row(46e6, "PASS")], **{"pass": True})
+    ext = dict(base, rows=[row(11.5e6, "FAIL")], **{"pass": False})
+    text = verify_mod.compare_views(sch, ext)
+    assert "**FAIL** (extracted view)" in text
+    assert "| Pole | 4.6e+07 | 1.15e+07 | -75.0 % | >= 2e+07 | -43 % | FAIL |" in text

@@ -2,6 +2,7 @@
 import json
 from pathlib import Path
 
+import pytest
 from click.testing import CliRunner
 
 from trio_ohm.cli import main
@@ -9,10 +10,29 @@ from trio_ohm.cli import main
 DATA = Path(__file__).parent / "data" / "example_sizing.json"
 
 
+def build_verify_views(b: Path, layout: bool):
+    run = CliRunner()
+    flag = "--layout" if layout else "--no-layout"
+    assert run.invoke(main, ["build", "gain-set", flag, "--sizing", str(DATA), "-o", str(b)]).exit_code == 0
+    r = run.invoke(main, ["verify", str(b), "--corners", "typ", "--temps", "27", "--mc", "8", "--seed", "3"])
+    assert r.exit_code in (0, 1), r.output
+    r = run.invoke(main, ["views", str(b)])
+    assert r.exit_code == 0, r.output
+
+
+@pytest.mark.slow
+def test_views_with_layout_add_lef_and_the_extracted_view(tmp_path):
+    b = tmp_path / "gs"
+    build_verify_views(b, layout=True)
+    assert (b / "views" / "trio_gain_set.lef").exists()
+    ds = (b / "datasheet" / "datasheet.md").read_text()
+    assert "### extracted view" in ds and "### schematic view" in ds and "(layout.png)" in ds
+
+
 def test_views_after_build_and_verify(tmp_path):
     b = tmp_path / "gs"
     run = CliRunner()
-    assert run.invoke(main, ["build", "gain-set", "--sizing", str(DATA), "-o", str(b)]).exit_code == 0
+    assert run.invoke(main, ["build", "gain-set", "--no-layout", "--sizing", str(DATA), "-o", str(b)]).exit_code == 0
     r = run.invoke(main, ["verify", str(b), "--corners", "typ", "--temps", "27", "--mc", "8", "--seed", "3"])
     assert r.exit_code in (0, 1), r.output
     r = run.invoke(main, ["views", str(b)])

@@ -144,7 +144,8 @@ def build(variant, kit_name, pairs, trim_bits, m2_bulk, sizing_file, layout, out
               help="Monte Carlo draws per condition; 0 runs none (the rows that need it then fail as not measured).")
 @click.option("--seed", type=int, default=11, show_default=True, help="Monte Carlo seed (non-negative integer).")
 @click.option("--jobs", type=int, default=None, help="Parallel ngspice processes (default: all cores).")
-@click.option("--view", default="schematic", show_default=True, help="Netlist view of build.json to verify.")
+@click.option("--view", default="both", show_default=True,
+              help="schematic, extracted, or both (the extracted view when the build has a layout).")
 @click.option("--use", "variant", default=None, help="Refuse the build unless it holds this variant.")
 @click.option("--quiet", is_flag=True, help="No progress bar.")
 def verify(build_dir, kit_name, corners, temps, mc_runs, seed, jobs, view, variant, quiet):
@@ -157,17 +158,25 @@ def verify(build_dir, kit_name, corners, temps, mc_runs, seed, jobs, view, varia
     except ValueError:
         raise UsageError(f"--temps must be a comma list of numbers, not {temps!r}") from None
     cl = [c.strip() for c in corners.split(",") if c.strip()]
-    rep = verify_mod.verify(build_dir, get_kit(kit_name), cl, tl, mc_runs, seed, jobs, view, progress=not quiet,
-                            variant=variant)
-    for r in rep["rows"]:
-        click.echo(f"{r['status']:>12}  {r['row']}")
-    for f in rep["failures"]:
-        click.echo(f"  failed simulation: {f['bench']} at {f['condition']}: {f['error']} (deck {f['deck']})",
-                   err=True)
-    hits = rep["cache"]["hits"]
-    click.echo(f"wrote {build_dir / 'verify' / 'results.md'} ({rep['n_sims']} simulations, {hits} from the cache, "
-               f"{rep['seconds']:.1f} s): {'PASS' if rep['pass'] else 'FAIL'}")
-    if not rep["pass"]:
+    views = verify_mod.views_to_run(build_dir, view)
+    reps = {}
+    for v in views:
+        rep = verify_mod.verify(build_dir, get_kit(kit_name), cl, tl, mc_runs, seed, jobs, v, progress=not quiet,
+                                variant=variant)
+        reps[v] = rep
+        for r in rep["rows"]:
+            click.echo(f"{r['status']:>12}  {r['row']} ({v})")
+        for f in rep["failures"]:
+            click.echo(f"  failed simulation: {f['bench']} at {f['condition']}: {f['error']} (deck {f['deck']})",
+                       err=True)
+        click.echo(f"wrote {build_dir / 'verify' / (verify_mod.result_stem(v) + '.md')} ({rep['n_sims']} simulations, "
+                   f"{rep['cache']['hits']} from the cache, {rep['seconds']:.1f} s): {'PASS' if rep['pass'] else 'FAIL'}")
+    if len(reps) == 2:
+        verify_mod.write_results(build_dir, reps["extracted"],
+                                 {"verdict.md": verify_mod.compare_views(reps["schematic"], reps["extracted"])})
+        click.echo(f"wrote {build_dir / 'verify' / 'verdict.md'}: schematic and extracted side by side; post-layout "
+                   f"{'PASS' if reps['extracted']['pass'] else 'FAIL'}")
+    if not all(r["pass"] for r in reps.values()):
         sys.exit(1)
 
 

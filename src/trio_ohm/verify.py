@@ -146,6 +146,23 @@ def _cond(o: Outcome) -> str:
     return f"{o.job.corner}/{o.job.temp:g}C"
 
 
+def layout_area(rows: list[dict], build_dir: Path) -> None:
+    """The area row from the layout stage's record (the drawn cell, fill frame included), when the build drew one."""
+    try:
+        lay = json.loads((Path(build_dir) / "build.json").read_text()).get("layout") or {}
+    except (OSError, ValueError):
+        return
+    for e in rows:
+        if e["row"] != "area" or not lay.get("blocks"):
+            continue
+        cell = lay["blocks"][0]
+        area = float(cell["area_um2"])
+        lim = e["max_limit"]
+        e.update(values={"layout": area}, min=area, max=area, typ=area, worst=area, worst_condition="layout",
+                 margin=lim - area, margin_pct=100 * (lim - area) / lim, status="PASS" if area <= lim else "FAIL",
+                 note=f"drawn {cell['cell']} with its density-fill frame (core {cell.get('core_area_um2', '-')} um^2)")
+
+
 def evaluate(spec: dict, outcomes: list[Outcome]) -> list[dict]:
     """One entry per spec row: min/typ/max over conditions, the worst value against the limit, margin, status."""
     rows = []
@@ -355,6 +372,7 @@ def verify(build_dir: Path, kit, corners, temps=None, mc_runs: int = 40, seed: i
     outcomes = run_all(dut, kit, build_dir, todo, workers, progress)
     seconds = time.perf_counter() - t0
     rows = evaluate(spec, outcomes)
+    layout_area(rows, build_dir)
     if mc_runs == 0:
         for r in rows:
             if r["row"] in ROWS and ROWS[r["row"]][0] == "mc" and r["row"] not in FALLBACK:
@@ -380,8 +398,29 @@ def results_json(rep: dict) -> str:
     return json.dumps({k: v for k, v in rep.items() if k not in RUN_FIELDS}, indent=1, default=float) + "\n"
 
 
-def write_results(build_dir: Path, rep: dict) -> Path:
-    """<build>/verify/ replaced as a whole: results.json, results.md and timing.json are written into a
+def views_to_run(build_dir: Path, view: str) -> list[str]:
+    """--view both: the schematic, then the extracted netlist when the build has one."""
+    import json as _json
+    from .errors import UsageError
+    try:
+        have = list(_json.loads((Path(build_dir) / "build.json").read_text()).get("views", {}))
+    except (OSError, ValueError):
+        have = ["schematic"]                            # open_build in verify() names the real problem
+    if view == "both":
+        return [v for v in ("schematic", "extracted") if v in have] or ["schematic"]
+    if view not in ("schematic", "extracted"):
+        raise UsageError(f"--view must be schematic, extracted or both, not {view!r}")
+    return [view]
+
+
+def result_stem(view: str) -> str:
+    """results.* for the schematic view, results_<view>.* for any other (the extracted one)."""
+    return "results" if view == "schematic" else f"results_{view}"
+
+
+def write_results(build_dir: Path, rep: dict, extra: dict | None = None) -> Path:
+    """<build>/verify/ replaced as a whole: results[_<view>].json, .md and timing[_<view>].json (and any extra
+    files given, name -> text) are written into a
     temporary folder beside it, which then takes its place (other files already in verify/ are carried over).
     An interrupted run leaves the previous verify/ untouched."""
     import shutil
@@ -391,13 +430,18 @@ def write_results(build_dir: Path, rep: dict) -> Path:
     tmp = Path(tempfile.mkdtemp(prefix=f".verify.tmp-{os.getpid()}-", dir=build_dir))
     try:
         tmp.chmod(0o755)
+        stem = result_stem(rep["view"])
+        mine = (f"{stem}.json", f"{stem}.md", f"timing{stem[len('results'):]}.json")
         if out.is_dir():
             for f in out.iterdir():
-                if f.is_file() and f.name not in ("results.json", "results.md", "timing.json"):
+                if f.is_file() and f.name not in mine:
                     shutil.copy2(f, tmp / f.name)
-        (tmp / "results.json").write_text(results_json(rep))
-        (tmp / "results.md").write_text(markdown(rep))
-        (tmp / "timing.json").write_text(json.dumps({k: rep[k] for k in RUN_FIELDS if k in rep}, indent=1) + "\n")
+        (tmp / mine[0]).write_text(results_json(rep))
+        (tmp / mine[1]).write_text(markdown(rep))
+        (tmp / mine[2]).write_text(json.dumps({k: rep[k] for k in RUN_FIELDS if k in rep}, indent=1) + "\n")
+        if extra:
+            for name, text in extra.items():
+                (tmp / name).write_text(text)
         old = None
         if out.exists():
             old = Path(build_dir) / f".verify.old-{os.getpid()}"
@@ -436,3 +480,27 @@ def _alive(pid: int) -> bool:
     except PermissionError:
         return True
     return True
+
+
+def compare_views(sch: dict, ext: dict) -> str:
+    """Post-layout verdict: every row's worst case on the schematic and on the extracted netlist side by side,
+    with the shift the layout causes; the block passes only if the extracted view passes every row."""
+    def fmt(r):
+        return "-" if r.get("worst") is None else f"{r['worst']:.4g}"
+    by_row = {r["row"]: r for r in sch["rows"]}
+    lines = [f"# Post-layout verdict: {ext['cell']}", "",
+             f"Corners {', '.join(ext['corners'])}; temperatures {', '.join(f'{t:g}' for t in ext['temps'])} C; "
+             f"Monte Carlo {ext['mc_runs']} draws, seed {ext['seed']}.", "",
+             f"**{'PASS' if ext['pass'] else 'FAIL'}** (extracted view)", "",
+             "| row | schematic worst | extracted worst | shift | limit | extracted margin | status |",
+             "|---|---|---|---|---|---|---|"]
+    for r in ext["rows"]:
+        s = by_row.get(r["row"], {})
+        shift = "-"
+        if s.get("worst") not in (None, 0) and r.get("worst") is not None:
+            shift = f"{100 * (r['worst'] / s['worst'] - 1):+.1f} %"
+        limit = f">= {r['min_limit']:g}" if r.get("min_limit") is not None else (
+            f"<= {r['max_limit']:g}" if r.get("max_limit") is not None else "-")
+        margin = "-" if r.get("margin_pct") is None else f"{r['margin_pct']:+.0f} %"
+        lines.append(f"| {r['figure']} | {fmt(s)} | {fmt(r)} | {shift} | {limit} | {margin} | {r['status']} |")
+    return "\n".join(lines) + "\n"

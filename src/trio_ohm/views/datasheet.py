@@ -188,8 +188,9 @@ def build_datasheet(build: Path, out: Path | None = None) -> dict:
         "Monte Carlo": plot_mc(res, out / "monte_carlo.png"),
         "Biquad tracking": plot_biquad(res, out / "biquad.png"),
     }
-    layout_png = next(iter(sorted(build.glob("layout/*.png"))), None)
-    if layout_png:
+    blocks = (info.get("layout") or {}).get("blocks") or []
+    layout_png = build / blocks[0]["png"] if blocks and blocks[0].get("png") else None
+    if layout_png and layout_png.exists():
         (out / "layout.png").write_bytes(layout_png.read_bytes())
     spec = load_spec()
     typ = res["figures"].get(NOMINAL, {})
@@ -197,7 +198,8 @@ def build_datasheet(build: Path, out: Path | None = None) -> dict:
     ga = gate_area(data)
     ctx = {
         "version": __version__, "data": data, "info": info, "spec": spec, "views": verified, "main_view": main_view,
-        "plots": {k: v for k, v in plots.items() if v}, "layout_png": "layout.png" if layout_png else None,
+        "plots": {k: v for k, v in plots.items() if v},
+        "layout_png": "layout.png" if layout_png and layout_png.exists() else None,
         "fmt_r": fmt_r, "seed_table": SEED_TABLE1, "typ": typ,
         "power": data["supply"] * max(r["worst"] for r in res["rows"] if r["row"] == "i_q"),
         "fom": fom(r_range, data["supply"], ga), "gate_area_um2": ga * 1e12,

@@ -38,6 +38,14 @@ The fixed spec is `docs/spec.md` (data: `src/trio_ohm/spec.yaml`).
     trio-ohm verify build/gs --corners typ,fs,sf --mc 40 --seed 11   # every bench, every spec row, PASS/FAIL
     trio-ohm views build/gs                          # build/gs/views/ and build/gs/datasheet/datasheet.md
 
+`build` draws the layout by default (`--no-layout` stops at the netlists): fill, the kit's full KLayout DRC deck,
+its LVS (`--run_mode=deep`) and Magic extraction, with area, DRC count, LVS result and run times in
+`build.md`; it exits 1 when the layout is not clean. `verify` runs every bench on the schematic and, when the
+build has a layout, on the extracted netlist (`--view schematic|extracted|both`, default both): results in
+`verify/results.md` and `verify/results_extracted.md`, and `verify/verdict.md` puts the two side by side with
+the shift the layout causes (the post-layout verdict; the pole row takes C_p from the extracted netlist, the
+area row the drawn cell).
+
 `make demo` runs these four on gain-set (about a minute on 8 cores, a few on 2). Every bench deck stays in
 `build/gs/benches/<view>/<corner>_<temp>/` and runs by hand there with `ngspice -b <bench>.cir`; see
 docs/verification.md for what each bench measures.
