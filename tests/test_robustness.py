@@ -205,3 +205,21 @@ def test_verify_with_crashing_ngspice_fails_rows_with_decks(fake_path, verified,
         assert Path(f["deck"]).name == f"{f['bench']}.cir" and Path(f["deck"]).exists()
     assert all(row["status"] == "FAIL" for row in rep["rows"] if row["row"] in verify.ROWS and row["row"] != "area")
     assert "failed simulation: dc at typ/27C" in r.stderr
+
+
+def test_kit_check_timeout_names_its_log(tmp_path, monkeypatch):
+    """A DRC/LVS run that hangs is stopped and reported with the log of what it printed."""
+    import textwrap
+    from trio_ohm import checks
+    from trio_ohm.errors import ToolError
+    from trio_ohm.kits import get_kit
+    hang = tmp_path / "run_drc.py"
+    hang.write_text(textwrap.dedent("""
+        import sys, time
+        print("starting the deck", flush=True)
+        time.sleep(30)
+    """))
+    monkeypatch.setenv("TRIO_OHM_KLAYOUT_PYTHON", sys.executable)
+    with pytest.raises(ToolError, match=r"run_drc.py timed out after 1 s; log .*run_drc.timeout.log"):
+        checks._run([sys.executable, str(hang)], tmp_path, get_kit("sg13g2"), timeout=1)
+    assert "starting the deck" in (tmp_path / "run_drc.timeout.log").read_text()

@@ -39,8 +39,11 @@ def _run(cmd, run_dir: Path, kit, timeout: float):
     t0 = time.time()
     try:
         p = subprocess.run(cmd, cwd=run_dir, env=_env(kit), capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise ToolError(f"{Path(cmd[1]).name} timed out after {timeout:.0f} s") from None
+    except subprocess.TimeoutExpired as e:
+        log = run_dir / f"{Path(cmd[1]).stem}.timeout.log"
+        part = lambda x: x.decode(errors="replace") if isinstance(x, bytes) else (x or "")
+        log.write_text(part(e.stdout) + "\n--- stderr ---\n" + part(e.stderr))
+        raise ToolError(f"{Path(cmd[1]).name} timed out after {timeout:.0f} s; log {log}") from None
     log = p.stdout + "\n--- stderr ---\n" + p.stderr
     return p.returncode, log, time.time() - t0
 
