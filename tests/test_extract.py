@@ -66,3 +66,13 @@ def test_extracted_req_matches_schematic(extracted):
         out = evidence.iv_at(kit, data, nl, "typ", 27.0, data["trim"]["mid_code"], tmp / name)
         r[name] = np.array([out["r_max"]["r_eq"], out["r_min"]["r_eq"]])
     assert np.all(abs(r["pex"] / r["sch"] - 1) < 0.02), r
+
+
+def test_wrapped_header_is_read_whole():
+    """Magic wraps a long port list onto + lines (the pair): every port must still be seen."""
+    pins = ["ina", "inb", "vc", "sg", "vdd", "vss"] + [f"tna{i}" for i in range(7)] + [f"tnb{i}" for i in range(7)]
+    text = (".subckt p " + " ".join(reversed(pins[:12])) + "\n+ " + " ".join(reversed(pins[12:])) +
+            "\nX0 a b c d sg13_hv_nmos w=1u l=1u\n.ends\n")
+    out = extract.enforce_ports(text, "p", pins)
+    assert out.splitlines()[0] == ".subckt p " + " ".join(pins)
+    assert out.splitlines()[1].startswith("X0")

@@ -75,13 +75,35 @@ def test_small_cell_drc_lvs_clean(tmp_path):
     assert info["area_um2"] > 0 and set(info["pins"]) >= {"in", "vc", "sg", "vdd", "vss", "tn0", "tn1"}
 
 
-@needs_kit
-@pytest.mark.slow
+# Area (boundary incl. fill) of the example cell as drawn on 2026-12-16 (sub 7693 / iso 8890 single,
+# 15308 / 17153 pair) + 10 %: compaction must not regress. Before the compaction: sub 31,900 / iso 39,700
+# single, 54,500 / 59,300 pair. Spec row 8 asks <= 3000 um^2 (not reached).
+AREA_BOUND = {("sub", False): 8460.0, ("iso", False): 9780.0, ("sub", True): 16840.0, ("iso", True): 18870.0}
+
+
 @pytest.mark.parametrize("bulk", ["sub", "iso"])
+def test_example_area_bound(tmp_path, bulk):
+    """Fast: the example cell (drawn with fill, no checks) stays inside its measured area + 10 %,
+    and its densities are inside the kit's windows with (almost) no fill frame around the core."""
+    pytest.importorskip("klayout")
+    from trio_ohm.kits import sg13g2_layout as T
+    from trio_ohm.layout import draw_cell
+    info = draw_cell(example(bulk), tmp_path / "cell.gds")
+    assert info["area_um2"] <= AREA_BOUND[(bulk, False)], info["area_um2"]
+    dens = info["fill"]["density"]
+    for lay, (lo, hi) in T.DENSITY.items():
+        assert lo <= dens[lay] <= hi, (lay, dens[lay])
+    assert info["fill"]["frame_um"] <= 2.0
+
+
+@needs_kit
+@pytest.mark.parametrize("bulk", [pytest.param("sub", marks=pytest.mark.slow), "iso"])
 def test_example_cell_drc_lvs_clean(tmp_path, bulk):
+    """The example cell (iso, as sized; about 25 s) in the fast set: full DRC deck 0, LVS match, area bound."""
     info, drc, lvs = draw_and_check(example(bulk), tmp_path)
     assert drc["count"] == 0, drc["items_by_rule"]
     assert lvs["match"], lvs["log"]
+    assert info["area_um2"] <= AREA_BOUND[(bulk, False)], info["area_um2"]
     from trio_ohm.layout import render_png
     assert render_png(tmp_path / "cell.gds", tmp_path / "cell.png").stat().st_size > 1000
 
@@ -93,6 +115,7 @@ def test_example_pair_drc_lvs_clean(tmp_path, bulk):
     info, drc, lvs = draw_and_check(example(bulk), tmp_path, pair=True)
     assert drc["count"] == 0, drc["items_by_rule"]
     assert lvs["match"], lvs["log"]
+    assert info["area_um2"] <= AREA_BOUND[(bulk, True)], info["area_um2"]
 
 
 @needs_kit

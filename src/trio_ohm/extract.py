@@ -57,7 +57,7 @@ def run_magic(gds: Path, topcell: str, run_dir: Path, resistance: bool = False, 
     return out
 
 
-_SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.I | re.M)
+_SUBCKT = re.compile(r"^\.subckt\s+(\S+)([^\n]*(?:\n\+[^\n]*)*)", re.I | re.M)   # with + continuation lines
 
 
 def enforce_ports(text: str, topcell: str, pins: list[str]) -> str:
@@ -65,7 +65,7 @@ def enforce_ports(text: str, topcell: str, pins: list[str]) -> str:
     for m in _SUBCKT.finditer(text):
         if m.group(1) != topcell:
             continue
-        got = m.group(2).split()
+        got = m.group(2).replace("\n+", " ").split()
         missing, extra = [p for p in pins if p not in got], [p for p in got if p not in pins]
         if missing or extra:
             raise ToolError(f"extracted {topcell} ports differ from the schematic: missing {missing or 'none'}, "

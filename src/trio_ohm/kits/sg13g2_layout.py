@@ -88,29 +88,33 @@ R = {
     "via_w": 0.19,               # V1.a, Vn.a
     "via_enc": 0.05,             # V1.c1 / Vn.c1 (endcap; drawn on all sides)
     "track_w": 0.30,             # routing track width (M2 tracks, M3 spines); <= 0.3 keeps Mn.e (wide) out
-    "track_pitch": 0.60,         # track_w + 0.3 (Mn.b 0.21)
+    "track_pitch": 0.51,         # track_w + Mn.b 0.21
+    "in_track_gap": 0.60,        # extra space around the terminal (in) tracks and spine (less coupling)
     "stub_w": 0.20,              # M1 stubs from S/D strips and gate contacts
     # Poly head over the gate end to take one gate contact
     "gate_ext": 0.18,            # Gat.c end cap drawn by the PCell (head starts at the gate end: Gat.d, Cnt.f)
-    "poly_head": 0.70,           # above Activ; contact at cnt_poly_to_act
+    "poly_head": 0.55,           # above Activ; contact at cnt_poly_to_act (0.30 + Cnt.a 0.16 + Cnt.d 0.07 = 0.53)
     # Devices in a row
     "dev_gap": 1.00,             # Activ to Activ of neighbour devices (Act.b 0.21; leaves room for via pads)
-    "row_to_track": 0.90,        # Activ edge to first track centre (GatPoly ext. 0.18 + pads)
+    "row_to_track": 0.45,        # Activ edge to first track centre (GatPoly ext. 0.18 + pads)
     # Taps / wells
-    "tap_w": 2.00,               # tap ring / tie strip Activ+M1 width (min 0.3: Cnt.a + 2 Cnt.c); wide = latch-up + density
+    "tap_w": 2.40,               # tap ring / tie strip Activ+M1 width (min 0.3: Cnt.a + 2 Cnt.c); wide = latch-up + density
+    "iso_tap_w": 1.60,           # the iso p-well's ptap ring (sg): narrower than the outer rings
     "psd_enc": 0.18,             # pSD.c 0.03 in PWell; drawn larger
     "nw_enc_ntap": 0.62,         # NW.e1 hv
     "nw_enc_pact": 0.62,         # NW.c1 hv (PCell draws this)
-    "ring_gap": 1.20,            # ring Activ to device Activ
-    "nw_to_ptap": 2.00,          # NW.f1 0.62 (hv) ; NW.b1 1.8 between NWells
+    "ring_gap": 1.00,            # ring Activ to device Activ
+    "nw_to_ptap": 1.00,          # NW.f1 0.62 (hv) ; NW.b1 1.8 between NWells
     "tgo_enc": 0.27,             # TGO.c/d 0.27..0.34 (PCell draws 0.27 / 0.62)
     "nbl_enc_nw": 1.00,          # NW_NBL: NWell ring overlap of nBuLay edge
-    "nw_ring_w": 2.40,           # iso ring NWell width (NW.a1 1.8 hv)
-    "iso_ptap_to_nw": 1.00,      # inner (iso p-well) tap ring Activ to the NWell ring (NW.d1/f1 0.62 hv)
+    "nw_to_nact": 1.00,          # NWell to external N+Activ in ThickGateOx (NW.d1 0.62)
+    "nw_ring_w": 2.00,           # iso ring NWell width (NW.a1 1.8 hv)
+    "iso_ptap_to_nw": 0.80,      # inner (iso p-well) tap ring Activ to the NWell ring (NW.d1/f1 0.62 hv)
     "nbl_in_nw": 1.00,           # nBuLay edge inside the NWell ring's outer edge (NW_NBL 1.0)
     "latchup_tie": 20.0,
+    "tie_every": 36.0,           # PMOS region height between tie strips (ring/tie Activ within LU.a 20 um of every device)
     # generator margins (not rules, but kept here so no geometry literal lives in the backend)
-    "block_margin": 0.50,        # around a row+channels block, left of rows, right of spines
+    "block_margin": 0.25,        # around a row+channels block, left of rows, right of spines
     "ring_cnt_inset": 0.30,      # tap ring / tie contacts kept off the ring corners
     "pin_len": 0.40,             # Metal2 pin box at a track's left end
     "iso_dev_margin": 0.30,      # iso ring box around the M2 group's PCell outlines
@@ -129,17 +133,18 @@ DENSITY_MARGIN = 0.005           # aim this far inside every limit (density is c
 FILL = {
     # tile (w, h), pitch (x, y), keep-away from drawn shapes of the listed layers
     # Activ filler tiles, each crossed by a GatPoly filler strip (as the kit filler does; GFil.j end cap 0.18)
-    "activ": {"tile": (4.0, 4.0), "pitch": (5.4, 4.7), "small": (1.6, 1.6), "small_pitch": (2.6, 2.6), "small_away": 1.0,
-              "away": {"activ": 1.1, "cont": 1.1, "gatpoly": 1.1},
+    "activ": {"tile": (4.0, 4.0), "pitch": (5.4, 4.45), "small": (1.2, 1.2), "small_pitch": (1.65, 1.65), "small_away": 0.45,
+              "away": {"activ": 0.45, "cont": 1.1, "gatpoly": 1.1},   # AFil.c1 0.42, AFil.c 1.1
               "nwell_band": 1.0},                      # AFil.b 0.42, AFil.c/c1, AFil.d (1 um off NWell/nBuLay edges)
-    "gatpoly": {"strip_h": 2.0, "endcap": 0.25, "away": {"activ": 1.1, "gatpoly": 0.8, "cont": 1.1, "psd": 1.1},
+    "gatpoly": {"strip_h": 3.4, "strip_h_small": 0.8, "space": 0.8, "endcap": 0.25, "away": {"activ": 1.1, "gatpoly": 0.8, "cont": 1.1, "psd": 1.1},
                 "nwell_band": 1.1},                    # GFil.c/d/j, GFil.e (1.1 off NWell/nBuLay edges, as the kit filler)
-    "metal": {"tile": (4.2, 4.2), "pitch": (5.0, 5.0), "away": 0.6},     # MFil.a2 <= 5 um, MFil.c 0.42
-    "metal_small": {"tile": (1.6, 1.6), "pitch": (2.4, 2.4)},           # second pass in narrow gaps
+    "metal": {"tile": (4.2, 4.2), "pitch": (4.7, 4.7), "away": 0.45},     # MFil.a2 <= 5 um, MFil.c 0.42
+    "metal_small": {"tile": (1.6, 1.6), "pitch": (2.05, 2.05)},
+    "metal_tiny": {"tile": (1.0, 1.0), "pitch": (1.45, 1.45)},          # third pass (MnFil.a1 1.0, MnFil.b 0.42)           # second pass in narrow gaps
     "top": {"tile": (7.0, 7.0), "pitch": (10.0, 10.0), "away": 3.0},      # TMnFil.a1 <= 10, TMnFil.b/c 3.0
     "keepout": 1.0,              # fill kept this far from the matched device rows (all fill layers)
     "edge": 0.5,                 # fill kept this far inside the cell boundary
-    "margin_step": 4.0,          # boundary growth per iteration when a density is short
+    "margin_step": 1.0,          # boundary growth per iteration when a density is short
 }
 
 # LEF: routing layer names of the kit's technology LEF (libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef), by the

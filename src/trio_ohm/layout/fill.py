@@ -2,8 +2,10 @@
 
 Tiles (filler datatype 22, ignored by LVS) are placed on a grid wherever a whole tile fits in the
 allowed region of its layer: inside the boundary, clear of the matched-device keep-out boxes and the
-rule distances to drawn shapes. When a layer stays below its minimum density, the boundary grows by
-a frame (FILL['margin_step']) on all sides and everything is redone.
+rule distances to drawn shapes (MFil/AFil/GFil), over the DAC, M1 and the routing too; only the matched
+M2/M3 rows keep FILL['keepout']. Metal goes in three tile sizes, Activ in two, each Activ tile crossed by a
+GatPoly strip (one strip per horizontal run of small tiles). A layer above its maximum loses tiles evenly.
+Only when a layer stays below its minimum does the boundary grow by a frame (FILL['margin_step']).
 """
 from __future__ import annotations
 
@@ -94,6 +96,38 @@ def _fill_once(D, bbox, keepout, write=True):
         yc = (b.bottom + b.top) // 2
         strips.insert(db.Box(b.left - ec, yc - sh // 2, b.right + ec, yc + sh // 2))
     gf = _fit(strips, allowed)
+    sh2 = _um(D, G["strip_h_small"])
+    sp = _um(D, G["space"])
+    allowed2 = allowed - gf.sized(sp)
+    # small tiles: one strip across each horizontal run of neighbouring tiles (GFil.b 0.7, GFil.c 0.8 between
+    # runs, GFil.j end caps at the run ends); a run that does not fit whole falls back to single-tile strips
+    rows = {}
+    for p in af_small.each():
+        b = p.bbox()
+        rows.setdefault(b.bottom, []).append(b)
+    pitch = _um(D, A["small_pitch"][0])
+    cands = []
+    for yb, bs in sorted(rows.items()):
+        bs.sort(key=lambda q: q.left)
+        run = [bs[0]]
+        for q in bs[1:] + [None]:
+            if q is not None and q.left - run[-1].left == pitch:
+                run.append(q)
+                continue
+            yc = (run[0].bottom + run[0].top) // 2
+            whole = db.Box(run[0].left - ec, yc - sh2 // 2, run[-1].right + ec, yc + sh2 // 2)
+            if (db.Region(whole) - allowed2).is_empty():
+                cands.append(whole)
+            else:
+                cands += [db.Box(r.left - ec, yc - sh2 // 2, r.right + ec, yc + sh2 // 2) for r in run]
+            run = [q] if q is not None else []
+    keep2 = db.Region()
+    for c in cands:
+        if not (db.Region(c) - allowed2).is_empty():
+            continue
+        if (keep2 & db.Region(c.enlarged(sp - 1, sp - 1))).is_empty():
+            keep2.insert(c)
+    gf = gf + keep2
     new["gatpoly_fill"] = gf
     # Metal1..5 filler
     M = F["metal"]
@@ -104,18 +138,38 @@ def _fill_once(D, bbox, keepout, write=True):
         big = _fit(_tiles(D, inner, M["tile"], M["pitch"]), allowed)
         rest = allowed - big.sized(_um(D, M["away"]))
         small = _fit(_tiles(D, inner, S["tile"], S["pitch"]), rest)
-        new[key] = big + small
+        rest = rest - small.sized(_um(D, M["away"]))
+        tiny = _fit(_tiles(D, inner, F["metal_tiny"]["tile"], F["metal_tiny"]["pitch"]), rest)
+        new[key] = big + small + tiny
     TP = F["top"]
     for key in T.TOP_FILL:
         drawn = _region(D, [key.replace("_fill", "")])
         allowed = base - drawn.sized(_um(D, TP["away"]))
         new[key] = _fit(_tiles(D, inner, TP["tile"], TP["pitch"]), allowed)
-    # densities (drawn + filler) over the boundary
+    # densities (drawn + filler) over the boundary; where a layer would exceed its maximum, fill tiles are
+    # dropped (evenly spread over the cell) until it is back at the middle of its window
     dens = {}
-    for lay in T.DENSITY:
+    for lay, (lo, hi) in T.DENSITY.items():
         drawn = _region(D, [lay])
         f = new.get(lay + "_fill", db.Region())
         a = (drawn + f).merged().area() * D.ly.dbu ** 2
+        if a / area > hi - 4 * T.DENSITY_MARGIN and lay + "_fill" in new and lay not in ("activ", "gatpoly"):
+            target = (lo + hi) / 2 * area
+            tiles = sorted(f.each(), key=lambda p: (p.bbox().bottom, p.bbox().left))
+            excess = a - target
+            keep = db.Region()
+            step_area = sum(p.area() for p in tiles) * D.ly.dbu ** 2
+            frac = min(1.0, excess / step_area) if step_area else 0.0
+            acc = 0.0
+            for p in tiles:
+                acc += frac
+                if acc >= 1.0:
+                    acc -= 1.0
+                    continue
+                keep.insert(p)
+            new[lay + "_fill"] = keep
+            f = keep
+            a = (drawn + f).merged().area() * D.ly.dbu ** 2
         dens[lay] = a / area
     if write:
         for key, r in new.items():

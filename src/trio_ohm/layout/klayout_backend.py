@@ -2,14 +2,18 @@
 
 Floorplan (bottom to top)::
 
-    ptap ring (vss) around   [NMOS S/D channel | NMOS row | NMOS gate channel]
-    NWell + ntap ring (vdd) around [switch S/D channel | switch row | switch gate channel |
-                                    (PMOS S/D channel | PMOS row | PMOS gate channel) x rows]
-    M3 spines at the right join the M2 tracks of a net across channels; fill frame around it all.
+    ptap ring (vss) around  sub: [MNR row] [dummy | M2/M3 interdigitated | dummy]
+                            iso: [M2 group in its isolated p-well (ptap ring sg, NWell/ntap ring vdd, nBuLay)]
+                                 [dummy | M3 | dummy | MNR]   (its S/D channel over the iso rings' outer part)
+    NWell + ntap ring (vdd) around  [M1 row (dummies at the ends) + trim DAC rows + switch rows],
+                            rows in pairs sharing one gate channel; ntap tie strips only where LU.a needs them
+    M3 spines at the right join the M2 tracks of a net across channels (the terminal spine first).
 
-Every device unit is one PCell instance (ng=1, m=1). Every S/D strip and gate contact reaches its
-net's M2 track through an M1 stub of the same shape for all units of a device kind, so matched
-nodes (M2/M3 drains and gates, trim fingers) see the same routing parasitics per unit.
+Each row is a channel of M2 tracks below (S/D) and above (gates) the devices. The trim DAC is a stream of
+identical fingers (same W, L, orientation): every bit's 2**i units are multi-finger PCells with shared
+diffusion, filled into rows (bits B-1..0 nearest M1, then MR, then the switches). Every S/D strip and gate
+contact reaches its net's M2 track through an M1 stub of the same shape. The terminal (in) tracks run only
+from their first via to the spine, with in_track_gap more space on both sides (low C on in).
 All layer numbers and rule values come from trio_ohm.kits.sg13g2_layout.
 """
 from __future__ import annotations
@@ -19,7 +23,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..kits import sg13g2_layout as T
-from .plan import Plan, Unit, dummy_counts, make_plan
+from .plan import Plan, Unit, dummy_counts, make_plan, nmos_rows
 
 _LIB = None
 
@@ -131,6 +135,19 @@ class Drawer:
         self.top.insert(self.db.DCellInstArray(cell.cell_index(), self.db.DTrans(_g(x), _g(y))))
 
 
+def _is_in(n: str) -> bool:
+    return n in ("in", "ina", "inb")
+
+
+def _offsets(nets) -> list:
+    """Track offsets in a channel: track_pitch apart, in_track_gap more on both sides of a terminal (in) track."""
+    R = T.R
+    out = [0.0]
+    for a, b in zip(nets[:-1], nets[1:]):
+        out.append(out[-1] + R["track_pitch"] + (R["in_track_gap"] if _is_in(a) or _is_in(b) else 0.0))
+    return out
+
+
 def _mv(b, dx, dy):
     return (b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy)
 
@@ -189,38 +206,41 @@ class CellBuilder:
         below and from above never meet) and its own S/D channel above it. Returns (placed, top_y)."""
         R = T.R
         nb, nt = len(bottom_nets), len(top_nets)
-        y_row = y_base + R["block_margin"] + R["track_w"] / 2 + (nb - 1) * R["track_pitch"] + R["row_to_track"]
+        ob, ot = _offsets(bottom_nets), _offsets(top_nets)
+        y_row = y_base + R["block_margin"] + R["track_w"] / 2 + (ob[-1] if nb else 0.0) + R["row_to_track"]
         y_row = _g(y_row)
         placed = self.row(units, y_row, x0, split, split_gap)
         wmax = max(p.act[3] for p in placed) - y_row
         bt = {}
         for i, n in enumerate(bottom_nets):
-            t = Track(n, _g(y_row - R["row_to_track"] - i * R["track_pitch"]))
+            t = Track(n, _g(y_row - R["row_to_track"] - ob[i]))
             self.tracks.append(t); bt[n] = t
         tt = {}
         y_t0 = y_row + wmax + R["poly_head"] + R["row_to_track"]
         for i, n in enumerate(top_nets):
-            t = Track(n, _g(y_t0 + i * R["track_pitch"]))
+            t = Track(n, _g(y_t0 + ot[i]))
             self.tracks.append(t); tt[n] = t
-        y_tl = y_t0 + (nt - 1) * R["track_pitch"] if nt else y_row + wmax + R["poly_head"]
+        y_tl = y_t0 + ot[-1] if nt else y_row + wmax + R["poly_head"]
         top_y = y_tl + R["track_w"] / 2 + R["block_margin"]
         self._wire_row(placed, bt, tt, up=True)
         self._tgo_and_record(placed, y_row, wmax, True, y_base, top_y)
         if flip_units:
             gt2 = {}
+            og = _offsets(list(top_nets[-1:]) + list(flip_gates))
             for i, n in enumerate(flip_gates):
-                t = Track(n, _g(y_tl + (i + 1) * R["track_pitch"]))
+                t = Track(n, _g(y_tl + og[i + 1]))
                 self.tracks.append(t); gt2[n] = t
-            y_tl += len(flip_gates) * R["track_pitch"]
+            y_tl += og[-1]
             y_row2 = _g(y_tl + R["row_to_track"] + R["poly_head"])
             placed2 = self.row(flip_units, y_row2, x0)
             wmax2 = max(p.act[3] for p in placed2) - y_row2
             st = {}
             y_s0 = y_row2 + wmax2 + R["row_to_track"]
+            of = _offsets(flip_nets)
             for i, n in enumerate(flip_nets):
-                t = Track(n, _g(y_s0 + i * R["track_pitch"]))
+                t = Track(n, _g(y_s0 + of[i]))
                 self.tracks.append(t); st[n] = t
-            top2 = y_s0 + (len(flip_nets) - 1) * R["track_pitch"] + R["track_w"] / 2 + R["block_margin"]
+            top2 = y_s0 + of[-1] + R["track_w"] / 2 + R["block_margin"]
             self._wire_row(placed2, st, gt2, up=False)
             self._tgo_and_record(placed2, y_row2, wmax2, False, top_y - R["block_margin"], top2)
             placed = placed + placed2
@@ -319,7 +339,11 @@ class CellBuilder:
                 if n.startswith(p):
                     return (i, n)
             return (99, n)
-        return sorted(set(nets), key=key)
+        out = sorted(set(nets), key=key)
+        if "ina" in out and "inb" in out and len(out) > 2:   # pair: the other nets between the two terminals
+            out.remove("inb")
+            out.append("inb")
+        return out
 
     def _nets(self, units):
         bot = self._order([u.s for u in units] + [u.d for u in units])
@@ -331,26 +355,49 @@ class CellBuilder:
         P = self.plan
         # NMOS region
         y = 0.0
+        nrows = nmos_rows(P)
         if P.iso:
-            # M2 group (dummy, M2 units, dummy) in an isolated p-well: ptap ring (sg) inside an NWell
-            # ring (ntap, vdd) over nBuLay; the M3 group stays in the substrate (vss)
-            k = next(i for i, u in enumerate(P.nrow) if u.dev == "m2" and u.dummy and i > 0) + 1
+            # bottom: M2 group (dummy, M2 units, dummy) in an isolated p-well: ptap ring (sg) inside an NWell
+            # ring (ntap, vdd) over nBuLay; above it the M3 group (dummies at both ends) and MNR in the substrate
             ws = self._iso_width()
-            bot, top = self._nets(P.nrow)
+            g1 = nrows[0]
+            bot, top = self._nets(g1)
             bot = self._order(bot + ["vdd"])
-            self.nmos_placed, ytop_n = self.block(P.nrow, ws, bot, top, x0=ws, split=k, split_gap=2 * ws)
-            ytop_n += ws
-            self._iso_rings(self.blocks[-1], k, ws)
+            pl1, ytop_n = self.block(g1, ws, bot, top, x0=ws)
+            self._iso_rings(self.blocks[-1], len(g1), ws)
+            nblock = len(self.blocks) - 1
+            # the substrate row's S/D channel may lie over the iso rings' outer part (M2 only; its M1 stubs stay
+            # clear of the NWell ring's ntap M1), its Activ NW.d1 (+ margin) off the NWell ring
+            bot2, top2 = self._nets(nrows[1])
+            ch = R["block_margin"] + R["track_w"] / 2 + _offsets(bot2)[-1] + R["row_to_track"]
+            out = self.iso_outer[3]
+            y_b = out - (R["nw_ring_w"] - self.iso_tw) / 2 + R["m1_s"] + R["via_w"] / 2 + R["via_enc"] \
+                - R["track_w"] / 2
+            y_b = max(y_b, out + R["nw_to_nact"] - ch)
+            pl2, ytop_n = self.block(nrows[1], _g(y_b), bot2, top2, x0=0.0)
+            self.nmos_placed = pl1 + pl2
         else:
-            self.nmos_placed, ytop_n = self.block(P.nrow, y, *self._nets(P.nrow))
-        nblock = len(self.blocks) - 1
+            # MNR row at the bottom, the matched M2/M3 row on top (next to M1: short `in`)
+            self.nmos_placed = []
+            yy0 = y
+            for g in nrows[::-1]:
+                pl, yy0 = self.block(g, yy0, *self._nets(g))
+                self.nmos_placed += pl
+            ytop_n = yy0
+            nblock = len(self.blocks) - len(nrows)
         # PMOS region: switch rows, then PMOS rows; an ntap tie strip between blocks (latch-up LU.a)
         y_p = ytop_n + 2 * R["ring_gap"] + 2 * R["tap_w"] + R["nw_to_ptap"] + 2 * R["nw_enc_ntap"]
         yy = y_p
         self.ties = []
-        rows = list(P.swrow) + list(P.prows)
+        rows = list(P.prows) + list(P.swrow)     # M1 row first (next to M2/M3: short `in`), switches last
         groups = [rows[i:i + 2] for i in range(0, len(rows), 2)]   # pairs share one gate channel
+        y_tie, h_prev = yy, 0.0
         for k, grp in enumerate(groups):
+            if k > 0 and (yy - y_tie) + h_prev > T.R["tie_every"]:   # latch-up tie strip only where needed
+                self.ties.append(yy + R["ring_gap"] - R["block_margin"])
+                yy += 2 * R["ring_gap"] + R["tap_w"] - 2 * R["block_margin"]
+                y_tie = yy
+            y_start = yy
             bot, top = self._nets(grp[0])
             if len(grp) == 2:
                 top2, gates2 = self._nets(grp[1])
@@ -358,9 +405,7 @@ class CellBuilder:
                                         flip_gates=gates2)
             else:
                 placed, yy = self.block(grp[0], yy, bot, top)
-            if k < len(groups) - 1:
-                self.ties.append(yy + R["ring_gap"] - R["block_margin"])
-                yy += 2 * R["ring_gap"] + R["tap_w"] - 2 * R["block_margin"]
+            h_prev = yy - y_start
         # x extents
         xl = min(b["bbox"][0] for b in self.blocks) - R["block_margin"]
         xr = max(b["bbox"][2] for b in self.blocks) + R["block_margin"]
@@ -368,12 +413,15 @@ class CellBuilder:
         by_net = {}
         for t in self.tracks:
             by_net.setdefault(t.net, []).append(t)
-        spine_nets = [n for n in by_net if len(by_net[n]) > 1]
+        def ring_tied(n):   # every track of the net ends on its own tap ring: no spine needed
+            ts = by_net[n]
+            return (n == "vss" and all(t.y < ytop_n for t in ts)) or (n == "vdd" and all(t.y > ytop_n for t in ts))
+        spine_nets = sorted([n for n in by_net if len(by_net[n]) > 1 and not ring_tied(n)], key=lambda n: not _is_in(n))
         self.spines = {}
         x = xr + R["block_margin"]
-        for n in spine_nets:
+        for n in spine_nets:    # terminal spines first (nearest the rows: shortest M2), spaced off the rest
             self.spines[n] = _g(x + R["track_w"] / 2)
-            x += R["track_pitch"]
+            x += R["track_pitch"] + (R["in_track_gap"] if _is_in(n) else 0.0)
         xr2 = x + R["block_margin"]
         # inner boxes
         if P.iso:
@@ -401,7 +449,8 @@ class CellBuilder:
         # tracks: M2 from the left end of the region to the spine (or last via)
         h = R["track_w"] / 2
         for t in self.tracks:
-            x0 = min(t.x0, xl + R["ring_cnt_inset"])
+            # M2 from the first via (terminal tracks: as short as they can be) or from the region's left end
+            x0 = t.x0 if _is_in(t.net) else min(t.x0, xl + R["ring_cnt_inset"])
             x1 = max(t.x1, self.spines.get(t.net, t.x1 - h) + h)
             in_n = t.y < ytop_n
             rg = None
@@ -409,8 +458,12 @@ class CellBuilder:
                 rg = self.nring if in_n else self.pring
             elif P.iso and in_n and t.net in ("sg", "vdd") and t.y < self.iso_outer[3]:
                 rg = self.isoptap if t.net == "sg" else self.isonw
+                if not (rg[1] + R["tap_w"] / 2 < t.y < rg[3] - R["tap_w"] / 2):
+                    rg = None      # a track above the iso rings (substrate row): joined by its spine
             if rg is not None:
-                xv = _g(rg[0] + (self.iso_tw if rg is getattr(self, "isonw", None) else R["tap_w"]) / 2)
+                wr = {id(getattr(self, "isonw", None)): getattr(self, "iso_tw", 0.0),
+                      id(getattr(self, "isoptap", None)): R["iso_tap_w"]}.get(id(rg), R["tap_w"])
+                xv = _g(rg[0] + wr / 2)
                 x0 = xv - h
                 self._via_only(xv, t.y)
             t.x0, t.x1 = x0, x1
@@ -440,7 +493,7 @@ class CellBuilder:
 
     def _iso_width(self):
         R = T.R
-        return R["ring_gap"] + R["tap_w"] + R["iso_ptap_to_nw"] + R["nw_ring_w"] + R["nw_to_ptap"]
+        return R["ring_gap"] + R["iso_tap_w"] + R["iso_ptap_to_nw"] + R["nw_ring_w"] + R["nw_to_ptap"]
 
     def _iso_rings(self, blk, k, ws):
         R = T.R
@@ -451,7 +504,7 @@ class CellBuilder:
         y0, y1 = blk["y0"], blk["y1"]
         g = R["ring_gap"]
         o = R["iso_ring_pull"]
-        inner = self.ring((x0 - g, y0 - g + o, x1 + g, y1 + g - o), "ptap", "sg")
+        inner = self.ring((x0 - g, y0 - g + o, x1 + g, y1 + g - o), "ptap", "sg", R["iso_tap_w"])
         e = R["iso_ptap_to_nw"]
         nwi = (inner[0] - e, inner[1] - e, inner[2] + e, inner[3] + e)
         w = R["nw_ring_w"]

@@ -5,7 +5,6 @@ unit order, net names). No geometry here: rows are lists of units in left-to-rig
 """
 from __future__ import annotations
 
-import math
 from dataclasses import dataclass, field
 
 
@@ -34,6 +33,8 @@ class Plan:
     style: str = ""
 
 
+DAC_ORDER = "grouped"      # "grouped": all switches after MR (fewer tracks per trim row; measured smaller with fill);
+#                            "interleaved": bit i's switch right after its trim fingers
 SW_MAX_FINGERS = 32        # switch units merged into one multi-finger PCell (ng = units x ng of one unit)
 
 
@@ -127,76 +128,102 @@ def make_plan(sizing: dict, pair: bool = False, max_prow_units: int | None = Non
             hi = n["gt"] if k == ns - 1 else f"{n['nr']}{k + 1}"
             for j in range(int(dev["mnr"].get("m", 1))):
                 nrow.append(Unit(f"MNR{tag}{k}_{j}", "mnr", lo, "sg", hi, "vss", matched=False))
-    # ---- PMOS: M1 units in the centre, MR and trim units spread left/right by bit (biggest first)
-    trims = []
-    for i in reversed(range(bits)):
-        for j in range(2 ** i):
-            for c in range(len(nets)):
-                n = nets[c]
-                tag = sfx[c].upper() if pair else ""
-                trims.append(Unit(f"MT{tag}{i}_{j}", "m1_trim", n[f"ts{i}"], n["gt"], n["in"], "vdd"))
-    mrs = []
-    if "mr" in dev:
-        for j in range(int(dev["mr"].get("m", 1))):
-            for c in range(len(nets)):
-                n = nets[c]
-                tag = sfx[c].upper() if pair else ""
-                mrs.append(Unit(f"MR{tag}_{j}", "mr", "vdd", n["gt"], n["gt"], "vdd"))
+    # ---- PMOS: the M1 row (M1 units between dummies) first, nearest the NMOS row (short `in`); then the
+    # trim DAC: every bit's 2**i identical units drawn as multi-finger PCells (shared diffusion), the
+    # reference diode MR likewise, packed into rows of about the NMOS row's width (biggest pieces first).
+    def uw(u):   # rough unit pitch [um] for row splitting (fingers x (L + S/D strip) + gap)
+        ng = int(dev[u.dev].get("ng", 1)) * u.fingers
+        return ng * (dev[u.dev]["l"] * 1e6 + 0.38) + 1.2
+
+    ndp = int(sizing.get("dummies", {}).get("p", 2))
     m1s = []
     for j in range(m1m):
         for c in range(len(nets)):
             tag = sfx[c].upper() if pair else ""
-            m1s.append(Unit(f"M1{tag}_{j}", "m1", "vdd", "sg", nets[c]["in"], "vdd"))
-    ml, mr_ = _sym_split(mrs)
-    left, right = _sym_split(trims)
-    seq = left[::-1] + ml[::-1] + m1s + mr_ + right
-
-    def uw(u):   # rough unit pitch [um] for row splitting (L + S/D + gap)
-        ng = int(dev[u.dev].get("ng", 1)) * u.fingers
-        return ng * (dev[u.dev]["l"] * 1e6 + 0.6) + 1.1
-    ndp = int(sizing.get("dummies", {}).get("p", 2))
-    tot = sum(uw(u) for u in seq)
-    row_h = 3.0 + 0.9 * (bits + 5)
-    nrows = max(1, round(math.sqrt(tot / row_h / 1.5)))
-    if max_prow_units is not None:
-        nrows = max(nrows, math.ceil(len(seq) / max_prow_units))
-    per = math.ceil(len(seq) / nrows)
-    prows = []
+            m1s.append(Unit(f"M1{tag}_{j}", "m1", "vdd", "sg", nets[c]["in"], "vdd", matched=False))
     dcount = 0
-    for r in range(nrows):
-        chunk = seq[r * per:(r + 1) * per]
-        if not chunk:
-            continue
-        row = []
-        for _ in range(max(1, ndp // 2)):
-            row.append(Unit(f"MDP{dcount}", "m1", "vdd", "vdd", "vdd", "vdd", dummy=True)); dcount += 1
-        row += chunk
-        for _ in range(max(1, ndp - ndp // 2)):
-            row.append(Unit(f"MDP{dcount}", "m1", "vdd", "vdd", "vdd", "vdd", dummy=True)); dcount += 1
-        prows.append(row)
-    row_w = max(sum(uw(u) for u in r) for r in prows)
-    sw = []
-    for i in range(bits):
+    m1row = []
+    for _ in range(max(1, ndp // 2)):
+        m1row.append(Unit(f"MDP{dcount}", "m1", "vdd", "vdd", "vdd", "vdd", matched=False, dummy=True)); dcount += 1
+    m1row += m1s
+    for _ in range(max(1, ndp - ndp // 2)):
+        m1row.append(Unit(f"MDP{dcount}", "m1", "vdd", "vdd", "vdd", "vdd", matched=False, dummy=True)); dcount += 1
+    if iso:
+        k = [i for i, u in enumerate(nrow) if u.dev == "m2" and u.dummy][1] + 1
+        nrow_w = max(sum(uw(u) for u in nrow[:k]) + 17.0, sum(uw(u) for u in nrow[k:]))
+    else:
+        nrow_w = sum(uw(u) for u in nrow if u.dev != "mnr")
+    row_w = max(0.95 * nrow_w, sum(uw(u) for u in m1row), 4 * uw(Unit("", "m1_trim", "", "", "", "")))
+    fmax = max(1, int((row_w - 1.2) / (dev["m1_trim"]["l"] * 1e6 + 0.38)))
+    # the DAC as a stream of identical fingers, in order: trim bits B-1 .. 0 (rows next to M1: short `in`),
+    # the reference diode MR, then the switches of bits B-1 .. 0; each row after the M1 row is filled to its
+    # width, a bit that does not fit whole continues in the next row (one more multi-finger PCell, same units)
+    stream = []
+    if DAC_ORDER == "interleaved":      # each bit's switch right after its trim fingers
         for c in range(len(nets)):
+            for i in reversed(range(bits)):
+                stream += [("MT", c, i, "m1_trim", 2 ** i), ("MS", c, i, "sw", 2 ** i)]
+        if "mr" in dev:
+            for c in range(len(nets)):
+                stream.append(("MR", c, None, "mr", int(dev["mr"].get("m", 1))))
+    else:
+        for c in range(len(nets)):
+            for i in reversed(range(bits)):
+                stream.append(("MT", c, i, "m1_trim", 2 ** i))
+        if "mr" in dev:
+            for c in range(len(nets)):
+                stream.append(("MR", c, None, "mr", int(dev["mr"].get("m", 1))))
+        for c in range(len(nets)):
+            for i in reversed(range(bits)):
+                stream.append(("MS", c, i, "sw", 2 ** i))
+    gap = 1.2
+
+    def fpitch(key):
+        return int(dev[key].get("ng", 1)) * (dev[key]["l"] * 1e6 + 0.38)
+    def pack(row_w):
+        prows = [list(m1row)]
+        w = sum(uw(u) for u in m1row)
+        for kind, c, i, key, count in stream:
             n = nets[c]
             tag = sfx[c].upper() if pair else ""
-            # the 2**i switch units of bit i: multi-finger devices of up to SW_MAX_FINGERS units each
-            left_units = 2 ** i
+            cap = fmax if kind != "MS" else SW_MAX_FINGERS
             j = 0
-            while left_units > 0:
-                f = min(left_units, SW_MAX_FINGERS)
-                sw.append(Unit(f"MS{tag}{i}_{j}", "sw", "vdd", n[f"tn{i}"], n[f"ts{i}"], "vdd", matched=False,
-                               fingers=f))
-                left_units -= f
+            while count > 0:
+                room = int((row_w - w - gap) / fpitch(key) + 1e-9)
+                if room < min(count, 2):
+                    prows.append([]); w = 0.0
+                    continue
+                f = min(count, room, cap)
+                if kind == "MT":
+                    u = Unit(f"MT{tag}{i}_{j}", key, n[f"ts{i}"], n["gt"], n["in"], "vdd", matched=False, fingers=f)
+                elif kind == "MR":
+                    u = Unit(f"MR{tag}_{j}", key, "vdd", n["gt"], n["gt"], "vdd", matched=False, fingers=f)
+                else:
+                    u = Unit(f"MS{tag}{i}_{j}", key, "vdd", n[f"tn{i}"], n[f"ts{i}"], "vdd", matched=False,
+                             fingers=f)
+                prows[-1].append(u)
+                w += f * fpitch(key) + gap
+                count -= f
                 j += 1
-    swrows, cur, w = [], [], 0.0
-    for u in sw:
-        if cur and w + uw(u) > row_w:
-            swrows.append(cur); cur, w = [], 0.0
-        cur.append(u); w += uw(u)
-    if cur:
-        swrows.append(cur)
+        return prows
+    prows = pack(row_w)
+    # a short last row costs a whole row height: widen the rows a little (up to 15 %) when that saves it
+    for k in range(1, 31):
+        wider = row_w * (1 + 0.005 * k)
+        if len(pack(wider)) < len(prows):
+            prows = pack(wider)
+            break
+    swrows = []
     return Plan(cell, pins, nrow, prows, swrows, iso, nets, style)
+
+
+def nmos_rows(plan: Plan) -> list:
+    """The NMOS units as drawn, bottom row first. iso: [M2 group in its well] [M3 group + MNR];
+    sub: [MNR] [dummy, interdigitated M2/M3, dummy]."""
+    if plan.iso:
+        k = [i for i, u in enumerate(plan.nrow) if u.dev == "m2" and u.dummy][1] + 1
+        return [plan.nrow[:k], plan.nrow[k:]]
+    return [[u for u in plan.nrow if u.dev == "mnr"], [u for u in plan.nrow if u.dev != "mnr"]]
 
 
 def dummy_counts(plan: Plan) -> dict:
