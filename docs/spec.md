@@ -121,16 +121,17 @@ gate fingers, not m = 2). A pair is sqrt(2) worse. At the model's longest L (10 
 30 kohm at 0.43 % predicted (gain-set, 15 % margin) and 33 kohm near the limit (micro-bias). Monte Carlo
 measures 0.23-0.31 %: the hand formula is conservative (it treats M2 at V_C,min as in strong inversion).
 
-### 8. Area: 3000 um^2 confirmed as the limit; the first drawn layout does not meet it
+### 8. Area: 3000 um^2 confirmed as the limit; the drawn layout does not meet it yet
 Estimate from the sizing (devices with contacted diffusion, +40 % wiring, a guard ring 4 um each side):
 2690-2790 um^2, dominated by the 127 units of the 7-bit trim DAC (DAC units at V_ov = 0.2 V so that they stay
-short) and by M2/M3 at L = 10 um; the sum of W L over every transistor is about 365 um^2. The first layout the
-generator draws (one kit PCell per trim unit, routing channels between rows, an isolated well for M2 and a
-density-fill frame that grows until every layer's minimum density is met inside the cell) measures about
-25,000 um^2 of core and 40,000 um^2 with the fill frame, and its long terminal wiring adds about 340 fF to C_p
-(the extracted pole drops to about 12 MHz). Both are layout problems, not limits of the circuit: the limit
-stays, and compaction of the DAC array and of the terminal routing is the open layout work. A block over the
-limit fails the row at sign-off.
+short) and by M2/M3 at L = 10 um; the sum of W L over every transistor is about 365 um^2. The generator's
+compacted layout (multi-finger DAC rows, fill over the DAC and the routing, no fill frame) measures 8,890 um^2
+for the gain-set cell with the isolated well (7,690 on the substrate) and 17,150 um^2 for the pair; DRC and LVS
+clean. About 3,000 um^2 of it is the NMOS side (M2/M3 at L = 10 um with four dummies and the isolated-well
+rings), about 5,000 um^2 the PMOS side, where each row of W = 0.3 um DAC units carries 3.6-4.4 um of routing
+channel. These are layout overheads, not limits of the circuit: the limit stays, and a custom DAC array
+(shared gate bars and S/D channels between mirrored rows) and shorter NMOS dummies are the open layout work. A
+block over the limit fails the row at sign-off (`trio-ohm verify` takes the area from the drawn cell).
 
 ## Variants (defaults of `trio-ohm size --use NAME`)
 
