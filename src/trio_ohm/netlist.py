@@ -5,13 +5,13 @@ the cell: sources live in the benches."""
 from __future__ import annotations
 
 import json
-import os
 import shutil
 import tempfile
 from pathlib import Path
 
 from . import __version__, spice
 from .errors import UsageError
+from .files import swap_folder
 
 DEVICE_KEYS = ("m1", "m1_trim", "mr", "mnr", "sw", "m2", "m3")
 
@@ -253,13 +253,7 @@ def build(kit, variant: str, out: Path, pairs: int = 1, trim_bits: int | None = 
             b["layout"] = lay.get("record")
         (tmp / "build.json").write_text(json.dumps(b, indent=1) + "\n")
         (tmp / "build.md").write_text(build_markdown(b, data))
-        old = None
-        if out.exists():
-            old = out.parent / f".{out.name}.old-{os.getpid()}"
-            out.rename(old)
-        tmp.rename(out)
-        if old is not None:
-            shutil.rmtree(old, ignore_errors=True)
+        swap_folder(tmp, out)
     except BaseException:
         shutil.rmtree(tmp, ignore_errors=True)
         raise

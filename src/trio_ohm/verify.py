@@ -20,6 +20,7 @@ import yaml
 
 from . import __version__, benches
 from .errors import TrioOhmError, UsageError
+from .files import swap_folder
 
 SPEC_FILE = Path(__file__).with_name("spec.yaml")
 ALL_BENCHES = ("dc", "ac", "tran", "thd_sweep", "noise", "offset", "mc", "biquad")
@@ -442,13 +443,7 @@ def write_results(build_dir: Path, rep: dict, extra: dict | None = None) -> Path
         if extra:
             for name, text in extra.items():
                 (tmp / name).write_text(text)
-        old = None
-        if out.exists():
-            old = Path(build_dir) / f".verify.old-{os.getpid()}"
-            out.rename(old)
-        tmp.rename(out)
-        if old is not None:
-            shutil.rmtree(old, ignore_errors=True)
+        swap_folder(tmp, out)
     except BaseException:
         shutil.rmtree(tmp, ignore_errors=True)
         raise
