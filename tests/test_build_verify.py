@@ -16,13 +16,6 @@ DATA = Path(__file__).parent / "data" / "example_sizing.json"
 KIT = get_kit("sg13g2")
 
 
-@pytest.fixture(scope="module")
-def build_dir(tmp_path_factory):
-    out = tmp_path_factory.mktemp("b") / "gs"
-    r = CliRunner().invoke(main, ["build", "gain-set", "--no-layout", "--sizing", str(DATA), "-o", str(out)])
-    assert r.exit_code == 0, r.output
-    return out
-
 
 def test_build_files_and_pins(build_dir):
     b = json.loads((build_dir / "build.json").read_text())

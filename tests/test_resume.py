@@ -25,13 +25,6 @@ KIT = get_kit("sg13g2")
 BENCHES = ("offset", "dc", "ac")
 
 
-@pytest.fixture(scope="module")
-def build_dir(tmp_path_factory):
-    out = tmp_path_factory.mktemp("resume") / "gs"
-    r = CliRunner().invoke(main, ["build", "gain-set", "--no-layout", "--sizing", str(DATA), "-o", str(out)])
-    assert r.exit_code == 0, r.output
-    return out
-
 
 def _copy(build_dir, tmp_path, name="b") -> Path:
     b = tmp_path / name

@@ -6,23 +6,14 @@ import shutil
 from pathlib import Path
 
 import pytest
-from click.testing import CliRunner
 
 from trio_ohm import spice, verify
-from trio_ohm.cli import main
 from trio_ohm.errors import SimulationError
 from trio_ohm.kits import get_kit
 
 DATA = Path(__file__).parent / "data" / "example_sizing.json"
 KIT = get_kit("sg13g2")
 
-
-@pytest.fixture(scope="module")
-def build_dir(tmp_path_factory):
-    out = tmp_path_factory.mktemp("faults") / "gs"
-    r = CliRunner().invoke(main, ["build", "gain-set", "--no-layout", "--sizing", str(DATA), "-o", str(out)])
-    assert r.exit_code == 0, r.output
-    return out
 
 
 @pytest.fixture(autouse=True)
