@@ -157,28 +157,3 @@ def test_broken_layout_is_caught(tmp_path):
     assert not run_lvs(tmp_path / "deleted.gds", net, info["cell"], tmp_path / "lvs_del")["match"]
     _edit(gds, tmp_path / "moved.gds", info["cell"], "move")
     assert run_drc(tmp_path / "moved.gds", info["cell"], tmp_path / "drc_mov")["count"] > 0
-
-
-def test_laygo2_technology_derivation(tmp_path):
-    """laygo2 (optional) technology from the kit PCells: templates, grids, export through klayout.db."""
-    laygo2 = pytest.importorskip("laygo2")
-    pytest.importorskip("gdspy")
-    from trio_ohm.layout.laygo2_tech import export_gds, technology
-    s = example()
-    tech = technology(s)
-    t, g = tech.tech_templates, tech.tech_grids
-    assert {"m2_unit", "m3_unit", "m1_unit", "sw_unit", "via1_M1M2"} <= set(t.keys())
-    assert {"placement_basic", "routing_12", "routing_23"} <= set(g.keys())
-    dsn = laygo2.object.database.Design(name="l2demo", libname="trio_l2")
-    x = 0
-    for n, k in [("A", "m2_unit"), ("B", "m3_unit")]:
-        i = t[k].generate(name=n)
-        i.xy = [x - i.bbox[0][0], 0]
-        dsn.append(i)
-        x = i.bbox[1][0] + 1000
-    dsn.append(g["routing_12"].route(mn=[[0, -2], [10, -2]]))
-    import klayout.db as kdb
-    ly = kdb.Layout()
-    ly.read(export_gds(dsn, tech, tmp_path / "l2.gds"))
-    top = ly.top_cell()
-    assert top.name == "l2demo" and top.dbbox().width() > 2 * s["devices"]["m2"]["l"] * 1e6

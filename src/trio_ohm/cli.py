@@ -78,6 +78,23 @@ def kit_characterize(kit_name, output):
     click.echo(f"wrote {characterize.write(k, data, output)}")
 
 
+@kit.command("laygo2-tech")
+@click.option("--kit", "kit_name", default="sg13g2", show_default=True)
+@click.option("-o", "--output", type=click.Path(dir_okay=False, path_type=Path), default=None,
+              help="Where to write the technology (default: the committed kits/sg13g2_laygo2.yaml).")
+def kit_laygo2_tech(kit_name, output):
+    """Derive the laygo2 technology (MOS templates, grids, layer map) from the kit's SG13_dev PCells."""
+    from .kits import get_kit
+    from .errors import UsageError
+    from .layout import laygo2_tech
+    get_kit(kit_name)
+    if kit_name != "sg13g2":
+        raise UsageError(f"no laygo2 technology derivation for kit {kit_name!r}")
+    if output is not None:
+        check_output_dir(Path(output).parent if str(Path(output).parent) else Path("."))
+    click.echo(f"wrote {laygo2_tech.write_tech_file(output or laygo2_tech.TECH_FILE)}")
+
+
 @main.command()
 @click.option("--kit", "kit_name", default="sg13g2", show_default=True)
 @click.option("--supply", type=float, default=3.3, show_default=True, help="V_DD [V]; signal ground is V_DD/2.")
@@ -115,16 +132,20 @@ def size(kit_name, supply, req, variant, trim_bits, m2_bulk, output):
               help="Use this sizing.json instead of running the sizing (e.g. tests/data/example_sizing.json).")
 @click.option("--layout/--no-layout", default=True, show_default=True,
               help="Draw the layout, run the kit's DRC and LVS and extract it (the extracted view).")
+@click.option("--layout-backend", type=click.Choice(["laygo2", "klayout"]), default="laygo2", show_default=True,
+              help="Draw with laygo2 on the derived SG13G2 technology, or with klayout.db (the same cell); "
+                   "laygo2 falls back to klayout.db, with a warning, when it cannot draw the cell.")
 @click.option("-o", "--output", type=click.Path(file_okay=False, path_type=Path), required=True,
               help="Build folder (written atomically).")
-def build(variant, kit_name, pairs, trim_bits, m2_bulk, sizing_file, layout, output):
+def build(variant, kit_name, pairs, trim_bits, m2_bulk, sizing_file, layout, layout_backend, output):
     """Sizing -> netlists -> layout, DRC, LVS, extraction of the cell (and the pair) into one build folder.
     Exits 1 when the layout is not DRC and LVS clean (the build folder is still written, to look at)."""
     from . import netlist
     from .kits import get_kit
     check_output_dir(output)
     b = netlist.build(get_kit(kit_name), variant, output, pairs=pairs, trim_bits=trim_bits, sizing_file=sizing_file,
-                      m2_bulk=m2_bulk, layout=layout, progress=lambda msg: click.echo(msg, err=True))
+                      m2_bulk=m2_bulk, layout=layout, layout_backend=layout_backend,
+                      progress=lambda msg: click.echo(msg, err=True))
     click.echo(f"wrote {output}: {', '.join(b['files'])}")
     lay = b.get("layout")
     if lay:

@@ -166,11 +166,12 @@ def variant_of(build_dir) -> str | None:
         return None
 
 
-def layout_hook(kit, data: dict, stage_dir: Path, pairs: int, pins: dict, progress=None) -> dict:
+def layout_hook(kit, data: dict, stage_dir: Path, pairs: int, pins: dict, progress=None,
+                backend: str = "laygo2") -> dict:
     """The layout stage: draw, fill, kit DRC and LVS, PNG and Magic extraction under stage_dir/layout/. Returns
     the "extracted" view for build.json and the layout record (area, DRC count, LVS result, times)."""
     from .layout.stage import run_layout
-    return run_layout(kit, data, stage_dir, pairs, pins, progress or (lambda _m: None))
+    return run_layout(kit, data, stage_dir, pairs, pins, progress or (lambda _m: None), backend=backend)
 
 
 def build_markdown(b: dict, data: dict) -> str:
@@ -206,11 +207,14 @@ def build_markdown(b: dict, data: dict) -> str:
 
 def build(kit, variant: str, out: Path, pairs: int = 1, trim_bits: int | None = None,
           sizing_file: Path | None = None, m2_bulk: str | None = None, layout: bool = True,
-          progress=None) -> dict:
+          progress=None, layout_backend: str = "laygo2") -> dict:
     """Sizing -> netlists -> layout (DRC, LVS, extraction) into out/, written atomically: a temp folder renamed
     at the end. layout=False stops after the netlists (no extracted view)."""
     from . import variants
     variants.get_variant(variant)                       # one-line error for an unknown variant
+    from .layout.backends import BACKENDS
+    if layout_backend not in BACKENDS:
+        raise UsageError(f"--layout-backend must be one of {', '.join(BACKENDS)}, not {layout_backend!r}")
     if pairs not in (1, 2):
         raise UsageError(f"--pairs must be 1 or 2, not {pairs}")
     if trim_bits is not None and not 1 <= trim_bits <= 8:
@@ -247,7 +251,7 @@ def build(kit, variant: str, out: Path, pairs: int = 1, trim_bits: int | None = 
                        str(nets["pair"].relative_to(tmp)): "simulation netlist, cell + pair",
                        "build.json": "this build's record", "build.md": "this report"},
              "layout": None}
-        lay = layout_hook(kit, data, tmp, pairs, b["pins"], progress) if layout else None
+        lay = layout_hook(kit, data, tmp, pairs, b["pins"], progress, layout_backend) if layout else None
         if lay:
             b["views"].update(lay.get("views", {}))
             b["layout"] = lay.get("record")

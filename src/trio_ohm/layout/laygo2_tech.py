@@ -1,164 +1,244 @@
-"""A laygo2 (0.6.9) technology derived for IHP SG13G2 from the kit's SG13_dev PCells and the facts in
-trio_ohm.kits.sg13g2_layout. Optional: needs `pip install laygo2 gdspy` (laygo2 imports yaml and gdspy
-without declaring them). The klayout.db backend does not depend on it.
+"""The laygo2 technology of IHP SG13G2 for trio-ohm, derived from the kit's SG13_dev PCells.
 
-What is derived:
-- templates: one NativeInstanceTemplate per device of a sizing.json (PCell bbox, pins S/D/G where the
-  PCell draws them), plus the via templates used by the routing grids;
-- grids: a placement grid (5 nm) and two routing grids (M1 vertical / M2 horizontal, M2 / M3) on the
-  generator's track pitch, with the via map;
-- a layer map name -> [purpose -> (layer, datatype)] for laygo2's GDS export.
-Coordinates are integers in database units (1 nm), as laygo2 expects.
+`derive()` instantiates nmosHV / pmosHV at a few sizes, reads their geometry (Activ, S/D Metal1 strips,
+GatPoly, outline) and solves for the handful of constants that place every shape of a finger device;
+it then checks that model against the PCell over a grid of sizes and records the range where it is exact.
+With the routing/placement grids and the layer map, the result is written to
+`kits/sg13g2_laygo2.yaml` (`trio-ohm kit laygo2-tech`; re-running writes the same bytes). At draw time
+`technology()` builds laygo2 ParameterizedInstanceTemplates from that file: no PCell is opened to place
+or route, only to write the final GDS (the instances become SG13_dev PCell variants).
+
+Coordinates in laygo2 objects are integers in database units (1 nm).
 """
 from __future__ import annotations
+
+from pathlib import Path
 
 from ..kits import sg13g2_layout as T
 
 LIB = "sg13g2_trio"
+TECH_FILE = Path(__file__).resolve().parents[1] / "kits" / "sg13g2_laygo2.yaml"
+_PURPOSE = {"pin": "pin", "text": "label", "fill": "fill"}
 
-# laygo2 layer names -> trio-ohm kit layer keys (drawing / pin / label purposes)
-_LAYER_NAMES = {
-    "Activ": ("activ", None, None), "GatPoly": ("gatpoly", None, None), "Cont": ("cont", None, None),
-    "M1": ("metal1", "metal1_pin", "metal1_text"), "Via1": ("via1", None, None),
-    "M2": ("metal2", "metal2_pin", "metal2_text"), "Via2": ("via2", None, None),
-    "M3": ("metal3", "metal3_pin", "metal3_text"), "NWell": ("nwell", None, None),
-    "pSD": ("psd", None, None), "ThickGateOx": ("tgo", None, None), "prBoundary": ("prboundary", None, None),
-}
+# (finger W, L, ng) [um] sampled to solve the model, and the grid it is checked on
+_SOLVE = [(1.0, 1.0, 1), (1.0, 1.0, 2)]
+_CHECK_WF = (0.15, 0.3, 0.6, 0.92, 2.4, 3.93)
+_CHECK_L = (0.45, 0.5, 1.0, 2.945, 8.46, 10.0)
+_CHECK_NG = (1, 2, 3, 8)
+
+
+class OutsideTemplate(ValueError):
+    """A device size outside the range where the derived template matches the PCell."""
+
+
+def layer_name(key: str) -> tuple[str, str]:
+    """laygo2 [name, purpose] of a kit layer key: metal2 -> (metal2, drawing), metal2_pin -> (metal2, pin)."""
+    base, _, suffix = key.partition("_")
+    if suffix in _PURPOSE:
+        return base, _PURPOSE[suffix]
+    return key, "drawing"
 
 
 def layermap() -> dict:
-    lm = {}
-    for name, (drw, pin, lab) in _LAYER_NAMES.items():
-        lm[name] = {"drawing": list(T.L[drw])}
-        if pin:
-            lm[name]["pin"] = list(T.L[pin])
-        if lab:
-            lm[name]["label"] = list(T.L[lab])
-    return lm
+    out = {}
+    for key, (ln, dt) in sorted(T.L.items()):
+        name, purpose = layer_name(key)
+        out.setdefault(name, {})[purpose] = [ln, dt]
+    return out
 
 
-def write_layermap(path) -> str:
-    """laygo2's text layer map (name purpose layer datatype), for laygo2.interface.gdspy.export."""
-    from pathlib import Path
-    lines = ["#layername layerpurpose stream# datatype"]
-    for name, purposes in layermap().items():
-        for purpose, (ln, dt) in purposes.items():
-            lines.append(f"{name} {purpose} {ln} {dt}")
-    lines.append(f"text drawing {T.L['text'][0]} {T.L['text'][1]}")
-    Path(path).write_text("\n".join(lines) + "\n")
-    return str(path)
+# ------------------------------------------------------------------ the finger-device model
+def mos_geometry(rules: dict, wf: float, l: float, ng: int) -> dict:
+    """Shapes of an nmosHV/pmosHV instance at its origin [um]: activ, S/D strips (S, D, S, ...), gate
+    poly bbox, outline; the same dict the klayout.db drawer reads from a PCell."""
+    lo = rules["valid"]
+    if wf < lo["wf_min"] - 1e-9 or l < lo["l_min"] - 1e-9:
+        raise OutsideTemplate(f"finger W {wf:g} um / L {l:g} um below the derived template's range "
+                              f"(W >= {lo['wf_min']}, L >= {lo['l_min']})")
+    r = rules
+    ax1 = 2 * r["sd_end"] + ng * l + (ng - 1) * r["sd_inner"]
+    act = (0.0, 0.0, ax1, wf)
+    strips = []
+    for i in range(ng + 1):
+        x0 = r["strip_x0"] + i * (l + r["sd_inner"])
+        strips.append((x0, r["strip_y0"], x0 + r["strip_w"], wf - r["strip_y0"]))
+    gate = (r["sd_end"], -r["gate_ext"], ax1 - r["sd_end"], wf + r["gate_ext"])
+    m = r["outline"]
+    bbox = (-m[0], -m[1], ax1 + m[2], wf + m[3])
+    return {"act": _r(act), "strips": [_r(s) for s in strips], "gate": _r(gate), "bbox": _r(bbox)}
 
 
+def _r(t):
+    return tuple(round(v, 4) for v in t)
+
+
+def _pcell_geometry(kind: str, wf: float, l: float, ng: int) -> dict:
+    from .klayout_backend import Drawer
+    D = _pcell_geometry.drawer = getattr(_pcell_geometry, "drawer", None) or Drawer("laygo2_probe")
+    _, g = D.pcell(kind, T.pcell_params(wf * ng * 1e-6, l * 1e-6, ng))
+    return {"act": _r(g["act"]), "strips": [_r(s) for s in g["strips"]], "gate": _r(g["gate"]),
+            "bbox": _r(g["bbox"])}
+
+
+def _solve(kind: str) -> dict:
+    """The model's constants from two PCell instances (ng = 1 and 2 fix the end and inner S/D lengths)."""
+    w1, l1, _ = _SOLVE[0]
+    a = _pcell_geometry(kind, *_SOLVE[0])
+    b = _pcell_geometry(kind, *_SOLVE[1])
+    sd_end = (a["act"][2] - a["act"][0] - l1) / 2
+    sd_inner = b["act"][2] - b["act"][0] - 2 * sd_end - 2 * l1
+    s0 = a["strips"][0]
+    bb = a["bbox"]
+    return {"sd_end": round(sd_end, 4), "sd_inner": round(sd_inner, 4), "strip_x0": s0[0], "strip_w": round(s0[2] - s0[0], 4),
+            "strip_y0": s0[1], "gate_ext": round(a["act"][1] - a["gate"][1], 4),
+            "outline": [round(-bb[0], 4), round(-bb[1], 4), round(bb[2] - a["act"][2], 4), round(bb[3] - w1, 4)]}
+
+
+def _valid_range(kind: str, rules: dict) -> dict:
+    """The smallest finger W and L from which the model matches every checked PCell exactly (the PCell
+    draws narrow or short fingers differently: other contact insets and gate extensions)."""
+    probe = dict(rules, valid={"wf_min": 0, "l_min": 0})
+    ok = {(wf, l, ng): mos_geometry(probe, wf, l, ng) == _pcell_geometry(kind, wf, l, ng)
+          for wf in _CHECK_WF for l in _CHECK_L for ng in _CHECK_NG}
+    for wf_min in _CHECK_WF:
+        for l_min in _CHECK_L:
+            if all(good for (wf, l, _), good in ok.items() if wf >= wf_min and l >= l_min):
+                return {"wf_min": wf_min, "l_min": l_min}
+    from ..errors import ToolError
+    raise ToolError(f"the derived {kind} template matches no checked PCell size")
+
+
+def derive() -> dict:
+    """The whole technology as plain data (what the YAML holds)."""
+    mos = {}
+    for kind in ("nmos", "pmos"):
+        rules = _solve(kind)
+        rules["valid"] = _valid_range(kind, rules)
+        rules["pcell"] = T.PCELL[kind]
+        mos[kind] = rules
+    return {"library": LIB, "dbu_um": T.DBU, "pcell_library": T.PCELL_LIB,
+            "derived_from": "SG13_dev nmosHV/pmosHV (libs.tech/klayout/python/sg13g2_pycell_lib)",
+            "mos": mos, "grids": grids(), "layermap": layermap()}
+
+
+def write_tech_file(path: Path = TECH_FILE) -> Path:
+    import yaml
+    text = "# Derived by `trio-ohm kit laygo2-tech` from the kit's PCells: do not edit by hand.\n" + \
+        yaml.safe_dump(derive(), sort_keys=True, default_flow_style=None, width=110)
+    path = Path(path)
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text(text)
+    tmp.replace(path)
+    return path
+
+
+def load_tech_file(path: Path = TECH_FILE) -> dict:
+    import yaml
+    return yaml.safe_load(Path(path).read_text())
+
+
+# ------------------------------------------------------------------ grids
 def _nm(v_um: float) -> int:
     return int(round(v_um / T.DBU))
 
 
-def device_templates(sizing: dict) -> dict:
-    """Template entries {name: {libname, cellname, bbox, pins}} from the PCells of every device."""
-    from .klayout_backend import Drawer
-    from ..kits.sg13g2 import KIT
-    D = Drawer("laygo2_probe")
-    out = {}
-    for key, d in sizing["devices"].items():
-        kind = "nmos" if d["model"] == KIT.nmos.model else "pmos"
-        cell, g = D.pcell(kind, T.pcell_params(d["w"], d["l"], int(d.get("ng", 1))))
-        pins = {}
-        for i, b in enumerate(g["strips"]):
-            nm = ("S" if i % 2 == 0 else "D") + (str(i // 2) if len(g["strips"]) > 2 else "")
-            pins[nm] = {"xy": [[_nm(b[0]), _nm(b[1])], [_nm(b[2]), _nm(b[3])]], "layer": ["M1", "drawing"],
-                        "netname": nm}
-        gb = g["gate"]
-        pins["G"] = {"xy": [[_nm(gb[0]), _nm(gb[1])], [_nm(gb[2]), _nm(gb[3])]], "layer": ["GatPoly", "drawing"],
-                     "netname": "G"}
-        bb = g["bbox"]
-        out[f"{key}_unit"] = {"libname": T.PCELL_LIB, "cellname": cell.name,
-                              "bbox": [[_nm(bb[0]), _nm(bb[1])], [_nm(bb[2]), _nm(bb[3])]], "pins": pins,
-                              "pcell": T.PCELL[kind], "params": T.pcell_params(d["w"], d["l"], int(d.get("ng", 1)))}
-    for v in ("via1_M1M2", "via2_M2M3"):
-        out[v] = {"libname": LIB, "cellname": v, "bbox": [[0, 0], [0, 0]], "pins": {}}
-    return out
-
-
 def grids() -> dict:
+    """Placement grid (the manufacturing grid) and the two routing grids of the generator's channels:
+    M1 stubs (vertical) to M2 tracks (horizontal), M3 spines (vertical) to M2 tracks."""
     R = T.R
     pitch = _nm(R["track_pitch"])
-    w = _nm(R["track_w"])
-    stub = _nm(R["stub_w"])
     ext = _nm(R["via_w"] / 2 + R["via_enc"])
-    v_pitch = _nm(R["via_w"] + 2 * R["via_enc"] + R["m1_s"] + 0.03)   # M1 stubs with via pads, side by side
+    v_pitch = _nm(R["via_w"] + 2 * R["via_enc"] + R["m1_s"] + 0.03)
 
     def rgrid(vl, hl, vw, via):
-        return {"type": "routing", "primary_grid": "horizontal",
+        return {"type": "routing",
                 "vertical": {"scope": [0, v_pitch], "elements": [0], "width": [vw], "extension": [ext],
-                             "extension0": [ext], "layer": [[vl, "drawing"]], "pin_layer": [[vl, "pin"]],
-                             "xcolor": [None]},
-                "horizontal": {"scope": [0, pitch], "elements": [0], "width": [w], "extension": [ext],
-                               "extension0": [ext], "layer": [[hl, "drawing"]], "pin_layer": [[hl, "pin"]],
-                               "ycolor": [None]},
+                             "layer": [[vl, "drawing"]], "pin_layer": [[vl, "pin"]]},
+                "horizontal": {"scope": [0, pitch], "elements": [0], "width": [_nm(R["track_w"])],
+                               "extension": [ext], "layer": [[hl, "drawing"]], "pin_layer": [[hl, "pin"]]},
                 "via": {"map": [[via]]}}
     g5 = _nm(T.GRID)
-    return {LIB: {
-        "placement_basic": {"type": "placement", "vertical": {"scope": [0, g5], "elements": [0]},
-                            "horizontal": {"scope": [0, g5], "elements": [0]}},
-        "routing_12": rgrid("M1", "M2", stub, "via1_M1M2"),
-        "routing_23": rgrid("M3", "M2", w, "via2_M2M3"),
-    }}
+    return {"placement_basic": {"type": "placement", "vertical": {"scope": [0, g5], "elements": [0]},
+                                "horizontal": {"scope": [0, g5], "elements": [0]}},
+            "routing_12": rgrid("metal1", "metal2", _nm(R["stub_w"]), "via1"),
+            "routing_23": rgrid("metal3", "metal2", _nm(R["track_w"]), "via2")}
 
 
-def tech_params(sizing: dict) -> dict:
-    return {"templates": {LIB: device_templates(sizing)}, "grids": grids(), "layermap": layermap(),
-            "dbu_um": T.DBU}
+# ------------------------------------------------------------------ laygo2 objects
+def _box_nm(b) -> list:
+    return [[_nm(b[0]), _nm(b[1])], [_nm(b[2]), _nm(b[3])]]
 
 
-def technology(sizing: dict):
-    """A laygo2 BaseTechnology with the derived templates and grids."""
+def pcell_args(params: dict) -> tuple[float, float, int]:
+    """(finger W, L [um], ng) of a T.pcell_params dict."""
+    ng = int(params["ng"])
+    return int(params["w"][:-1]) / 1000 / ng, int(params["l"][:-1]) / 1000, ng
+
+
+def mos_template(kind: str, rules: dict):
+    """A laygo2 ParameterizedInstanceTemplate of nmosHV/pmosHV; params = T.pcell_params(...)."""
     import laygo2
-    from laygo2.object.technology import BaseTechnology
 
-    class SG13G2Trio(BaseTechnology):
-        def load_tech_templates(self, libname=None):
-            ln = libname or LIB
-            tlib = laygo2.object.database.TemplateLibrary(name=ln)
-            for name, t in self.tech_params["templates"][ln].items():
-                pins = {pn: laygo2.object.Pin(xy=p["xy"], layer=p["layer"], netname=p["netname"])
-                        for pn, p in t["pins"].items()}
-                tmpl = laygo2.object.NativeInstanceTemplate(libname=t["libname"], cellname=t["cellname"],
-                                                           bbox=t["bbox"], pins=pins or None)
-                tmpl.name = name            # looked up by the trio-ohm device name (m2_unit, ...)
-                tlib.append(tmpl)
-            self.tech_templates = tlib
-            return tlib
+    def bbox(params):
+        import numpy as np
+        return np.array(_box_nm(mos_geometry(rules, *pcell_args(params))["bbox"]))
 
-    return SG13G2Trio(tech_params(sizing), libname=LIB)
+    def pins(params):
+        g = mos_geometry(rules, *pcell_args(params))
+        out = {}
+        for i, s in enumerate(g["strips"]):
+            nm = f"{'S' if i % 2 == 0 else 'D'}{i // 2}"
+            out[nm] = laygo2.object.Pin(xy=_box_nm(s), layer=["metal1", "drawing"], netname=nm[0])
+        out["G"] = laygo2.object.Pin(xy=_box_nm(g["gate"]), layer=["gatpoly", "drawing"], netname="G")
+        return out
+    return laygo2.object.template.ParameterizedInstanceTemplate(libname=T.PCELL_LIB, cellname=rules["pcell"],
+                                                                bbox_func=bbox, pins_func=pins)
 
 
-def export_gds(design, tech, path, top: str | None = None) -> str:
-    """Write a laygo2 Design to GDS through klayout.db, in 1 nm units, with the instances of device
-    templates re-created as the kit's SG13_dev PCell variants (laygo2 0.6.9's own gdspy export writes
-    integer coordinates as um and leaves the PCell cells undefined)."""
+def technology(tech: dict | None = None):
+    """(templates {nmos, pmos}, grids {name: laygo2 grid}) from the derived file."""
+    import laygo2
+    import laygo2.object.grid as lg
+    tech = tech or load_tech_file()
+    templates = {k: mos_template(k, r) for k, r in tech["mos"].items()}
+    grids_ = {}
+    p = tech["grids"]["placement_basic"]
+    grids_["placement_basic"] = lg.PlacementGrid(
+        name="placement_basic",
+        vgrid=lg.OneDimGrid(name="pv", scope=p["vertical"]["scope"], elements=p["vertical"]["elements"]),
+        hgrid=lg.OneDimGrid(name="ph", scope=p["horizontal"]["scope"], elements=p["horizontal"]["elements"]))
+    del laygo2
+    return templates, grids_
+
+
+def export_gds(design, tech: dict, layout=None, top: str | None = None):
+    """A laygo2 Design into a klayout.db Layout (1 nm units): rects and texts on the kit layers, device
+    instances as SG13_dev PCell variants with the parameters they were generated with."""
     import klayout.db as kdb
     from .klayout_backend import load_pcells
     load_pcells()
-    ly = kdb.Layout()
-    ly.dbu = T.DBU
+    ly = layout or kdb.Layout()
+    ly.dbu = tech["dbu_um"]
     cell = ly.create_cell(top or design.name)
-    lm = layermap()
-    tparams = tech.tech_params["templates"][LIB]
+    lm = tech["layermap"]
+    layers = {}
+
+    def li(name, purpose):
+        if (name, purpose) not in layers:
+            layers[(name, purpose)] = ly.layer(*lm[name][purpose])
+        return layers[(name, purpose)]
     for r in design.rects.values():
-        name, purpose = str(r.layer[0]), str(r.layer[1])
-        ln, dt = lm[name][purpose]
-        (x0, y0), (x1, y1) = sorted(map(tuple, r.xy.tolist()))
-        cell.shapes(ly.layer(ln, dt)).insert(kdb.Box(int(min(x0, x1)), int(min(y0, y1)), int(max(x0, x1)),
-                                                   int(max(y0, y1))))
-    cache = {}
+        (x0, y0), (x1, y1) = r.xy.tolist()
+        cell.shapes(li(str(r.layer[0]), str(r.layer[1]))).insert(
+            kdb.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+    for t in design.texts.values():
+        x, y = (int(v) for v in t.xy)
+        cell.shapes(li(str(t.layer[0]), str(t.layer[1]))).insert(kdb.Text(t.text, kdb.Trans(x, y)))
+    variants = {}
     for inst in design.instances.values():
-        key = next((k for k, t in tparams.items() if t["cellname"] == inst.cellname and "pcell" in t), None)
-        if key is None:
-            continue        # via templates: vias are drawn by the klayout backend, not here
-        t = tparams[key]
-        if key not in cache:
-            cache[key] = ly.create_cell(t["pcell"], T.PCELL_LIB, t["params"])
+        key = (inst.cellname, tuple(sorted(inst.params.items())))
+        if key not in variants:
+            variants[key] = ly.create_cell(inst.cellname, tech["pcell_library"], dict(inst.params))
         x, y = (int(v) for v in inst.xy)
-        cell.insert(kdb.CellInstArray(cache[key].cell_index(), kdb.Trans(x, y)))
-    ly.write(str(path))
-    return str(path)
+        cell.insert(kdb.CellInstArray(variants[key].cell_index(), kdb.Trans(x, y)))
+    return ly, cell

@@ -1,5 +1,5 @@
-"""The layout stage inside `trio-ohm build`: draw (klayout.db backend), fill, kit DRC (full deck) and kit LVS,
-a PNG, then Magic extraction into the "extracted" view. Everything lands in <build>/layout/; GDS, DRC/LVS
+"""The layout stage inside `trio-ohm build`: draw (laygo2 or klayout.db, layout/backends.py), fill, kit DRC
+(full deck) and kit LVS, a PNG, then Magic extraction into the "extracted" view. Everything lands in <build>/layout/; GDS, DRC/LVS
 databases and extraction output are rebuilt, never committed."""
 from __future__ import annotations
 
@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .. import extract
 from ..checks import run_drc, run_lvs
-from .klayout_backend import draw_cell
+from .backends import draw_cell
 from .lvs_netlist import lvs_netlist
 from .render import render_png
 
@@ -21,17 +21,18 @@ XB inb vc sg vdd vss {tnb} {cell}
 """
 
 
-def one_block(data: dict, pins: list[str], pair: bool, root: Path, kit_name: str, progress) -> dict:
+def one_block(data: dict, pins: list[str], pair: bool, root: Path, kit_name: str, progress,
+              backend: str = "laygo2") -> dict:
     """Draw, check and extract one top cell (the single cell or the pair); returns its record."""
     name = data["cell"] + ("_pair" if pair else "")
     d = root / name
     d.mkdir(parents=True, exist_ok=True)
     t0 = time.time()
-    info = draw_cell(data, d / f"{name}.gds", pair=pair)
+    info = draw_cell(data, d / f"{name}.gds", pair=pair, backend=backend, warn=progress)
     t_draw = time.time() - t0
     ref = d / f"{name}_lvs.spice"
     ref.write_text(lvs_netlist(data, pair=pair))
-    progress(f"layout: {name} drawn, {info['area_um2']:.0f} um^2 ({t_draw:.1f} s); running kit DRC and LVS")
+    progress(f"layout: {name} drawn ({info['backend']}), {info['area_um2']:.0f} um^2 ({t_draw:.1f} s); running kit DRC and LVS")
     drc = run_drc(d / f"{name}.gds", name, d / "drc", kit_name)
     lvs = run_lvs(d / f"{name}.gds", ref, name, d / "lvs", kit_name)
     png = render_png(d / f"{name}.gds", d / f"{name}.png")
@@ -43,7 +44,7 @@ def one_block(data: dict, pins: list[str], pair: bool, root: Path, kit_name: str
             "png": str(png.relative_to(root.parent)) if png else None, "area_um2": info["area_um2"],
             "core_area_um2": round((info["core_bbox_um"][2] - info["core_bbox_um"][0])
                                    * (info["core_bbox_um"][3] - info["core_bbox_um"][1]), 1),
-            "style": info["style"], "dummies": info["dummies"],
+            "backend": info["backend"], "style": info["style"], "dummies": info["dummies"],
             "drc": {"count": drc["count"], "items_by_rule": drc["items_by_rule"], "seconds": drc["seconds"]},
             "lvs": {"match": lvs["match"], "seconds": lvs["seconds"]},
             "extraction": {"netlist": str(Path(pex["netlist"]).relative_to(root.parent)),
@@ -52,12 +53,13 @@ def one_block(data: dict, pins: list[str], pair: bool, root: Path, kit_name: str
             "draw_seconds": round(t_draw, 1)}
 
 
-def run_layout(kit, data: dict, stage_dir: Path, pairs: int, pins: dict, progress=print) -> dict:
+def run_layout(kit, data: dict, stage_dir: Path, pairs: int, pins: dict, progress=print,
+               backend: str = "laygo2") -> dict:
     """Layout of the cell (and of the pair with pairs=2); returns {"views": {...}, "record": {...}} for build.json."""
     root = stage_dir / "layout"
-    blocks = [one_block(data, pins["cell"], False, root, kit.name, progress)]
+    blocks = [one_block(data, pins["cell"], False, root, kit.name, progress, backend)]
     if pairs == 2:
-        blocks.append(one_block(data, pins["pair"], True, root, kit.name, progress))
+        blocks.append(one_block(data, pins["pair"], True, root, kit.name, progress, backend))
         pair_netlist = blocks[1]["extraction"]["netlist"]
     else:
         bits = int(data["trim"]["bits"])
@@ -71,5 +73,5 @@ def run_layout(kit, data: dict, stage_dir: Path, pairs: int, pins: dict, progres
         pair_netlist = str(wrapper.relative_to(stage_dir))
     clean = all(b["drc"]["count"] == 0 and b["lvs"]["match"] for b in blocks)
     return {"views": {"extracted": {"cell_netlist": blocks[0]["extraction"]["netlist"], "pair_netlist": pair_netlist}},
-            "record": {"backend": "klayout", "blocks": blocks, "clean": clean, "gds": blocks[0]["gds"],
+            "record": {"backend": blocks[0]["backend"], "blocks": blocks, "clean": clean, "gds": blocks[0]["gds"],
                        "area_um2": blocks[0]["area_um2"]}}

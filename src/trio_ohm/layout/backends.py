@@ -1,0 +1,56 @@
+"""One cell, two drawing backends: laygo2 on the derived SG13G2 technology (default) and klayout.db.
+
+Both run the same floorplan (klayout_backend.CellBuilder); only the drawing layer differs. When laygo2
+cannot draw the cell (not installed, or a device outside the derived templates), the build falls back to
+klayout.db and says so.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+from ..kits import sg13g2_layout as T
+from .klayout_backend import CellBuilder
+from .plan import dummy_counts
+
+BACKENDS = ("laygo2", "klayout")
+DEFAULT = "laygo2"
+
+
+def build_cell(sizing: dict, pair: bool, backend: str, warn=print):
+    """(builder, klayout drawer, backend used) with the cell's floorplan drawn."""
+    if backend not in BACKENDS:
+        from ..errors import UsageError
+        raise UsageError(f"--layout-backend must be one of {', '.join(BACKENDS)}, not {backend!r}")
+    if backend == "laygo2":
+        from .laygo2_backend import Laygo2CellBuilder, Laygo2Unavailable
+        try:
+            b = Laygo2CellBuilder(sizing, pair)
+            b.build()
+            return b, b.D.to_klayout(), "laygo2"
+        except Laygo2Unavailable as e:
+            warn(f"warning: the laygo2 backend cannot draw {sizing['cell']}: {e}; drawing it with klayout.db")
+    b = CellBuilder(sizing, pair)
+    b.build()
+    return b, b.D, "klayout"
+
+
+def draw_cell(sizing: dict, out_gds: Path, pair: bool = False, fill: bool = True, backend: str = DEFAULT,
+              warn=print) -> dict:
+    """Draw the cell (or the pair) into out_gds. Returns backend, area [um^2], bbox, pins, style, fill."""
+    from .fill import add_fill
+    out_gds = Path(out_gds)
+    b, D, used = build_cell(sizing, pair, backend, warn)
+    bbox, info = add_fill(D, b.core, b.keepout) if fill else (b.core, {})
+    x0, y0, x1, y1 = bbox
+    D.rect("prboundary", x0, y0, x1, y1)
+    rounded = {}
+    for k, d in sizing["devices"].items():
+        wd, ld = T.drawn_wl(d["w"], d["l"], int(d.get("ng", 1)))
+        if abs(wd - d["w"]) > 1e-13 or abs(ld - d["l"]) > 1e-13:
+            rounded[k] = {"w": wd, "l": ld}
+    out_gds.parent.mkdir(parents=True, exist_ok=True)
+    D.ly.write(str(out_gds))
+    return {"cell": b.plan.cell, "gds": str(out_gds), "backend": used, "area_um2": round((x1 - x0) * (y1 - y0), 2),
+            "bbox_um": [round(v, 3) for v in bbox], "core_bbox_um": [round(v, 3) for v in b.core],
+            "pins": b.pins, "style": b.plan.style, "dummies": dummy_counts(b.plan),
+            "pmos_rows": len(b.plan.prows), "fill": info, "rounded_to_grid": rounded}
