@@ -1,0 +1,35 @@
+"""Issue #4's matrix: gain-set, filter-tune, micro-bias; single and pair; --trim-bits 4 and the trim width the
+spec needs. Each is drawn by both backends (XOR empty) and the laygo2 cell passes the kit's full DRC deck
+and LVS. Slow (about 12 DRC + LVS runs): `make test-all`."""
+from __future__ import annotations
+
+import pytest
+
+from test_laygo2 import _xor_count
+from test_layout import needs_kit
+
+pytest.importorskip("laygo2")
+
+
+@needs_kit
+@pytest.mark.slow
+@pytest.mark.parametrize("pair", [False, True], ids=["single", "pair"])
+@pytest.mark.parametrize("bits", [4, None], ids=["trim4", "trim-spec"])
+@pytest.mark.parametrize("variant", ["gain-set", "filter-tune", "micro-bias"])
+def test_variant_drc_lvs_both_backends(tmp_path, variant, bits, pair):
+    from trio_ohm.checks import run_drc, run_lvs
+    from trio_ohm.kits import get_kit
+    from trio_ohm.layout import lvs_netlist
+    from trio_ohm.layout.backends import draw_cell
+    from trio_ohm.netlist import load_sizing
+    s = load_sizing(get_kit("sg13g2"), variant, bits, None, None)
+    a = draw_cell(s, tmp_path / "l2.gds", pair=pair, backend="laygo2")
+    b = draw_cell(s, tmp_path / "kl.gds", pair=pair, backend="klayout")
+    assert a["backend"] == "laygo2"
+    assert _xor_count(tmp_path / "l2.gds", tmp_path / "kl.gds") == 0
+    (tmp_path / "ref.spice").write_text(lvs_netlist(s, pair))
+    drc = run_drc(tmp_path / "l2.gds", a["cell"], tmp_path / "drc")
+    assert drc["count"] == 0, drc["items_by_rule"]
+    lvs = run_lvs(tmp_path / "l2.gds", tmp_path / "ref.spice", a["cell"], tmp_path / "lvs")
+    assert lvs["match"], lvs["log"]
+    print(f"{variant} bits={s['trim']['bits']} pair={pair}: {a['area_um2']:.0f} um^2, DRC 0, LVS match")

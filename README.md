@@ -22,7 +22,7 @@ Data moves one way; each stage has one module in `src/trio_ohm/` and one folder 
 | sizing | `sizing.py`, `linearity.py`, `variants.py` | `sizing/` | `sizing.md`, `sizing.json` |
 | spec evidence | `evidence.py` | `evidence/` | `docs/spec-evidence.md` (the numbers behind `docs/spec.md`) |
 | netlist | `netlist.py` | `netlist/` | simulation and LVS netlists of the cell and the pair |
-| layout, DRC/LVS | `layout/`, `checks.py` | `layout/` | GDS (not committed), DRC/LVS reports, PNG |
+| layout, DRC/LVS | `layout/` (`plan.py` placement, `klayout_backend.py` floorplan, `backends.py`: laygo2 or klayout.db), `checks.py` | `kits/sg13g2_laygo2.yaml` (laygo2 technology derived from the PCells) | GDS (not committed), DRC/LVS reports, PNG |
 | benches, verify | `benches.py`, `verify.py` | `benches/` | ngspice decks runnable by hand, results table |
 | extraction | `extract.py` | `extract/` | Magic C (and optional R) extraction in the schematic's port order |
 | views, datasheet | `views/` (one module per view) | `views/` | xschem symbol, LEF, Verilog-A + .osdi, CACE YAML, datasheet (Markdown, PNG, HTML) |
@@ -32,13 +32,16 @@ The fixed spec is `docs/spec.md` (data: `src/trio_ohm/spec.yaml`).
 
 ## Commands
     trio-ohm kit characterize --kit sg13g2          # regenerate kits/sg13g2_devices.json (about 10 s)
+    trio-ohm kit laygo2-tech                        # re-derive kits/sg13g2_laygo2.yaml from the SG13_dev PCells (1 s)
     trio-ohm size --kit sg13g2 --supply 3.3 --req 20k:30k --use gain-set [-o DIR] [--trim-bits B] [--m2-bulk iso|sub]
     trio-ohm spec-evidence                          # re-measure every spec row for the three variants (about 6 min)
     trio-ohm build gain-set --pairs 2 -o build/gs   # sizing.json, netlists, build.json (layout: see docs/verification.md)
     trio-ohm verify build/gs --corners typ,fs,sf --mc 40 --seed 11   # every bench, every spec row, PASS/FAIL
     trio-ohm views build/gs                          # build/gs/views/ and build/gs/datasheet/datasheet.md
 
-`build` draws the layout by default (`--no-layout` stops at the netlists): fill, the kit's full KLayout DRC deck,
+`build` draws the layout by default (`--no-layout` stops at the netlists) with laygo2 on the derived SG13G2
+technology; `--layout-backend klayout` draws the same cell with klayout.db (the two GDS XOR to nothing), and a
+build falls back to klayout.db, with a warning, when laygo2 cannot draw the cell. Then fill, the kit's full KLayout DRC deck,
 its LVS (`--run_mode=deep`) and Magic extraction, with area, DRC count, LVS result and run times in
 `build.md`; it exits 1 when the layout is not clean. `verify` runs every bench on the schematic and, when the
 build has a layout, on the extracted netlist (`--view schematic|extracted|both`, default both): results in
