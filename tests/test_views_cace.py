@@ -10,13 +10,18 @@ from trio_ohm.kits import get_kit
 DATA = Path(__file__).parent / "data" / "example_sizing.json"
 
 
-def test_cace_datasheet_carries_the_spec_and_netlists(tmp_path):
+def _cace_folder(tmp_path):
+    """The example cell's CACE folder (symbol + datasheet YAML): (data, spec, pins, YAML path)."""
     data = json.loads(DATA.read_text())
     spec = sizing.load_spec()
     pins = netlist.cell_pins(data["trim"]["bits"])
     cace = tmp_path / "cace"
     views.write_symbol(data, pins, data["cell"], f"{data['cell']}.spice", cace / "templates", n_analog=5)
-    yml = views.write_cace(data, spec, pins, cace)
+    return data, spec, pins, views.write_cace(data, spec, pins, cace)
+
+
+def test_cace_datasheet_carries_the_spec_and_netlists(tmp_path):
+    data, spec, pins, yml = _cace_folder(tmp_path)
     ds = yaml.safe_load(yml.read_text())
     assert str(ds["cace_format"]) == "5.2" and ds["name"] == data["cell"]
     assert list(ds["pins"]) == pins
@@ -31,7 +36,7 @@ def test_cace_datasheet_carries_the_spec_and_netlists(tmp_path):
     for name, par in p.items():
         tool = par["tool"]
         if isinstance(tool, dict) and "ngspice" in tool:
-            sch = cace / "templates" / tool["ngspice"]["template"]
+            sch = yml.parent / "templates" / tool["ngspice"]["template"]
             text = views.xschem_netlist(kit, sch, tmp_path / f"{name}.spice").read_text()
             assert "CACE{" in text and f"x1 IN VC SG VDD VSS" in text
 
@@ -48,17 +53,12 @@ def test_cace_testbenches_measure_the_cell(tmp_path):
     """Each testbench, with the conditions filled in as CACE would, runs in ngspice and measures the cell."""
     import re
     from trio_ohm import spice
-    data = json.loads(DATA.read_text())
-    spec = sizing.load_spec()
-    pins = netlist.cell_pins(data["trim"]["bits"])
-    cace = tmp_path / "cace"
-    views.write_symbol(data, pins, data["cell"], f"{data['cell']}.spice", cace / "templates", n_analog=5)
-    views.write_cace(data, spec, pins, cace)
+    data, spec, pins, _ = _cace_folder(tmp_path)
     kit = get_kit("sg13g2")
     (tmp_path / f"{data['cell']}.spice").write_text(netlist.render_cell(data))
     got = {}
     for name in ("r_eq", "i_q", "offset", "pole", "thd"):
-        text = views.xschem_netlist(kit, cace / "templates" / f"{name}.sch", tmp_path / f"{name}_x.spice").read_text()
+        text = views.xschem_netlist(kit, tmp_path / "cace" / "templates" / f"{name}.sch", tmp_path / f"{name}_x.spice").read_text()
         deck = _cace_substitute(text, {"corner": "mos_tt", "temperature": 27, "vdd": data["supply"],
                                        "vsg": data["v_sg"], "vc": data["vc"]["min"], "code": data["trim"]["mid_code"],
                                        "simpath": str(tmp_path), "filename": name, "N": 0})
