@@ -29,11 +29,13 @@ def test_build_files_and_pins(build_dir):
         assert (build_dir / f).exists()
     text = (build_dir / "netlist" / "trio_gain_set.spice").read_text()
     assert f".subckt trio_gain_set in vc sg vdd vss {' '.join(tns)}" in text
-    # interface: M1/MT/MS/M2/M3 connectivity, m = 2**i per trim bit, M2 bulk on sg (iso)
+    # interface: M1/MT/MS/M2/M3 connectivity, bit i = 2**i units folded into wide fingers (trio_ohm.dac),
+    # M2 bulk on sg (iso)
+    wt, ws = d["devices"]["m1_trim"]["w"] * 1e6, d["devices"]["sw"]["w"] * 1e6
     assert re.search(r"^XM1 in sg vdd vdd sg13_hv_pmos ", text, re.M)
-    assert re.search(rf"^XMT{top} in gt ts{top} vdd sg13_hv_pmos .* m={2 ** top}$", text, re.M)
+    assert re.search(rf"^XMT{top} in gt ts{top} vdd sg13_hv_pmos w={2 ** top * wt:g}u .* m=1$", text, re.M)
     assert re.search(r"^XMR gt gt vdd vdd sg13_hv_pmos ", text, re.M)
-    assert re.search(rf"^XMS{top} ts{top} tn{top} vdd vdd sg13_hv_pmos .* m={2 ** top}$", text, re.M)
+    assert re.search(rf"^XMS{top} ts{top} tn{top} vdd vdd sg13_hv_pmos w={2 ** top * ws:g}u .* m=1$", text, re.M)
     assert re.search(r"^XM2 in vc sg sg sg13_hv_nmos ", text, re.M)
     assert re.search(r"^XM3 in in vss vss sg13_hv_nmos ", text, re.M)
     body = text.split(".subckt")[1]
@@ -108,8 +110,8 @@ def test_trim_reference_stack_netlist():
     assert re.search(r"^XMNR0 nr1 sg vss vss sg13_hv_nmos ", text, re.M)
     assert re.search(r"^XMNR1 nr2 sg nr1 vss sg13_hv_nmos ", text, re.M)
     assert re.search(r"^XMNR2 gt sg nr2 vss sg13_hv_nmos ", text, re.M)
-    assert re.search(r"^XMT1 in gt ts1 vdd .* m=2$", text, re.M)
-    assert re.search(r"^XMS1 ts1 tn1 vdd vdd .* m=2$", text, re.M)
+    assert re.search(r"^XMT1 in gt ts1 vdd .* ng=1 m=1$", text, re.M)
+    assert re.search(r"^XMS1 ts1 tn1 vdd vdd .* ng=1 m=1$", text, re.M)
 
 
 def test_view_both_runs_schematic_only_without_layout(tmp_path):

@@ -53,7 +53,21 @@ def test_plan_and_netlist_agree():
     assert head.split()[2:] == ["in", "vc", "sg", "vdd", "vss"] + [f"tn{i}" for i in range(bits)]
     assert text.count("\nMDN") == sum(u.dummy for u in plan.nrow)
     assert "M2 in vc sg vss sg13_hv_nmos" in text and "M3 in in vss vss sg13_hv_nmos" in text
-    assert f"MT{bits - 1} in gt ts{bits - 1} vdd" in text and f"m={2 ** (bits - 1)}" in text
+    assert f"MT{bits - 1} in gt ts{bits - 1} vdd" in text
+    # every DAC bit: one device of 2**i units in the schematic, the LVS netlist and the plan (folded fingers)
+    from trio_ohm import dac
+    from trio_ohm.netlist import render_cell
+    sch = render_cell(s)
+    for i in range(bits):
+        f = dac.trim_bit(s, i)
+        w = 2 ** i * s["devices"]["m1_trim"]["w"] * 1e6
+        assert f"MT{i} in gt ts{i} vdd sg13_hv_pmos W={w:g}u L=2.945u ng={f.fingers} m=1" in text
+        assert f"XMT{i} in gt ts{i} vdd sg13_hv_pmos w={w:g}u l=2.945u ng={f.fingers} m=1" in sch
+        drawn = [u for r in plan.prows for u in r if u.name.startswith(f"MT{i}_")]
+        assert sum(u.fingers * u.per_finger for u in drawn) == 2 ** i
+        assert all(u.per_finger == f.per_finger for u in drawn)
+    # the dummies the schematic lists are the ones drawn (one finger each)
+    assert sch.count("\nXMDN") == sum(u.dummy for u in plan.nrow)
     pt = lvs_netlist(s, pair=True)
     assert pt.splitlines()[2].split()[1:8] == ["trio_gain_set_pair", "ina", "inb", "vc", "sg", "vdd", "vss"]
 
@@ -75,10 +89,11 @@ def test_small_cell_drc_lvs_clean(tmp_path):
     assert info["area_um2"] > 0 and set(info["pins"]) >= {"in", "vc", "sg", "vdd", "vss", "tn0", "tn1"}
 
 
-# Area (boundary incl. fill) of the example cell as drawn on 2026-12-16 (sub 7693 / iso 8890 single,
-# 15308 / 17153 pair) + 10 %: compaction must not regress. Before the compaction: sub 31,900 / iso 39,700
-# single, 54,500 / 59,300 pair. Spec row 8 asks <= 3000 um^2 (not reached).
-AREA_BOUND = {("sub", False): 8460.0, ("iso", False): 9780.0, ("sub", True): 16840.0, ("iso", True): 18870.0}
+# Area (boundary incl. fill) of the example cell as drawn on 2026-12-16 after the DAC folding (sub 3920 / iso 3923
+# single, 8592 / 7219 pair) + 10 %: compaction must not regress. Before: sub 7693 / iso 8890 single, 15308 / 17153
+# pair; before the first compaction sub 31,900 / iso 39,700. Spec row 8 asks <= 3000 um^2 per cell: not reached
+# (docs/spec.md row 8 gives the measured figures and why).
+AREA_BOUND = {("sub", False): 4320.0, ("iso", False): 4320.0, ("sub", True): 9460.0, ("iso", True): 7950.0}
 
 
 @pytest.mark.parametrize("bulk", ["sub", "iso"])

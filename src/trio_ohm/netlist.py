@@ -9,7 +9,7 @@ import shutil
 import tempfile
 from pathlib import Path
 
-from . import __version__, spice
+from . import __version__, dac, spice
 from .errors import UsageError
 from .files import swap_folder
 
@@ -50,9 +50,30 @@ def render_cell(data: dict, pair: bool = False) -> str:
     bits = int(data["trim"]["bits"])
     dev = {k: dict({"ng": 1, "m": 1}, **data["devices"][k]) for k in DEVICE_KEYS}
     return spice.render("netlist/cell.spice.j2", variant=data["variant"], version=__version__,
-                        kit=data.get("kit", "sg13g2"), cell=data["cell"], bits=bits, d=dev,
-                        m2_bulk=data["m2_bulk"], dummies=data.get("dummies", {"n": 0, "p": 0}),
+                        kit=data.get("kit", "sg13g2"), cell=data["cell"], bits=bits, d=dev, dac=dac_devices(data),
+                        m2_bulk=data["m2_bulk"], dummy_devices=dummy_devices(data),
                         cell_pins=cell_pins(bits), pair_pins=pair_pins(bits), pair=pair)
+
+
+def dac_devices(data: dict) -> dict:
+    """The trim DAC's devices as folded fingers (trio_ohm.dac: the same the layout and the LVS netlist draw)."""
+    d, bits = data["devices"], int(data["trim"]["bits"])
+    return {"mt": [dac.spice_device(d["m1_trim"], dac.trim_bit(data, i)) for i in range(bits)],
+            "ms": [dac.spice_device(d["sw"], dac.switch_bit(data, i)) for i in range(bits)],
+            "mr": dac.spice_device(d["mr"], dac.reference(data))}
+
+
+def dummy_devices(data: dict) -> list[dict]:
+    """The dummies the layout draws (the shared placement plan), all four terminals on one net."""
+    from .layout.plan import make_plan, unit_wl_ng
+    plan = make_plan(data)
+    units = [u for u in plan.nrow if u.dummy] + [u for r in plan.prows for u in r if u.dummy]
+    out = []
+    for u in units:
+        x = data["devices"][u.dev]
+        w, l, ng = unit_wl_ng(u, x)
+        out.append({"name": u.name, "net": u.s, "model": x["model"], "w": w, "l": l, "ng": ng})
+    return out
 
 
 def write_netlists(data: dict, outdir: Path, pairs: int = 1) -> dict[str, Path]:

@@ -19,7 +19,7 @@ import numpy as np
 import sympy as sp
 import yaml
 
-from . import __version__, linearity, spice
+from . import __version__, dac, linearity, spice
 from .errors import UsageError
 from .kits import get_kit
 from .variants import get_variant
@@ -414,10 +414,12 @@ def simulate_cell(kit, data, vc_list, corner="typ", temp=27.0, sweep=0.15, step=
     """DC sweeps of the sized cell (trim at mid code) around signal ground; per V_C: R at zero current,
     offset, cubic a0..a3 over +-V_pk and the quasi-static THD of a current drive of V_pk/R."""
     d = data["devices"]
+    mid = int(data["trim"]["mid_code"])
     ctx = dict(corner=corner, temp=temp, section=kit.section(corner), model_lib=kit.model_lib,
                supply=data["supply"], v_sg=data["v_sg"], vc_list=list(vc_list), sweep=sweep, step=step,
-               mid_code=data["trim"]["mid_code"], m1=d["m1"], mt=d["m1_trim"], sw=d["sw"], m2=d["m2"],
-               mr=d["mr"], mnr=d["mnr"],
+               mid_code=mid, m1=d["m1"], mt=dac.spice_device(d["m1_trim"], dac.fold(mid, d["m1_trim"]["w"])),
+               sw=dac.spice_device(d["sw"], dac.fold(mid, d["sw"]["w"])), m2=d["m2"],
+               mr=dac.spice_device(d["mr"], dac.reference(data)), mnr=d["mnr"],
                m3=d["m3"], m2_bulk=data["m2_bulk"])
     vpk = load_spec()["conditions"]["signal_amplitude"]
     with tempfile.TemporaryDirectory(prefix="trio-ohm-size-") as tmp:

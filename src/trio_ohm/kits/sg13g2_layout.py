@@ -90,20 +90,21 @@ R = {
     "track_w": 0.30,             # routing track width (M2 tracks, M3 spines); <= 0.3 keeps Mn.e (wide) out
     "track_pitch": 0.51,         # track_w + Mn.b 0.21
     "in_track_gap": 0.60,        # extra space around the terminal (in) tracks and spine (less coupling)
-    "stub_w": 0.20,              # M1 stubs from S/D strips and gate contacts
+    "stub_w": 0.20,              # M1 stubs from gate contacts
+    "sd_stub_w": 0.40,           # M1 stubs from S/D strips other than the terminal (Metal1 density M1.j on a compact cell)
     # Poly head over the gate end to take one gate contact
     "gate_ext": 0.18,            # Gat.c end cap drawn by the PCell (head starts at the gate end: Gat.d, Cnt.f)
     "poly_head": 0.55,           # above Activ; contact at cnt_poly_to_act (0.30 + Cnt.a 0.16 + Cnt.d 0.07 = 0.53)
     # Devices in a row
-    "dev_gap": 1.00,             # Activ to Activ of neighbour devices (Act.b 0.21; leaves room for via pads)
+    "dev_gap": 0.70,             # Activ to Activ of neighbour devices (pSD.b 0.31 between the PCells' pSD, 0.18 around each Activ)
     "row_to_track": 0.45,        # Activ edge to first track centre (GatPoly ext. 0.18 + pads)
     # Taps / wells
-    "tap_w": 2.40,               # tap ring / tie strip Activ+M1 width (min 0.3: Cnt.a + 2 Cnt.c); wide = latch-up + density
-    "iso_tap_w": 1.60,           # the iso p-well's ptap ring (sg): narrower than the outer rings
+    "tap_w": 1.60,               # tap ring / tie strip Activ+M1 width (min 0.3: Cnt.a + 2 Cnt.c); wide = latch-up + density
+    "iso_tap_w": 0.80,           # the iso p-well's ptap ring (sg): narrower than the outer rings
     "psd_enc": 0.18,             # pSD.c 0.03 in PWell; drawn larger
     "nw_enc_ntap": 0.62,         # NW.e1 hv
     "nw_enc_pact": 0.62,         # NW.c1 hv (PCell draws this)
-    "ring_gap": 1.00,            # ring Activ to device Activ
+    "ring_gap": 0.60,            # ring Activ to device Activ
     "nw_to_ptap": 1.00,          # NW.f1 0.62 (hv) ; NW.b1 1.8 between NWells
     "tgo_enc": 0.27,             # TGO.c/d 0.27..0.34 (PCell draws 0.27 / 0.62)
     "nbl_enc_nw": 1.00,          # NW_NBL: NWell ring overlap of nBuLay edge
@@ -120,6 +121,8 @@ R = {
     "iso_dev_margin": 0.30,      # iso ring box around the M2 group's PCell outlines
     "iso_ring_pull": 0.90,       # iso ptap ring pulled into the block's outer margins (still clear of pads)         # LU.a/LU.b: every device within 20 um of a tie
 }
+
+SPINES_OVER_ROWS = True          # M3 spines drawn over the right end of the rows (no M3 there) instead of beside them
 
 # ---- fill (density rules of the kit's density.drc) ---------------------------------------------
 DENSITY = {  # layer: (min, max) global ratio

@@ -10,9 +10,10 @@ Floorplan (bottom to top)::
     M3 spines at the right join the M2 tracks of a net across channels (the terminal spine first).
 
 Each row is a channel of M2 tracks below (S/D) and above (gates) the devices. The trim DAC is a stream of
-identical fingers (same W, L, orientation): every bit's 2**i units are multi-finger PCells with shared
-diffusion, filled into rows (bits B-1..0 nearest M1, then MR, then the switches). Every S/D strip and gate
-contact reaches its net's M2 track through an M1 stub of the same shape. The terminal (in) tracks run only
+multi-finger PCells (same L, orientation): every bit's 2**i units folded into fingers of up to
+trio_ohm.dac.FINGER_W_MAX (shared diffusion), filled into rows (bits B-1..0 nearest M1, each bit's switch
+beside it, then MR). Every S/D strip and gate
+contact reaches its net's M2 track through an M1 stub (S/D stubs wide for Metal1 density, the terminal's narrow). The terminal (in) tracks run only
 from their first via to the spine, with in_track_gap more space on both sides (low C on in).
 All layer numbers and rule values come from trio_ohm.kits.sg13g2_layout.
 """
@@ -23,7 +24,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..kits import sg13g2_layout as T
-from .plan import Plan, Unit, dummy_counts, make_plan, nmos_rows
+from .plan import Plan, Unit, dummy_counts, make_plan, nmos_rows, unit_wl_ng
 
 _LIB = None
 
@@ -165,11 +166,7 @@ class CellBuilder:
     def dev_cell(self, u: Unit):
         d = self.sz["devices"][u.dev]
         kind = "nmos" if d["model"] == self.kit_nmos else "pmos"
-        ng = int(d.get("ng", 1))
-        if u.fingers > 1:   # fingers units of (w, ng) in parallel = one device of fingers*w, fingers*ng
-            wd, _ = T.drawn_wl(d["w"], d["l"], ng)
-            return self.D.pcell(kind, T.pcell_params(wd * u.fingers, d["l"], ng * u.fingers))
-        return self.D.pcell(kind, T.pcell_params(d["w"], d["l"], ng))
+        return self.D.pcell(kind, T.pcell_params(*unit_wl_ng(u, d)))
 
     @property
     def kit_nmos(self):
@@ -257,7 +254,8 @@ class CellBuilder:
                 net = p.unit.s if k % 2 == 0 else p.unit.d
                 xc = (strip[0] + strip[2]) / 2
                 t = sd_tracks[net]
-                D.rect("metal1", xc - R["stub_w"] / 2, t.y, xc + R["stub_w"] / 2, strip[3] if up else strip[1])
+                sw = R["stub_w"] if _is_in(net) else R["sd_stub_w"]     # the terminal's stubs narrow: low C on in
+                D.rect("metal1", xc - sw / 2, t.y, xc + sw / 2, strip[3] if up else strip[1])
                 self._via1(t, xc)
             gx0, gx1 = p.gate[0], p.gate[2]
             xc = _g((gx0 + gx1) / 2)
@@ -363,6 +361,8 @@ class CellBuilder:
             g1 = nrows[0]
             bot, top = self._nets(g1)
             bot = self._order(bot + ["vdd"])
+            ring_nets = [n for n in ("sg", "vdd") if n in bot]    # lowest: the tracks over the iso rings are theirs
+            bot = [n for n in bot if n not in ring_nets] + ring_nets
             pl1, ytop_n = self.block(g1, ws, bot, top, x0=ws)
             self._iso_rings(self.blocks[-1], len(g1), ws)
             nblock = len(self.blocks) - 1
@@ -376,6 +376,9 @@ class CellBuilder:
             y_b = max(y_b, out + R["nw_to_nact"] - ch)
             pl2, ytop_n = self.block(nrows[1], _g(y_b), bot2, top2, x0=0.0)
             self.nmos_placed = pl1 + pl2
+            for g in nrows[2:]:       # further substrate rows (M3 group above MNR: next to M1, short `in`)
+                pl, ytop_n = self.block(g, ytop_n, *self._nets(g), x0=0.0)
+                self.nmos_placed += pl
         else:
             # MNR row at the bottom, the matched M2/M3 row on top (next to M1: short `in`)
             self.nmos_placed = []
@@ -417,12 +420,7 @@ class CellBuilder:
             ts = by_net[n]
             return (n == "vss" and all(t.y < ytop_n for t in ts)) or (n == "vdd" and all(t.y > ytop_n for t in ts))
         spine_nets = sorted([n for n in by_net if len(by_net[n]) > 1 and not ring_tied(n)], key=lambda n: not _is_in(n))
-        self.spines = {}
-        x = xr + R["block_margin"]
-        for n in spine_nets:    # terminal spines first (nearest the rows: shortest M2), spaced off the rest
-            self.spines[n] = _g(x + R["track_w"] / 2)
-            x += R["track_pitch"] + (R["in_track_gap"] if _is_in(n) else 0.0)
-        xr2 = x + R["block_margin"]
+        self.spines, xr2 = self._place_spines(spine_nets, xr)
         # inner boxes
         if P.iso:
             xl = min(xl, 0.0)
@@ -490,6 +488,18 @@ class CellBuilder:
                 self.keepout.append((x0 - k, y0 - k, x1 + k, y1 + k))
         self.core = (self.nring[0], self.nring[1], self.pring[2], self.nwell[3])
         self.core = (min(self.nring[0], self.nwell[0]), self.nring[1], max(self.nring[2], self.nwell[2]), self.nwell[3])
+
+    def _place_spines(self, nets, xr):
+        """M3 spines (x per net) over the right end of the rows (M3 is free there), ending inside the
+        region's right edge xr; terminal spines first, spaced off the rest. Returns (spines, right edge)."""
+        R = T.R
+        pitch = [R["track_pitch"] + (R["in_track_gap"] if _is_in(n) else 0.0) for n in nets]
+        x = xr - R["block_margin"] - sum(pitch) if T.SPINES_OVER_ROWS else xr + R["block_margin"]
+        spines = {}
+        for n, p in zip(nets, pitch):
+            spines[n] = _g(x + R["track_w"] / 2)
+            x += p
+        return spines, max(xr, x + R["block_margin"])
 
     def _iso_width(self):
         R = T.R

@@ -7,6 +7,9 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
+from .. import dac
+from ..kits.sg13g2_layout import drawn_wl
+
 
 @dataclass
 class Unit:
@@ -18,7 +21,9 @@ class Unit:
     b: str
     matched: bool = True  # fill is kept clear of matched units
     dummy: bool = False
-    fingers: int = 1      # >1: 'fingers' units drawn as ONE multi-finger PCell (parallel, shared S/D)
+    fingers: int = 1      # >1: 'fingers' fingers drawn as ONE multi-finger PCell (parallel, shared S/D)
+    per_finger: int = 1   # units of the sizing device in one finger (folded DAC bits: a wider finger, same L)
+    one_finger: bool = False  # a dummy drawn as one finger of its device (finger width, same L)
 
 
 @dataclass
@@ -33,8 +38,9 @@ class Plan:
     style: str = ""
 
 
-DAC_ORDER = "grouped"      # "grouped": all switches after MR (fewer tracks per trim row; measured smaller with fill);
-#                            "interleaved": bit i's switch right after its trim fingers
+DAC_ORDER = "interleaved"  # "interleaved": bit i's switch right after its trim fingers (its ts<i> track in one
+#                            channel only: measured smaller with the folded DAC); "grouped": all switches after MR
+MNR_OWN_ROW_ISO = True     # iso: MNR in a row of its own between the well and M3 (rows as narrow as the well)
 SW_MAX_FINGERS = 32        # switch units merged into one multi-finger PCell (ng = units x ng of one unit)
 
 
@@ -107,13 +113,13 @@ def make_plan(sizing: dict, pair: bool = False, max_prow_units: int | None = Non
     nd = int(sizing.get("dummies", {}).get("n", 2))
     dn = "sg" if iso else "vss"
 
-    def ndum(i, net):
-        return Unit(f"MDN{i}", "m2", net, net, net, net, dummy=True)
+    def ndum(i, net, key="m2"):   # one finger of the device it stands beside (same finger W, same L)
+        return Unit(f"MDN{i}", key, net, net, net, net, dummy=True, one_finger=True)
     if iso:
         # separate wells: [dummy M2... dummy] [dummy M3... dummy]
         m2s = [u for u in core if u.dev == "m2"]
         m3s = [u for u in core if u.dev == "m3"]
-        nrow = [ndum(0, "sg")] + m2s + [ndum(1, "sg")] + [ndum(2, "vss")] + m3s + [ndum(3, "vss")]
+        nrow = [ndum(0, "sg")] + m2s + [ndum(1, "sg")] + [ndum(2, "vss", "m3")] + m3s + [ndum(3, "vss", "m3")]
     else:
         nl = nd // 2
         nrow = [ndum(i, dn) for i in range(nl)] + core + [ndum(i, dn) for i in range(nl, max(nd, 2))] \
@@ -129,10 +135,10 @@ def make_plan(sizing: dict, pair: bool = False, max_prow_units: int | None = Non
             for j in range(int(dev["mnr"].get("m", 1))):
                 nrow.append(Unit(f"MNR{tag}{k}_{j}", "mnr", lo, "sg", hi, "vss", matched=False))
     # ---- PMOS: the M1 row (M1 units between dummies) first, nearest the NMOS row (short `in`); then the
-    # trim DAC: every bit's 2**i identical units drawn as multi-finger PCells (shared diffusion), the
-    # reference diode MR likewise, packed into rows of about the NMOS row's width (biggest pieces first).
+    # trim DAC: every bit's 2**i units folded into wide fingers (trio_ohm.dac) of multi-finger PCells (shared
+    # diffusion), the reference diode MR likewise, packed into rows of about the NMOS row's width (biggest pieces first).
     def uw(u):   # rough unit pitch [um] for row splitting (fingers x (L + S/D strip) + gap)
-        ng = int(dev[u.dev].get("ng", 1)) * u.fingers
+        ng = 1 if u.one_finger else int(dev[u.dev].get("ng", 1)) * u.fingers
         return ng * (dev[u.dev]["l"] * 1e6 + 0.38) + 1.2
 
     ndp = int(sizing.get("dummies", {}).get("p", 2))
@@ -150,32 +156,15 @@ def make_plan(sizing: dict, pair: bool = False, max_prow_units: int | None = Non
         m1row.append(Unit(f"MDP{dcount}", "m1", "vdd", "vdd", "vdd", "vdd", matched=False, dummy=True)); dcount += 1
     if iso:
         k = [i for i, u in enumerate(nrow) if u.dev == "m2" and u.dummy][1] + 1
-        nrow_w = max(sum(uw(u) for u in nrow[:k]) + 17.0, sum(uw(u) for u in nrow[k:]))
+        nrow_w = max(sum(uw(u) for u in nrow[:k]) + 17.0,
+                     sum(uw(u) for u in nrow[k:] if not (MNR_OWN_ROW_ISO and u.dev == "mnr")))
     else:
         nrow_w = sum(uw(u) for u in nrow if u.dev != "mnr")
     row_w = max(0.95 * nrow_w, sum(uw(u) for u in m1row), 4 * uw(Unit("", "m1_trim", "", "", "", "")))
     fmax = max(1, int((row_w - 1.2) / (dev["m1_trim"]["l"] * 1e6 + 0.38)))
-    # the DAC as a stream of identical fingers, in order: trim bits B-1 .. 0 (rows next to M1: short `in`),
-    # the reference diode MR, then the switches of bits B-1 .. 0; each row after the M1 row is filled to its
-    # width, a bit that does not fit whole continues in the next row (one more multi-finger PCell, same units)
-    stream = []
-    if DAC_ORDER == "interleaved":      # each bit's switch right after its trim fingers
-        for c in range(len(nets)):
-            for i in reversed(range(bits)):
-                stream += [("MT", c, i, "m1_trim", 2 ** i), ("MS", c, i, "sw", 2 ** i)]
-        if "mr" in dev:
-            for c in range(len(nets)):
-                stream.append(("MR", c, None, "mr", int(dev["mr"].get("m", 1))))
-    else:
-        for c in range(len(nets)):
-            for i in reversed(range(bits)):
-                stream.append(("MT", c, i, "m1_trim", 2 ** i))
-        if "mr" in dev:
-            for c in range(len(nets)):
-                stream.append(("MR", c, None, "mr", int(dev["mr"].get("m", 1))))
-        for c in range(len(nets)):
-            for i in reversed(range(bits)):
-                stream.append(("MS", c, i, "sw", 2 ** i))
+    # the DAC as a stream of folded fingers (dac_stream); each row after the M1 row is filled to its width, a
+    # bit that does not fit whole continues in the next row (one more multi-finger PCell, same finger width)
+    stream = dac_stream(sizing, len(nets))
     gap = 1.2
 
     def fpitch(key):
@@ -183,7 +172,7 @@ def make_plan(sizing: dict, pair: bool = False, max_prow_units: int | None = Non
     def pack(row_w):
         prows = [list(m1row)]
         w = sum(uw(u) for u in m1row)
-        for kind, c, i, key, count in stream:
+        for kind, c, i, key, count, per in stream:
             n = nets[c]
             tag = sfx[c].upper() if pair else ""
             cap = fmax if kind != "MS" else SW_MAX_FINGERS
@@ -195,12 +184,14 @@ def make_plan(sizing: dict, pair: bool = False, max_prow_units: int | None = Non
                     continue
                 f = min(count, room, cap)
                 if kind == "MT":
-                    u = Unit(f"MT{tag}{i}_{j}", key, n[f"ts{i}"], n["gt"], n["in"], "vdd", matched=False, fingers=f)
+                    u = Unit(f"MT{tag}{i}_{j}", key, n[f"ts{i}"], n["gt"], n["in"], "vdd", matched=False, fingers=f,
+                             per_finger=per)
                 elif kind == "MR":
-                    u = Unit(f"MR{tag}_{j}", key, "vdd", n["gt"], n["gt"], "vdd", matched=False, fingers=f)
+                    u = Unit(f"MR{tag}_{j}", key, "vdd", n["gt"], n["gt"], "vdd", matched=False, fingers=f,
+                             per_finger=per)
                 else:
                     u = Unit(f"MS{tag}{i}_{j}", key, "vdd", n[f"tn{i}"], n[f"ts{i}"], "vdd", matched=False,
-                             fingers=f)
+                             fingers=f, per_finger=per)
                 prows[-1].append(u)
                 w += f * fpitch(key) + gap
                 count -= f
@@ -217,11 +208,40 @@ def make_plan(sizing: dict, pair: bool = False, max_prow_units: int | None = Non
     return Plan(cell, pins, nrow, prows, swrows, iso, nets, style)
 
 
+def unit_wl_ng(u: Unit, d: dict) -> tuple:
+    """(W, L, ng) a plan unit is drawn with: `fingers` fingers of `per_finger` units of (w, ng) each in one
+    multi-finger device, or one finger of the device (a dummy)."""
+    ng = int(d.get("ng", 1))
+    wd, _ = drawn_wl(d["w"], d["l"], ng)
+    if u.one_finger:
+        return wd / ng, d["l"], 1
+    return wd * u.per_finger * u.fingers, d["l"], ng * u.fingers
+
+
+def dac_stream(sizing: dict, ncells: int) -> list:
+    """The DAC's pieces in drawing order, each (kind, cell, bit, device key, fingers, units per finger) with the
+    folding of trio_ohm.dac: per cell the trim bits B-1 .. 0 (rows next to M1: short `in`), each followed by its
+    switch (DAC_ORDER "interleaved"), then the reference diode MR; "grouped" puts all switches after MR."""
+    bits = int(sizing["trim"]["bits"])
+    trim = {c: [("MT", c, i, "m1_trim", dac.trim_bit(sizing, i)) for i in reversed(range(bits))] for c in range(ncells)}
+    sw = {c: [("MS", c, i, "sw", dac.switch_bit(sizing, i)) for i in reversed(range(bits))] for c in range(ncells)}
+    ref = [("MR", c, None, "mr", dac.reference(sizing)) for c in range(ncells)] if "mr" in sizing["devices"] else []
+    if DAC_ORDER == "interleaved":
+        pieces = [p for c in range(ncells) for t, w in zip(trim[c], sw[c]) for p in (t, w)] + ref
+    else:
+        pieces = [p for c in range(ncells) for p in trim[c]] + ref + [p for c in range(ncells) for p in sw[c]]
+    return [(k, c, i, key, f.fingers, f.per_finger) for k, c, i, key, f in pieces]
+
+
 def nmos_rows(plan: Plan) -> list:
-    """The NMOS units as drawn, bottom row first. iso: [M2 group in its well] [M3 group + MNR];
+    """The NMOS units as drawn, bottom row first. iso: [M2 group in its well] [M3 group + MNR] (or, with
+    MNR_OWN_ROW_ISO, [M2 group] [MNR] [M3 group]: the substrate row no wider than the isolated well);
     sub: [MNR] [dummy, interdigitated M2/M3, dummy]."""
     if plan.iso:
         k = [i for i, u in enumerate(plan.nrow) if u.dev == "m2" and u.dummy][1] + 1
+        if MNR_OWN_ROW_ISO:
+            return [plan.nrow[:k], [u for u in plan.nrow[k:] if u.dev == "mnr"],
+                    [u for u in plan.nrow[k:] if u.dev != "mnr"]]
         return [plan.nrow[:k], plan.nrow[k:]]
     return [[u for u in plan.nrow if u.dev == "mnr"], [u for u in plan.nrow if u.dev != "mnr"]]
 

@@ -6,26 +6,27 @@ See tests/data/example_sizing.json. Units SI. Keys:
 - `m2_bulk`: "sub" (M2 bulk = vss, plain p-substrate) or "iso" (M2 in an isolated p-well over nBuLay,
   p-well tied to sg; the isolating n-well / nBuLay tied to vdd).
 - `devices.m1`: the always-on M1 unit (PMOS current source).
-- `devices.m1_trim`: ONE trim DAC unit (PMOS, gate at internal node gt); trim bit i has 2**i of them (m=2**i).
+- `devices.m1_trim`: ONE trim DAC unit (PMOS, gate at internal node gt); trim bit i has 2**i of them, folded into
+  fingers of up to 2.4 um (trio_ohm.dac): one device of W = 2**i W_unit, ng = fingers, m = 1.
 - `devices.mr`: the DAC reference diode (PMOS, m = trim.n_ref units of m1_trim geometry), d=g=gt, s=b=vdd.
 - `devices.mnr`: the DAC reference sink (NMOS, gate sg, source vss); `ns` > 1 means a stack of ns series
   devices (internal nodes nr1..), drain of the top one on gt.
-- `devices.sw`: ONE switch unit; bit i's switch has m=2**i too (so every trim finger sees the same drop).
+- `devices.sw`: ONE switch unit; bit i's switch has 2**i of them too, folded the same way (trio_ohm.dac).
 - `devices.m2`, `devices.m3`: NMOS, same L; W2/W3 = rho (k'_sat/k'_lin, refined by ngspice) so that the
   effective triode k of M2 equals M3's saturated k (the paper's k_n2 = k_n3 for the devices as they are).
 - (CHANGED 02:15 UTC: the trim is a mirrored DAC, see below; `m1_trim.ns` is gone; a device may carry `ns`.)
 - `trim.bits` B; pins tn0..tn{B-1} are ACTIVE LOW (0 V = finger on, V_DD = off).
-- `dummies.n`, `dummies.p`: number of dummy devices in the NMOS row and the PMOS row (layout decides; netlists copy).
-  An NMOS dummy has the geometry of M2/M3 and every terminal on vss (in an iso well: on sg); a PMOS dummy has
-  the geometry of m1 with every terminal on vdd.
+- `dummies.n`, `dummies.p`: number of dummy devices in the NMOS row and the PMOS row (layout decides; netlists copy
+  the placement plan's dummies). An NMOS dummy is one finger of the M2 (or, beside M3, the M3) device (same finger
+  W and L) with every terminal on vss (in an iso well: on sg); a PMOS dummy has the geometry of m1 on vdd.
 
 ## The cell (single), pins in this order
     .subckt <cell> in vc sg vdd vss tn0 tn1 ... tn{B-1}
 - M1   : sg13_hv_pmos  d=in  g=sg  s=vdd  b=vdd            (devices.m1)
 - MNR  : sg13_hv_nmos  d=gt  g=sg  s=vss  b=vss  (devices.mnr; ns series devices when ns > 1)
-- MR   : sg13_hv_pmos  d=gt  g=gt  s=vdd  b=vdd  m=n_ref (devices.mr)
-- MT<i>: sg13_hv_pmos  d=in  g=gt  s=ts<i> b=vdd  m=2**i   (devices.m1_trim)   trim finger i
-- MS<i>: sg13_hv_pmos  d=ts<i> g=tn<i> s=vdd b=vdd m=2**i (devices.sw)        series switch of finger i
+- MR   : sg13_hv_pmos  d=gt  g=gt  s=vdd  b=vdd  n_ref units folded (devices.mr)
+- MT<i>: sg13_hv_pmos  d=in  g=gt  s=ts<i> b=vdd  2**i units folded (devices.m1_trim)   trim bit i
+- MS<i>: sg13_hv_pmos  d=ts<i> g=tn<i> s=vdd b=vdd 2**i units folded (devices.sw)   series switch of bit i
 - M2   : sg13_hv_nmos  d=in  g=vc  s=sg   b=(vss | sg when iso)
 - M3   : sg13_hv_nmos  d=in  g=in  s=vss  b=vss
 - dummies as above.
