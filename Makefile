@@ -1,11 +1,12 @@
 # trio-ohm flows. `make setup` makes .venv and checks the tools; `make test` runs the fast tests.
+SHELL   := /bin/bash
 PY      := .venv/bin/python
 TRIO    := .venv/bin/trio-ohm
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 STAMP   := .venv/.trio-ohm-installed
 
-.PHONY: setup check-tools test test-all demo characterize spec-evidence clean
+.PHONY: setup check-tools test test-all demo characterize spec-evidence clean blocks
 
 setup: $(STAMP) check-tools
 
@@ -43,6 +44,40 @@ demo: setup
 
 spec-evidence: setup
 	$(TRIO) spec-evidence -o docs
+
+# Issue 7: the six committed blocks. Each is its own target (make blocks/gain-set-pair) working in its own
+# build/blocks/NAME/, so `make -j2 blocks` is safe (BLOCK_JOBS=4 then keeps 2 x 4 ngspice processes on 8 cores).
+# A block: size -> build (layout, fill, full DRC, LVS, extraction) -> signoff (verify both views over
+# typ,fs,sf,ss,ff x -40,27,125 C with BLOCK_MC Monte Carlo draws each, views) -> blocks/NAME/ (signoff.md).
+# `make blocks` keeps going past a failing block (-k) and ends with one PASS/FAIL line per block.
+BLOCKS     := gain-set gain-set-pair filter-tune filter-tune-pair micro-bias micro-bias-pair
+BLOCK_MC   ?= 200
+BLOCK_JOBS ?=
+BLOCK_TARGETS := $(addprefix blocks/,$(BLOCKS))
+.PHONY: $(BLOCK_TARGETS)
+
+blocks: setup
+	@echo "blocks: $(BLOCKS) (MC $(BLOCK_MC) per condition; logs in build/blocks/NAME.log)"
+	-@$(MAKE) --no-print-directory -k $(BLOCK_TARGETS)
+	@for b in $(BLOCKS); do \
+	  s=$$(grep -m1 -o 'PASS\|FAIL' blocks/$$b/signoff.md 2>/dev/null || echo 'NOT MADE'); \
+	  echo "blocks/$$b: $$s"; done
+	@! grep -L -m1 'PASS' $(addsuffix /signoff.md,$(BLOCK_TARGETS)) 2>/dev/null | grep -q . && \
+	  test $$(ls $(addsuffix /signoff.md,$(BLOCK_TARGETS)) 2>/dev/null | wc -l) -eq $(words $(BLOCKS))
+
+define BLOCK_RULE
+blocks/$(1): setup
+	@set -o pipefail; W=build/blocks/$(1); rm -rf $$$$W; mkdir -p $$$$W; \
+	echo "blocks/$(1): [1/3] size $(2)"; \
+	$(TRIO) size --use $(2) -o $$$$W/sizing > $$$$W/size.out || exit 1; \
+	echo "blocks/$(1): [2/3] build --pairs $(3) (layout, fill, DRC, LVS, extraction)"; \
+	$(TRIO) build $(2) --pairs $(3) --sizing $$$$W/sizing/sizing.json -o $$$$W/build 2>&1 | tee $$$$W.log | sed 's|^|blocks/$(1):   |'; \
+	test -f $$$$W/build/build.json || exit 1; \
+	echo "blocks/$(1): [3/3] signoff (both views, 15 conditions, MC $(BLOCK_MC))"; \
+	$(TRIO) signoff $$$$W/build -o blocks/$(1) --mc $(BLOCK_MC) $(if $(BLOCK_JOBS),--jobs $(BLOCK_JOBS)) \
+	  --command "make blocks/$(1)" 2>&1 | tee -a $$$$W.log | sed 's|^|blocks/$(1):   |'
+endef
+$(foreach b,$(BLOCKS),$(eval $(call BLOCK_RULE,$(b),$(patsubst %-pair,%,$(b)),$(if $(filter %-pair,$(b)),2,1))))
 
 clean:
 	rm -rf build

@@ -1,10 +1,14 @@
-"""Times the whole sign-off of one block in one run: sizing, build (layout, fill, DRC, LVS, extraction),
-verify on the schematic and on the extracted netlist, views; and the parallel speed-up of verify
-(--jobs 1 against all cores, same seed, same numbers).
+"""Times the whole sign-off of one block in one run (issue 7): size, draw, fill, DRC, LVS, extraction, benches
+(schematic and extracted views over the sign-off plan), views; the wall time, the time per stage, and the
+parallel speed-up of the benches (the same reduced verify with --jobs 1 and with every core).
 
-    .venv/bin/python bench/signoff.py [--variant gain-set] [--pairs 1] [--mc 40] [--corners typ,fs,sf]
+    .venv/bin/python bench/signoff.py [--variant gain-set] [--pairs 1] [--mc 200] [--jobs N]
 
-Everything runs through the `trio-ohm` command, as a designer would, in a temporary folder.
+Everything runs through the `trio-ohm` command as `make blocks/NAME` runs it (size -> build -> signoff), in a
+temporary folder, with the simulation cache off (times are of the simulations, not of the cache). The draw and
+fill split is measured by drawing the cell once more without fill (the layout stage records draw+fill as one).
+From the per-simulation times of the sign-off it also estimates the benches' wall time on 2 cores
+(max(CPU seconds / 2, longest simulation)).
 """
 from __future__ import annotations
 
@@ -18,7 +22,7 @@ import time
 from pathlib import Path
 
 TRIO = [sys.executable, "-m", "trio_ohm.cli"]
-os.environ["TRIO_OHM_CACHE"] = "off"     # time the simulations, not the simulation cache (README)
+os.environ["TRIO_OHM_CACHE"] = "off"
 
 
 def timed(args, cwd) -> float:
@@ -29,37 +33,74 @@ def timed(args, cwd) -> float:
     return time.perf_counter() - t0
 
 
+def draw_only(sizing: Path, pair: bool, tmp: Path) -> tuple[float, float]:
+    """Seconds to draw the cell without fill and with fill (the layout stage's draw step, alone)."""
+    from trio_ohm.layout import draw_cell
+    data = json.loads(sizing.read_text())
+    t0 = time.perf_counter()
+    draw_cell(data, tmp / "nofill.gds", pair=pair, fill=False)
+    t1 = time.perf_counter()
+    draw_cell(data, tmp / "fill.gds", pair=pair, fill=True)
+    return t1 - t0, time.perf_counter() - t1
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--variant", default="gain-set")
     ap.add_argument("--pairs", type=int, default=1)
-    ap.add_argument("--mc", type=int, default=40)
-    ap.add_argument("--seed", type=int, default=11)
-    ap.add_argument("--corners", default="typ,fs,sf")
+    ap.add_argument("--mc", type=int, default=200)
+    ap.add_argument("--jobs", type=int, default=os.cpu_count())
+    ap.add_argument("--json", type=Path, default=None, help="Also write the figures here.")
     a = ap.parse_args()
+    cores = len(os.sched_getaffinity(0))
     with tempfile.TemporaryDirectory(prefix="trio-ohm-signoff-") as tmp:
         tmp = Path(tmp)
-        b = tmp / "blk"
-        t = {}
-        t["size"] = timed(["size", "--use", a.variant, "-o", "sz"], tmp)
-        t["build"] = timed(["build", a.variant, "--pairs", str(a.pairs), "-o", str(b)], tmp)
-        rec = json.loads((b / "build.json").read_text()).get("layout") or {"blocks": []}
-        vargs = ["--corners", a.corners, "--mc", str(a.mc), "--seed", str(a.seed)]
-        t["verify schematic"] = timed(["verify", str(b), "--view", "schematic", *vargs], tmp)
-        t["verify extracted"] = timed(["verify", str(b), "--view", "extracted", *vargs], tmp)
-        t["views"] = timed(["views", str(b)], tmp)
-        serial = timed(["verify", str(b), "--view", "schematic", "--jobs", "1", "--corners", "typ", "--mc", "8"], tmp)
-        par = timed(["verify", str(b), "--view", "schematic", "--jobs", str(os.cpu_count()), "--corners", "typ",
-                     "--mc", "8"], tmp)
-    total = sum(t.values())
-    print(f"sign-off of {a.variant} (pairs {a.pairs}), {os.cpu_count()} cores: {total:.1f} s wall")
-    for k, v in t.items():
-        print(f"  {k:18s} {v:7.1f} s  {100 * v / total:5.1f} %")
-    for blk in rec["blocks"]:
-        print(f"    {blk['cell']}: draw {blk['draw_seconds']} s, DRC {blk['drc']['seconds']} s, "
-              f"LVS {blk['lvs']['seconds']} s, extraction {blk['extraction']['seconds']} s")
-    print(f"verify (typ, 8 draws) --jobs 1: {serial:.1f} s, --jobs {os.cpu_count()}: {par:.1f} s, "
-          f"speed-up {serial / par:.2f}x")
+        wall0 = time.perf_counter()
+        t = {"size": timed(["size", "--use", a.variant, "-o", "sizing"], tmp)}
+        t_build = timed(["build", a.variant, "--pairs", str(a.pairs), "--sizing", "sizing/sizing.json",
+                         "-o", "build"], tmp)
+        rec = json.loads((tmp / "build" / "build.json").read_text())["layout"]
+        blocks = rec["blocks"]
+        t_sign = timed(["signoff", "build", "-o", "blk", "--mc", str(a.mc), "--jobs", str(a.jobs)], tmp)
+        wall = time.perf_counter() - wall0
+        so = json.loads((tmp / "blk" / "signoff.json").read_text())
+        cpu, longest = 0.0, 0.0
+        for stem in ("timing", "timing_extracted"):
+            tj = json.loads((tmp / "build" / "verify" / f"{stem}.json").read_text())
+            cpu += sum(tj["sim_seconds"].values())
+            longest = max(longest, max(tj["sim_seconds"].values()))
+        nofill, withfill = 0.0, 0.0
+        for blk in blocks:
+            d0, d1 = draw_only(tmp / "sizing" / "sizing.json", blk["cell"].endswith("_pair"), tmp)
+            nofill, withfill = nofill + d0, withfill + d1
+        draw_total = sum(b["draw_seconds"] for b in blocks)
+        t["draw"] = draw_total * nofill / withfill if withfill else draw_total
+        t["fill"] = draw_total - t["draw"]
+        t["DRC"] = sum(b["drc"]["seconds"] for b in blocks)
+        t["LVS"] = sum(b["lvs"]["seconds"] for b in blocks)
+        t["extraction"] = sum(b["extraction"]["seconds"] for b in blocks)
+        t["build other (netlists, PNG, start-up)"] = t_build - sum(t[k] for k in ("draw", "fill", "DRC", "LVS",
+                                                                               "extraction"))
+        t["benches schematic"] = so["seconds"]["schematic"]
+        t["benches extracted"] = so["seconds"]["extracted"]
+        t["views"] = so["seconds"]["views"]
+        t["signoff other (report, copies)"] = t_sign - so["seconds"]["total"]
+        # parallel speed-up of the benches: one reduced verify, serial and on every core
+        red = ["--view", "extracted", "--corners", "typ,ss", "--temps", "27", "--mc", "20", "--quiet"]
+        serial = timed(["verify", "build", "--jobs", "1", *red], tmp)
+        par = timed(["verify", "build", "--jobs", str(cores), *red], tmp)
+    lines = [f"sign-off of {a.variant} (pairs {a.pairs}), MC {a.mc}, {cores} cores, --jobs {a.jobs}: "
+             f"{wall:.1f} s wall ({wall / 60:.1f} min), {'PASS' if so['pass'] else 'FAIL'}",
+             "| stage | s | % of wall |", "|---|---|---|"]
+    lines += [f"| {k} | {v:.1f} | {100 * v / wall:.1f} |" for k, v in t.items()]
+    lines.append(f"benches: {cpu:.0f} CPU-s of simulation, longest single simulation {longest:.0f} s; estimated "
+                 f"benches wall on 2 cores {max(cpu / 2, longest) / 60:.1f} min")
+    lines.append(f"parallel speed-up (verify extracted, typ+ss at 27 C, MC 20): --jobs 1 {serial:.1f} s, "
+                 f"--jobs {cores} {par:.1f} s, speed-up {serial / par:.2f}x")
+    print("\n".join(lines))
+    if a.json:
+        a.json.write_text(json.dumps({"wall": wall, "stages": t, "cpu_benches": cpu, "longest": longest,
+                                      "serial": serial, "parallel": par, "cores": cores}, indent=1) + "\n")
 
 
 if __name__ == "__main__":

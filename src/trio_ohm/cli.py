@@ -211,6 +211,38 @@ def views_cmd(build_dir, variant):
     click.echo(f"wrote {made['datasheet']['markdown']} and {len(made) - 1} views under {build_dir}/views")
 
 
+@main.command("signoff")
+@click.argument("build_dir", type=click.Path(path_type=Path))
+@click.option("-o", "--output", type=click.Path(file_okay=False, path_type=Path), required=True,
+              help="Block folder to write (e.g. blocks/gain-set-pair); replaced as a whole.")
+@click.option("--kit", "kit_name", default="sg13g2", show_default=True)
+@click.option("--mc", "mc_runs", type=int, default=200, show_default=True, help="Monte Carlo draws per condition.")
+@click.option("--corners", default=None, help="Comma list (default: typ,fs,sf,ss,ff).")
+@click.option("--temps", default=None, help="Comma list [C] (default: those of spec.yaml).")
+@click.option("--jobs", type=int, default=None, help="Parallel ngspice processes (default: all cores).")
+@click.option("--sizing-md", type=click.Path(dir_okay=False, path_type=Path), default=None,
+              help="sizing.md to copy in (default: BUILD/../sizing/sizing.md when it exists).")
+@click.option("--command", "command", default="", help="The command that rebuilds this block (for the report).")
+def signoff_cmd(build_dir, output, kit_name, mc_runs, corners, temps, jobs, sizing_md, command):
+    """Sign-off of a built block: verify both views over every corner and temperature with Monte Carlo,
+    views, and the committed set (signoff.md/json, sizing, netlists, small views, datasheet) in -o."""
+    from . import signoff as S
+    from .kits import get_kit
+    check_output_dir(output.parent if str(output.parent) else Path("."))
+    if sizing_md is None:
+        cand = Path(build_dir).parent / "sizing" / "sizing.md"
+        sizing_md = cand if cand.exists() else None
+    cl = [c.strip() for c in corners.split(",")] if corners else None
+    tl = [float(t) for t in temps.split(",")] if temps else None
+    rec = S.signoff(build_dir, output, get_kit(kit_name), mc=mc_runs, jobs=jobs, command=command,
+                    sizing_md=sizing_md, progress=lambda m: click.echo(m, err=True), corners=cl, temps=tl)
+    for r in rec["rows"]["extracted"]:
+        click.echo(f"{r['status']:>6}  {r['row']}: worst {r.get('worst')} at {r.get('worst_condition')}")
+    click.echo(f"wrote {output}/signoff.md: {'PASS' if rec['pass'] else 'FAIL'}")
+    if not rec["pass"]:
+        sys.exit(1)
+
+
 @main.command("spec-evidence")
 @click.option("-o", "--output", type=click.Path(file_okay=False, path_type=Path), default=Path("docs"),
               show_default=True)

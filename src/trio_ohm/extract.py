@@ -25,7 +25,7 @@ def magic_path() -> str:
 
 
 def run_magic(gds: Path, topcell: str, run_dir: Path, resistance: bool = False, kit_name: str = "sg13g2",
-              timeout: float = 1800) -> Path:
+              timeout: float = 1800, merge: bool = True) -> Path:
     kit = get_kit(kit_name)
     run_dir.mkdir(parents=True, exist_ok=True)
     magicrc = kit.root / "libs.tech" / "magic" / f"{kit.pdk}.magicrc"
@@ -37,7 +37,7 @@ def run_magic(gds: Path, topcell: str, run_dir: Path, resistance: bool = False, 
     script.write_text(spice.render("extract/magic_pex.tcl.j2", topcell=topcell, gds=str(Path(gds).resolve()),
                                    run_dir=str(run_dir.resolve()), out=str(out.resolve()), resistance=resistance,
                                    flatten=FLATTEN, kit=kit.name, pdk=kit.pdk, magicrc=magicrc,
-                                   script_name=script.name))
+                                   script_name=script.name, merge=merge))
     log = run_dir / "extract.log"
     out.unlink(missing_ok=True)                         # a netlist left by an earlier run is never taken for this one's
     t0 = time.time()
@@ -106,12 +106,118 @@ def _value(text: str) -> float:
 
 
 def extract(gds: Path, topcell: str, pins: list[str], run_dir: Path, resistance: bool = False,
-            kit_name: str = "sg13g2") -> dict:
-    """Extract, check ports and models, and write run_dir/<topcell>_pex.spice in schematic port order."""
-    raw = run_magic(gds, topcell, run_dir, resistance, kit_name)
+            kit_name: str = "sg13g2", merge: bool = True, fill: str = "metal") -> dict:
+    """Extract, check ports and models, and write run_dir/<topcell>_pex.spice in schematic port order.
+
+    merge: parallel fingers merged into one instance with M=n by Magic (ext2spice merge aggressive; see the
+    template). fill: "ignore" extracts the GDS as drawn: the fill tiles are on the filler datatype (22), which
+    the kit's Magic tech reads as m1fill..m7fill, types with no extraction rule, so the fill adds no C and
+    shields nothing (the coupling through the tiles is missing). "metal" extracts a copy in which every filler
+    shape is drawn metal / Activ / GatPoly, so each tile is a floating net with its real couplings, and then
+    removes those floating nets exactly (reduce_floating). Study of the two: docs/verification.md."""
+    if fill not in ("ignore", "metal"):
+        raise ValueError(f"fill must be 'ignore' or 'metal', not {fill!r}")
+    src = Path(gds)
+    if fill == "metal":
+        run_dir.mkdir(parents=True, exist_ok=True)
+        src = fill_as_metal(src, run_dir / f"{topcell}_fill_as_metal.gds")
+    raw = run_magic(src, topcell, run_dir, resistance, kit_name, merge=merge)
     text = enforce_ports(raw.read_text(), topcell, pins)
+    text, red = reduce_floating(text, topcell)
     bad = device_models(text) - ALLOWED_MODELS
     if bad:
         raise ToolError(f"extracted netlist uses devices outside the kit's hv models: {sorted(bad)}; log {run_dir / 'extract.log'}")
     raw.write_text(text)
-    return {"netlist": str(raw), **parasitics(text)}
+    return {"netlist": str(raw), **parasitics(text), "floating_nets_removed": red["removed"],
+            "merge": merge, "fill": fill}
+
+
+def fill_as_metal(gds: Path, out: Path) -> Path:
+    """A copy of gds with every metal filler shape moved onto its drawing metal layer (layers from
+    kits/sg13g2_layout.py). Activ / GatPoly fill stays filler: drawn, an Activ tile crossed by its GatPoly strip
+    would extract as a transistor; those tiles lie under the metal, in the field, and are left out."""
+    import klayout.db as db
+    from .kits import sg13g2_layout as T
+    fills = {T.L[name]: T.L[name[:-len("_fill")]] for name in T.METAL_FILL + T.TOP_FILL}
+    ly = db.Layout()
+    ly.read(str(gds))
+    for li in list(ly.layer_indexes()):
+        info = ly.get_info(li)
+        if (info.layer, info.datatype) not in fills:
+            continue
+        target = ly.layer(*fills[info.layer, info.datatype])
+        for cell in ly.each_cell():
+            cell.shapes(target).insert(cell.shapes(li))
+            cell.shapes(li).clear()
+    ly.write(str(out))
+    return out
+
+
+def reduce_floating(text: str, topcell: str, keep_fraction: float = 1e-4) -> tuple[str, dict]:
+    """Remove the nets of the top subckt that only capacitors touch (no device terminal, no port): floating
+    metal such as fill tiles. The capacitive network is eliminated exactly: with C the capacitance matrix of
+    the kept nets (a) and the floating ones (f), a floating net carries no DC path and no charge of its own,
+    so its voltage follows capacitive division, and the kept nets see C_aa - C_af C_ff^-1 C_fa (a Schur
+    complement; exact at every frequency for a purely capacitive network). The result is new coupling
+    capacitors between the kept nets (through the tile) and to ground "0" (the tile's area C to substrate)
+    in place of every floating net. Couplings below keep_fraction of the largest total net C are dropped
+    (they are summed into that net's ground C, so no node loses C). No floating net: text unchanged."""
+    import numpy as np
+    lines = text.splitlines()
+    start = next((i for i, ln in enumerate(lines) if ln.lower().startswith(".subckt") and
+                  ln.split()[1] == topcell), None)
+    if start is None:
+        return text, {"removed": 0}
+    end = next(i for i in range(start, len(lines)) if lines[i].lower().startswith(".ends"))
+    ports = set(lines[start].split()[2:])
+    dev, cap_idx = set(), []
+    for i in range(start + 1, end):
+        w = lines[i].split()
+        if not w or w[0].startswith("*"):
+            continue
+        if w[0][0] in "CcRr" and len(w) >= 4:
+            cap_idx.append(i) if w[0][0] in "Cc" else dev.update(w[1:3])
+        else:
+            dev.update(x for x in w[1:] if "=" not in x)
+    ground = {"0", "gnd", "GND"}
+    nets = {n for i in cap_idx for n in lines[i].split()[1:3]}
+    floating = sorted(nets - dev - ports - ground)
+    if not floating:
+        return text, {"removed": 0}
+    kept = sorted(nets - set(floating) - ground)
+    idx = {n: k for k, n in enumerate(kept + floating)}
+    n = len(idx)
+    C = np.zeros((n + 1, n + 1))                 # last index: ground
+    for i in cap_idx:
+        w = lines[i].split()
+        a, b, v = idx.get(w[1], n), idx.get(w[2], n), _value(w[3])
+        C[a, a] += v
+        C[b, b] += v
+        C[a, b] -= v
+        C[b, a] -= v
+    na = len(kept)
+    Caa, Caf, Cff = C[:na, :na], C[:na, na:n], C[na:n, na:n]
+    red = Caa - Caf @ np.linalg.solve(Cff, Caf.T)   # nodal C of the kept nets, ground eliminated
+    out, k = [], 0
+    total = np.diag(red)
+    floor = keep_fraction * total.max()
+    to_ground = red.sum(axis=1)                    # row sums: C from each net to ground
+    for a in range(na):
+        for b in range(a + 1, na):
+            c = -red[a, b]
+            if c > floor:
+                out.append(f"Cr{k} {kept[a]} {kept[b]} {c * 1e15:.6g}f")
+                k += 1
+            else:
+                to_ground[a] += c
+                to_ground[b] += c
+    for a in range(na):
+        if to_ground[a] > 0:
+            out.append(f"Cr{k} {kept[a]} 0 {to_ground[a] * 1e15:.6g}f")
+            k += 1
+    drop = set(cap_idx)
+    body = [ln for j, ln in enumerate(lines[start + 1:end], start + 1) if j not in drop]
+    note = [f"* trio-ohm: {len(floating)} floating nets (fill) removed exactly (extract.reduce_floating); "
+            f"{len(cap_idx)} capacitors -> {len(out)}"]
+    new = lines[:start + 1] + note + body + out + lines[end:]
+    return "\n".join(new) + "\n", {"removed": len(floating), "caps_before": len(cap_idx), "caps_after": len(out)}

@@ -22,6 +22,11 @@ extresist all
 ext2spice extresist on
 {% endif %}
 ext2spice lvs
+{% if merge %}
+# parallel fingers of one device (same terminals, W, L) become one instance with M=n: the kit's mismatch
+# scales delvto / factuo by 1/sqrt(m l w), so the statistics are those of the n separate fingers
+ext2spice merge aggressive
+{% endif %}
 ext2spice cthresh 0
 ext2spice rthresh 0
 ext2spice -o {{ out }}

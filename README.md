@@ -8,6 +8,7 @@ R_eq = 1/(k_n (V_C - V_SS - V_TN2 - V_TN3)) (eq. 7), plus a binary current-DAC t
     make setup      # .venv with every Python dependency; checks ngspice, klayout, magic, xschem, openvaf, the kit
     make test       # the fast tests (make test-all adds the slow ones)
     make demo       # the main job on the default design (gain-set)
+    make blocks     # rebuild and re-verify the six committed blocks/ (sign-off; long: see docs/verification.md)
 
 `make test` and `make demo` each run `make setup` first. The kit is looked for in `$PDK_ROOT/ihp-sg13g2`
 (default `/opt/pdk`); `PDK=ihp-sg13g2` is set by trio-ohm itself.
@@ -38,6 +39,7 @@ The fixed spec is `docs/spec.md` (data: `src/trio_ohm/spec.yaml`).
     trio-ohm build gain-set --pairs 2 -o build/gs   # sizing.json, netlists, build.json (layout: see docs/verification.md)
     trio-ohm verify build/gs --corners typ,fs,sf --mc 40 --seed 11   # every bench, every spec row, PASS/FAIL
     trio-ohm views build/gs                          # build/gs/views/ and build/gs/datasheet/datasheet.md
+    trio-ohm signoff build/gs -o blocks/gain-set-pair  # both views, 5 corners x 3 temperatures, MC 200 each: signoff.md
 
 `build` draws the layout by default (`--no-layout` stops at the netlists) with laygo2 on the derived SG13G2
 technology; `--layout-backend klayout` draws the same cell with klayout.db (the two GDS XOR to nothing), and a

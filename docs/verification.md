@@ -81,3 +81,64 @@ for temperatures at typ and corners at 27 C; the cross product is a superset).
   fails every row that needed it (`failed_simulations` of the row).
 - `views` makes `views/` and `datasheet/` in `.views.tmp-PID-*` and swaps both in at the end; it checks ngspice,
   OpenVAF, the kit (and the klayout module when there is a GDS) before it starts.
+
+## Sign-off of the committed blocks (issue 7)
+
+    make blocks                      # all six: gain-set, filter-tune, micro-bias, each single and -pair
+    make blocks/gain-set-pair        # one block (build/blocks/NAME/ is its work folder, blocks/NAME/ the result)
+    make -j2 blocks BLOCK_JOBS=4     # two blocks at a time, 4 ngspice processes each (8 cores)
+    trio-ohm signoff BUILD -o blocks/NAME [--mc 200] [--jobs N]    # what the make target runs after size + build
+
+A block target runs `trio-ohm size --use V -o build/blocks/NAME/sizing`, `trio-ohm build V --pairs P --sizing ...`
+(layout, fill, the kit's full DRC deck, LVS, extraction) and `trio-ohm signoff` (`src/trio_ohm/signoff.py`), which
+verifies both views over the sign-off plan, makes the views and writes `blocks/NAME/`: `signoff.md`,
+`signoff.json`, `sizing.md/json`, the simulation and LVS netlists, the symbols, the LEF, the Verilog-A source and
+the datasheet (Markdown + PNG). GDS, raw files, extraction output, OSDI and HTML stay in `build/` (`.gitignore`
+refuses them under `blocks/`). `make blocks` keeps going past a failing block and ends with one PASS/FAIL line
+per block; its exit status is 0 only when all six pass.
+
+**Plan** (`signoff.PLAN`): corners typ, fs, sf, ss, ff x -40, 27, 125 C (the full cross product, a superset of
+docs/spec.md's "temperatures at typ, corners at 27 C"; signoff.md shows the worst over the spec's own conditions in
+a column beside the verdict), every bench, on the schematic and on the extracted view, with Monte Carlo of 200
+draws (seeds 11..210) at **every** one of the 15 conditions on both views, so the mismatch rows (untrimmed offset
+3 sigma, pair mismatch sigma) are judged at their worst condition. Each sigma carries its 95 % chi-square interval
+(200 draws: 0.911 .. 1.110 x sigma). The verdict is the extracted view's; the schematic's worst is beside it.
+
+**Run time** (gain-set-pair, today's 17,150 um^2 pair, 8 cores shared with another engineer's simulations,
+load 15-22): 12.4 min for the whole target (size, build 1.3 min, schematic verify 7.2 min, extracted verify
+3.4 min, views); the benches took 2470 + 1590 CPU-s. On 2 idle cores: about (2470 + 1590) / 2 s, i.e. 35 min
+(estimate; the machine was not idle, so CPU-s are inflated; the bench below measures gain-set single).
+Six blocks on 8 cores: about 6 x 10 min, about an hour.
+
+**Extraction** (`extract.py`, changed for sign-off):
+- Parallel fingers are merged by Magic (`ext2spice merge aggressive`): 566 devices of the pair become 43
+  instances with M=n. The kit's mismatch scales delvto and factuo by 1/sqrt(m W L), so n merged fingers have the
+  statistics of n separate ones (the W/L-mismatch terms dw/dl are drawn once per instance instead of per finger: a
+  second-order difference for W >= 0.3 um, L >= 0.5 um). Extracted MC of the pair at typ, 27 C: 61 s -> 3.0 s for
+  10 draws (20x); the pole is unchanged (27.81 vs 27.85 MHz).
+- Fill. The tiles are on the filler datatype 22, which the kit's Magic tech reads as m1fill..m7fill, types with no
+  extraction rule: **before, the fill was not extracted at all** (no capacitance, no shielding), so the pole was
+  optimistic. Now (`fill="metal"`, the default) a copy of the GDS with the metal fill on the drawing layers is
+  extracted, every tile becomes a floating net (29,700 capacitors for one cell), and `reduce_floating` removes the
+  floating nets exactly: a floating net carries no DC path, so its voltage follows capacitive division and the kept
+  nets see the Schur complement C_aa - C_af C_ff^-1 C_fa of the capacitance matrix (exact at every frequency for a
+  capacitive network), written back as coupling caps between the kept nets plus caps to ground. Activ/GatPoly fill
+  stays filler (drawn, a tile crossed by its poly strip would extract as a transistor).
+
+| gain-set cell, typ 27 C | capacitors | C on `in` | f_C at R_max | C_p | AC run |
+|---|---|---|---|---|---|
+| fill ignored, fingers separate (before) | 162 | 75.6 fF | 27.81 MHz | 191.1 fF | 1.2 s |
+| fill ignored, fingers merged | 162 | 75.6 fF | 27.85 MHz | 190.8 fF | - |
+| fill as floating metal, raw | 29,701 | 126.0 fF (to tiles) | 22.254 MHz | 238.82 fF | 522 s |
+| fill as floating metal, reduced exactly (now) | 168 | 117.5 fF | 22.25 MHz | 238.8 fF | ~1 s |
+
+The reduced netlist gives the raw one's pole to 4 digits at 1/180 of the capacitors; the fill adds 48 fF to C_p
+and moves the pole from 27.8 to 22.3 MHz at typ (15.5 MHz at ss, 125 C: the pole row fails on today's layout).
+
+**CI** (`tests/test_signoff_ci.py`, in the fast set): rebuilds gain-set-pair from scratch (size, build with layout),
+asserts the sizing equals the committed one, DRC 0 and LVS match for the cell and the pair, the area, then runs
+`signoff.CI_PLAN` (extracted view, typ and ss at 27 C, 20 MC draws, the row benches dc, ac, tran, offset, mc) and
+compares every figure with `ci_reference` of the committed `blocks/gain-set-pair/signoff.json`. The MC reference
+is computed from the first 20 draws of the 200 of the sign-off run: the same seeds give the same draws, so the
+tolerances are tight. Tolerances and their reasons: `signoff.TOLERANCES` (one place). A layout, sizing or model
+change that moves a figure beyond them fails CI until the block is regenerated (`make blocks/gain-set-pair`).
