@@ -43,8 +43,8 @@ def fit_model(kit, data, netlist: Path, work: Path, source: str, corner="typ", t
     """Coefficients as polynomials in V_C, the LSB of the trim, C_p at R_max and the noise factor."""
     mid = data["trim"]["mid_code"]
     base = sweep_coefficients(kit, data, netlist, work / "mid", corner, temp, mid)
-    step = sweep_coefficients(kit, data, netlist, work / "mid1", corner, temp, mid + 1)
-    i_lsb = float(np.mean(base["a"][:, 0] - step["a"][:, 0]))
+    i_bits = bit_currents(kit, data, netlist, work, base, corner, temp)
+    i_lsb = i_bits[0]
     center = float(np.mean(base["vc"]))
     u = base["vc"] - center
     coeffs = [np.polyfit(u, base["a"][:, k], U_DEGREE)[::-1].tolist() for k in range(4)]
@@ -54,7 +54,20 @@ def fit_model(kit, data, netlist: Path, work: Path, source: str, corner="typ", t
     return {"cell": data["cell"], "variant": data["variant"], "version": __version__, "source": source,
             "corner": corner, "temp": temp, "vc_center": center, "vc_min": data["vc"]["min"],
             "vc_max": data["vc"]["max"], "coeffs": coeffs, "mid_code": mid, "bits": data["trim"]["bits"],
-            "i_lsb": i_lsb, "c_p": at["c_p"], "nf": nf}
+            "i_lsb": i_lsb, "bit_weights": [i / i_lsb for i in i_bits], "c_p": at["c_p"], "nf": nf}
+
+
+def bit_currents(kit, data, netlist: Path, work: Path, base: dict, corner, temp) -> list[float]:
+    """The current each trim bit adds, from mid code with that one bit toggled. The folded DAC (trio_ohm.dac) is
+    not exactly binary: its narrow low bits carry more current per unit than the wide fingers."""
+    mid = data["trim"]["mid_code"]
+    out = []
+    for i in range(int(data["trim"]["bits"])):
+        code = mid ^ (1 << i)
+        step = sweep_coefficients(kit, data, netlist, work / f"bit{i}", corner, temp, code)
+        added = 1.0 if code & (1 << i) else -1.0
+        out.append(added * float(np.mean(base["a"][:, 0] - step["a"][:, 0])))
+    return out
 
 
 def noise_factor(kit, data, netlist, work, vc, r_eq, corner, temp) -> float:
@@ -70,6 +83,7 @@ def noise_factor(kit, data, netlist, work, vc, r_eq, corner, temp) -> float:
 def write_verilog_a(model: dict, out_dir: Path) -> Path:
     out_dir.mkdir(parents=True, exist_ok=True)
     va = out_dir / f"{model['cell']}.va"
+    model = {"bit_weights": [2.0 ** i for i in range(int(model["bits"]))]} | model   # a fit from before bit_weights
     va.write_text(spice.render("views/trio_cell.va.j2", **model))
     return va
 

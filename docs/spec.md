@@ -106,6 +106,12 @@ the worst step (a first sizing at 1.2x left 2.5 mV in the worst Monte Carlo draw
 from the characterization) plus 3 sigma of mismatch: that takes **7 bits**, not the 4 of the user's example
 command (`trio-ohm size` reports the bits a request needs, and warns when fewer are asked for). Measured: the
 best code leaves at most 0.7-0.9 mV (0.95 mV in 40 Monte Carlo draws, trimmed per draw) at every corner and temperature when the trim is searched there.
+Folded DAC (row 8): in the kit's model a 0.3 um finger carries about 1.44x the current per unit width of a
+2.4 um finger (narrow-width effect), so bits 0-2 (one narrow finger each) weigh about 1.0, 1.6 and 2.9 wide-unit
+LSBs instead of 1, 2, 4 (typ, 27 C); no code step is larger than the LSB finger's current (no gap; at the major
+carries the step is close to zero), and the trimmed
+offset measured 1.45 mV schematic / 1.51 mV extracted worst (typ, fs, sf at -40/27/125 C, 40 draws), against
+1.65 / 1.70 mV with identical narrow units.
 Engineering reason for stating the temperature: k'_n and k'_p and the two thresholds drift differently
 (characterization: k'_n falls 38 % and k'_p 30 % from 27 C to 125 C), so a trim set once at 27 C drifts by
 40-46 mV at -40 C or 125 C (reported as a separate figure in the evidence and in every sign-off). No trim
@@ -121,17 +127,35 @@ gate fingers, not m = 2). A pair is sqrt(2) worse. At the model's longest L (10 
 30 kohm at 0.43 % predicted (gain-set, 15 % margin) and 33 kohm near the limit (micro-bias). Monte Carlo
 measures 0.23-0.31 %: the hand formula is conservative (it treats M2 at V_C,min as in strong inversion).
 
-### 8. Area: 3000 um^2 confirmed as the limit; the drawn layout does not meet it yet
-Estimate from the sizing (devices with contacted diffusion, +40 % wiring, a guard ring 4 um each side):
-2690-2790 um^2, dominated by the 127 units of the 7-bit trim DAC (DAC units at V_ov = 0.2 V so that they stay
-short) and by M2/M3 at L = 10 um; the sum of W L over every transistor is about 365 um^2. The generator's
-compacted layout (multi-finger DAC rows, fill over the DAC and the routing, no fill frame) measures 8,890 um^2
-for the gain-set cell with the isolated well (7,690 on the substrate) and 17,150 um^2 for the pair; DRC and LVS
-clean. About 3,000 um^2 of it is the NMOS side (M2/M3 at L = 10 um with four dummies and the isolated-well
-rings), about 5,000 um^2 the PMOS side, where each row of W = 0.3 um DAC units carries 3.6-4.4 um of routing
-channel. These are layout overheads, not limits of the circuit: the limit stays, and a custom DAC array
-(shared gate bars and S/D channels between mirrored rows) and shorter NMOS dummies are the open layout work. A
-block over the limit fails the row at sign-off (`trio-ohm verify` takes the area from the drawn cell).
+### 8. Area: 3000 um^2 confirmed as the limit; the drawn layout does not meet it (3,923 um^2)
+The row is per cell (the title of this spec): `trio-ohm verify` takes the single cell as drawn; a pair is two
+cells, so it is held to 2 x 3000 um^2. Estimate from the sizing (devices with contacted diffusion, +40 % wiring,
+a guard ring 4 um each side): 2690-2790 um^2. Measured (2026-12-16, default sizings, boundary with its density
+fill, the kit's full DRC deck 0 items, LVS match; laygo2 backend, the klayout.db backend checked for gain-set):
+
+| variant | single, iso well | pair (per cell) |
+|---|---|---|
+| gain-set | 3,923 um^2 (3,920 with M2 on the substrate) | 7,219 um^2 (3,610) |
+| filter-tune | 4,699 um^2 | 8,158 um^2 (4,079) |
+| micro-bias | 3,964 um^2 | 7,309 um^2 (3,655) |
+
+From 8,890 um^2 (gain-set, iso) by: the trim DAC's bits drawn as folded fingers up to 2.4 um wide (bit i = 2**i
+units of 0.3/2.945 um, same L; 20 trim and reference fingers instead of 143 and 33 switch fingers instead of
+127, `trio_ohm/dac.py`, one description for the schematic, the LVS netlist and the layout), each bit's switch
+beside it (its ts<i> track in one channel), NMOS dummies of one finger, MNR in a row of its own so that the
+substrate row is no wider than the isolated well, the M3 spines over the row ends, 1.6 um guard rings and
+0.7 um between devices. The extracted pole improved with it (worst sf/125 C 20.7 -> 23.8 MHz, typ 27.8 -> 32.5
+MHz: fewer and shorter `in` drains and tracks).
+Engineering reason the limit is not met: the drawn Activ of the devices is about 510 um^2 (M1 = 2 x 3.93/10 um
+with two L = 10 um dummies, M2/M3 at L = 10 um with four dummies, the DAC), and what the cell adds around it is
+fixed by rules, not slack: each of the six device rows carries its M2 channel of 2-6 um (every DAC bit needs its
+own ts<i> and tn<i> track besides in, gt and the supplies), the isolated p-well takes about 5 um of rings on every
+side (ptap ring, NWell ring over nBuLay, NWell spacing), the NMOS and PMOS regions each need their guard ring and
+6.6 um between them, and the kit's density minimums (Metal1 and Activ >= 35 %) must hold inside the cell's own
+boundary: with 1.2 um rings Metal1 fell to 34.5 % and the fill frame it then needs cost more than the rings saved.
+3000 um^2 needs a change of the circuit, not of the layout: a DAC with fewer routed bits (e.g. segmented, or
+fewer bits with a coarser LSB) or shorter L for M1/M2/M3 (L = 10 um comes from matching and lambda). The
+limit stays; the area row fails at sign-off until then.
 
 ## Variants (defaults of `trio-ohm size --use NAME`)
 
