@@ -89,11 +89,11 @@ def test_small_cell_drc_lvs_clean(tmp_path):
     assert info["area_um2"] > 0 and set(info["pins"]) >= {"in", "vc", "sg", "vdd", "vss", "tn0", "tn1"}
 
 
-# Area (boundary incl. fill) of the example cell as drawn on 2026-12-16 after the DAC folding (sub 3920 / iso 3923
-# single, 8592 / 7219 pair) + 10 %: compaction must not regress. Before: sub 7693 / iso 8890 single, 15308 / 17153
+# Area (boundary incl. fill) of the example cell as drawn on 2026-12-16 after the DAC folding (sub 3920 / iso 3810
+# single, 8153 / 7116 pair) + 10 %: compaction must not regress. Before: sub 7693 / iso 8890 single, 15308 / 17153
 # pair; before the first compaction sub 31,900 / iso 39,700. Spec row 8 asks <= 3000 um^2 per cell: not reached
 # (docs/spec.md row 8 gives the measured figures and why).
-AREA_BOUND = {("sub", False): 4320.0, ("iso", False): 4320.0, ("sub", True): 9460.0, ("iso", True): 7950.0}
+AREA_BOUND = {("sub", False): 4320.0, ("iso", False): 4200.0, ("sub", True): 8970.0, ("iso", True): 7830.0}
 
 
 @pytest.mark.parametrize("bulk", ["sub", "iso"])

@@ -412,6 +412,8 @@ class CellBuilder:
         # x extents
         xl = min(b["bbox"][0] for b in self.blocks) - R["block_margin"]
         xr = max(b["bbox"][2] for b in self.blocks) + R["block_margin"]
+        if P.iso:    # the iso well's NWell ring keeps NW.f (nw_to_ptap) off the outer ptap ring on the right too
+            xr = max(xr, self.iso_outer[2] + R["nw_to_ptap"] - R["ring_gap"])
         # spines: nets with tracks in more than one channel
         by_net = {}
         for t in self.tracks:

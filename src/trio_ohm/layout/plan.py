@@ -40,6 +40,7 @@ class Plan:
 
 DAC_ORDER = "interleaved"  # "interleaved": bit i's switch right after its trim fingers (its ts<i> track in one
 #                            channel only: measured smaller with the folded DAC); "grouped": all switches after MR
+ROW_W_FRACTION = 0.85      # PMOS rows packed to this fraction of the NMOS row width (estimate)
 MNR_OWN_ROW_ISO = True     # iso: MNR in a row of its own between the well and M3 (rows as narrow as the well)
 SW_MAX_FINGERS = 32        # switch units merged into one multi-finger PCell (ng = units x ng of one unit)
 
@@ -160,7 +161,7 @@ def make_plan(sizing: dict, pair: bool = False, max_prow_units: int | None = Non
                      sum(uw(u) for u in nrow[k:] if not (MNR_OWN_ROW_ISO and u.dev == "mnr")))
     else:
         nrow_w = sum(uw(u) for u in nrow if u.dev != "mnr")
-    row_w = max(0.95 * nrow_w, sum(uw(u) for u in m1row), 4 * uw(Unit("", "m1_trim", "", "", "", "")))
+    row_w = max(ROW_W_FRACTION * nrow_w, sum(uw(u) for u in m1row), 4 * uw(Unit("", "m1_trim", "", "", "", "")))
     fmax = max(1, int((row_w - 1.2) / (dev["m1_trim"]["l"] * 1e6 + 0.38)))
     # the DAC as a stream of folded fingers (dac_stream); each row after the M1 row is filled to its width, a
     # bit that does not fit whole continues in the next row (one more multi-finger PCell, same finger width)
