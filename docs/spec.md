@@ -127,7 +127,7 @@ gate fingers, not m = 2). A pair is sqrt(2) worse. At the model's longest L (10 
 30 kohm at 0.43 % predicted (gain-set, 15 % margin) and 33 kohm near the limit (micro-bias). Monte Carlo
 measures 0.23-0.31 %: the hand formula is conservative (it treats M2 at V_C,min as in strong inversion).
 
-### 8. Area: 3000 um^2 confirmed as the limit; the drawn layout does not meet it (3,923 um^2)
+### 8. Area: 3000 um^2 confirmed as the limit; the drawn layout does not meet it (3,810 um^2)
 The row is per cell (the title of this spec): `trio-ohm verify` takes the single cell as drawn; a pair is two
 cells, so it is held to 2 x 3000 um^2. Estimate from the sizing (devices with contacted diffusion, +40 % wiring,
 a guard ring 4 um each side): 2690-2790 um^2. Measured (2026-12-16, default sizings, boundary with its density
@@ -135,17 +135,19 @@ fill, the kit's full DRC deck 0 items, LVS match; laygo2 backend, the klayout.db
 
 | variant | single, iso well | pair (per cell) |
 |---|---|---|
-| gain-set | 3,923 um^2 (3,920 with M2 on the substrate) | 7,219 um^2 (3,610) |
-| filter-tune | 4,699 um^2 | 8,158 um^2 (4,079) |
-| micro-bias | 3,964 um^2 | 7,309 um^2 (3,655) |
+| gain-set | 3,810 um^2 (3,920 with M2 on the substrate) | 7,116 um^2 (3,558) |
+| filter-tune | 4,185 um^2 | 7,710 um^2 (3,855) |
+| micro-bias | 3,926 um^2 | 7,309 um^2 (3,655) |
 
 From 8,890 um^2 (gain-set, iso) by: the trim DAC's bits drawn as folded fingers up to 2.4 um wide (bit i = 2**i
 units of 0.3/2.945 um, same L; 20 trim and reference fingers instead of 143 and 33 switch fingers instead of
 127, `trio_ohm/dac.py`, one description for the schematic, the LVS netlist and the layout), each bit's switch
 beside it (its ts<i> track in one channel), NMOS dummies of one finger, MNR in a row of its own so that the
-substrate row is no wider than the isolated well, the M3 spines over the row ends, 1.6 um guard rings and
-0.7 um between devices. The extracted pole improved with it (worst sf/125 C 20.7 -> 23.8 MHz, typ 27.8 -> 32.5
-MHz: fewer and shorter `in` drains and tracks).
+substrate row is no wider than the isolated well, the PMOS rows packed to that width, the M3 spines over the
+row ends, 1.6 um guard rings and 0.7 um between devices. The extracted pole improved with it (worst sf/125 C 20.7 -> 24.9 MHz, typ 27.8 -> 34.0
+MHz: fewer and shorter `in` drains and tracks). The extracted pair mismatch is the figure to watch: 0.42 % (200 draws, typ/fs/sf at
+27 C) against 0.30 % on the schematic, inside the 0.5 % of row 7 with 15 % margin (40 draws over every
+temperature: 0.46 %; the layout before the folding: 0.33 % at 40 draws).
 Engineering reason the limit is not met: the drawn Activ of the devices is about 510 um^2 (M1 = 2 x 3.93/10 um
 with two L = 10 um dummies, M2/M3 at L = 10 um with four dummies, the DAC), and what the cell adds around it is
 fixed by rules, not slack: each of the six device rows carries its M2 channel of 2-6 um (every DAC bit needs its
