@@ -73,14 +73,16 @@ def main():
         for blk in blocks:
             d0, d1 = draw_only(tmp / "sizing" / "sizing.json", blk["cell"].endswith("_pair"), tmp)
             nofill, withfill = nofill + d0, withfill + d1
+        # the layout stage records draw + fill as one figure: split it by the re-draw without and with fill
         draw_total = sum(b["draw_seconds"] for b in blocks)
-        t["draw"] = draw_total * nofill / withfill if withfill else draw_total
-        t["fill"] = draw_total - t["draw"]
+        t["draw"] = nofill
+        t["fill"] = max(withfill - nofill, 0.0)
+        t["draw+fill inside build (recorded)"] = draw_total
         t["DRC"] = sum(b["drc"]["seconds"] for b in blocks)
         t["LVS"] = sum(b["lvs"]["seconds"] for b in blocks)
         t["extraction"] = sum(b["extraction"]["seconds"] for b in blocks)
-        t["build other (netlists, PNG, start-up)"] = t_build - sum(t[k] for k in ("draw", "fill", "DRC", "LVS",
-                                                                               "extraction"))
+        t["build other (netlists, PNG, start-up)"] = t_build - draw_total - sum(t[k] for k in ("DRC", "LVS",
+                                                                                               "extraction"))
         t["benches schematic"] = so["seconds"]["schematic"]
         t["benches extracted"] = so["seconds"]["extracted"]
         t["views"] = so["seconds"]["views"]
@@ -92,7 +94,8 @@ def main():
     lines = [f"sign-off of {a.variant} (pairs {a.pairs}), MC {a.mc}, {cores} cores, --jobs {a.jobs}: "
              f"{wall:.1f} s wall ({wall / 60:.1f} min), {'PASS' if so['pass'] else 'FAIL'}",
              "| stage | s | % of wall |", "|---|---|---|"]
-    lines += [f"| {k} | {v:.1f} | {100 * v / wall:.1f} |" for k, v in t.items()]
+    lines += [f"| {k} | {v:.1f} | {100 * v / wall:.1f} |" for k, v in t.items() if not k.startswith("draw+fill")]
+    lines.append(f"(draw and fill from a re-draw outside the build; inside the build draw+fill took {draw_total:.1f} s)")
     lines.append(f"benches: {cpu:.0f} CPU-s of simulation, longest single simulation {longest:.0f} s; estimated "
                  f"benches wall on 2 cores {max(cpu / 2, longest) / 60:.1f} min")
     lines.append(f"parallel speed-up (verify extracted, typ+ss at 27 C, MC 20): --jobs 1 {serial:.1f} s, "

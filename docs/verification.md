@@ -104,36 +104,48 @@ draws (seeds 11..210) at **every** one of the 15 conditions on both views, so th
 3 sigma, pair mismatch sigma) are judged at their worst condition. Each sigma carries its 95 % chi-square interval
 (200 draws: 0.911 .. 1.110 x sigma). The verdict is the extracted view's; the schematic's worst is beside it.
 
-**Run time** (gain-set-pair, today's 17,150 um^2 pair, 8 cores shared with another engineer's simulations,
-load 15-22): 12.4 min for the whole target (size, build 1.3 min, schematic verify 7.2 min, extracted verify
-3.4 min, views); the benches took 2470 + 1590 CPU-s. On 2 idle cores: about (2470 + 1590) / 2 s, i.e. 35 min
-(estimate; the machine was not idle, so CPU-s are inflated; the bench below measures gain-set single).
-Six blocks on 8 cores: about 6 x 10 min, about an hour.
+**Run time**: see "bench/signoff.py" below (measured with the simulation cache off). A `make blocks/NAME` is
+about 12-14 min on this 8-core machine (shared with other simulations, load 15-22); the benches are 4,000-4,300
+CPU-s per block (both views, 2 x 15 conditions, 2 x 15 Monte Carlo runs of 200 draws), so about 35 min per block
+on 2 idle cores. Six blocks: about 1 h 20 min on 8 cores with `make blocks` (one after the other, every core
+each), a little less with `make -j2 blocks BLOCK_JOBS=4`.
 
 **Extraction** (`extract.py`, changed for sign-off):
-- Parallel fingers are merged by Magic (`ext2spice merge aggressive`): 566 devices of the pair become 43
-  instances with M=n. The kit's mismatch scales delvto and factuo by 1/sqrt(m W L), so n merged fingers have the
-  statistics of n separate ones (the W/L-mismatch terms dw/dl are drawn once per instance instead of per finger: a
-  second-order difference for W >= 0.3 um, L >= 0.5 um). Extracted MC of the pair at typ, 27 C: 61 s -> 3.0 s for
-  10 draws (20x); the pole is unchanged (27.81 vs 27.85 MHz).
-- Fill. The tiles are on the filler datatype 22, which the kit's Magic tech reads as m1fill..m7fill, types with no
-  extraction rule: **before, the fill was not extracted at all** (no capacitance, no shielding), so the pole was
-  optimistic. Now (`fill="metal"`, the default) a copy of the GDS with the metal fill on the drawing layers is
-  extracted, every tile becomes a floating net (29,700 capacitors for one cell), and `reduce_floating` removes the
-  floating nets exactly: a floating net carries no DC path, so its voltage follows capacitive division and the kept
-  nets see the Schur complement C_aa - C_af C_ff^-1 C_fa of the capacitance matrix (exact at every frequency for a
-  capacitive network), written back as coupling caps between the kept nets plus caps to ground. Activ/GatPoly fill
-  stays filler (drawn, a tile crossed by its poly strip would extract as a transistor).
+- Parallel fingers are merged by Magic (`ext2spice merge aggressive`) into one instance with M=n. The kit's
+  mismatch scales delvto and factuo by 1/sqrt(m W L), so n merged fingers have the statistics of n separate
+  ones; the small dW/dL mismatch terms are drawn once per merged instance instead of once per finger (the
+  schematic netlist does the same with its m=). Junction areas of the merged fingers are Magic's per-finger
+  values (edge fingers differ slightly): the pole moves by about 1 %.
+- Fill. On the committed layouts the tiles are on the filler datatype 22, which the kit's Magic tech reads as
+  m1fill..m7fill, types with no extraction rule: **before, the fill was not extracted at all** (no capacitance,
+  no shielding), so the pole was optimistic. Now (`extract(fill="metal")`, the default) a copy of the GDS with the
+  metal fill on the drawing layers is extracted, so every tile is a floating net with its real couplings, and
+  `reduce_floating` removes every net that touches no device and no port exactly: a floating net carries no DC
+  path, so its voltage follows capacitive division and the kept nets see the Schur complement
+  C_aa - C_af C_ff^-1 C_fa of the capacitance matrix (exact at every frequency for a capacitive network; the
+  only loss is couplings below 1e-4 of the largest net C, which are added to the net's C to ground). This is
+  the same whatever the layout does with its fill (drawn metal or filler datatype). Activ/GatPoly fill stays
+  filler (as metal, a tile crossed by its poly strip would extract as a transistor).
 
-| gain-set cell, typ 27 C | capacitors | C on `in` | f_C at R_max | C_p | AC run |
-|---|---|---|---|---|---|
-| fill ignored, fingers separate (before) | 162 | 75.6 fF | 27.81 MHz | 191.1 fF | 1.2 s |
-| fill ignored, fingers merged | 162 | 75.6 fF | 27.85 MHz | 190.8 fF | - |
-| fill as floating metal, raw | 29,701 | 126.0 fF (to tiles) | 22.254 MHz | 238.82 fF | 522 s |
-| fill as floating metal, reduced exactly (now) | 168 | 117.5 fF | 22.25 MHz | 238.8 fF | ~1 s |
+Measured (gain-set, typ, 27 C; AC at V_C,min; pair Monte Carlo with 200 draws; machine shared, so times are
+relative):
 
-The reduced netlist gives the raw one's pole to 4 digits at 1/180 of the capacitors; the fill adds 48 fF to C_p
-and moves the pole from 27.8 to 22.3 MHz at typ (15.5 MHz at ss, 125 C: the pole row fails on today's layout).
+| layout | extraction | caps (cell / pair) | devices (cell / pair) | C on `in` | f_C at R_max | C_p | pair MC | dR/R sigma |
+|---|---|---|---|---|---|---|---|---|
+| c8f51d4 (3,923 um^2) | before: fingers separate, fill not extracted | 158 / 378 | 69 / 130 | 37.3 fF | 36.17 MHz | 147.1 fF | 109 s | 0.347 % |
+| c8f51d4 | now: merged, fill extracted and reduced | 139 / 303 | 25 / 45 | 51.1 fF | 32.47 MHz | 163.8 fF | 37 s (2.9x) | 0.368 % |
+| 34e049d (8,890 um^2) | before | 162 / 539 | 288 / 566 | 75.6 fF | 27.81 MHz | 191.1 fF | 5.9 s per draw | - |
+| 34e049d | fill as floating metal, not reduced | 29,701 / - | - / 43 | 126.0 fF to tiles | 22.254 MHz (AC 522 s) | 238.82 fF | > 180 s per draw (stopped after 31 CPU-min, 10 draws unfinished) | - |
+| 34e049d | now | 168 / 376 | - / 43 | 117.5 fF | 22.25 MHz (AC ~1 s) | 238.8 fF | 0.3 s per draw (20x) | - |
+
+The reduced netlist gives the unreduced one's pole to 4 digits with 1/180 of the capacitors. The fill adds
+15-50 fF to C_p: the pole at typ drops by 10-20 %; the sign-off's worst pole (ss, 125 C) on c8f51d4 is 22.2 MHz
+(+11 % margin) with the fill, where the old extraction would have reported more. The two sigma figures (0.347 and
+0.368 %) are one estimate each from 200 draws (95 % interval +-10 %), so they agree. Open point: on the committed
+gain-set-pair (86fe57b) the extracted pair mismatch is 0.431 % worst against 0.306 % on the schematic. Part of it
+may be the merge (a merged M=n instance draws dW/dL once, on the finger width, where the schematic's ng=2 device
+draws it on the total width): the merge is conservative there; an unmerged run of the worst condition
+(`extract(..., merge=False)`, about 3x slower) tells how much.
 
 **CI** (`tests/test_signoff_ci.py`, in the fast set): rebuilds gain-set-pair from scratch (size, build with layout),
 asserts the sizing equals the committed one, DRC 0 and LVS match for the cell and the pair, the area, then runs
@@ -142,3 +154,36 @@ compares every figure with `ci_reference` of the committed `blocks/gain-set-pair
 is computed from the first 20 draws of the 200 of the sign-off run: the same seeds give the same draws, so the
 tolerances are tight. Tolerances and their reasons: `signoff.TOLERANCES` (one place). A layout, sizing or model
 change that moves a figure beyond them fails CI until the block is regenerated (`make blocks/gain-set-pair`).
+Measured: 52 s on 2 cores (taskset -c 0,1) with an empty simulation cache, build with layout included.
+
+### bench/signoff.py: the whole sign-off of one block in one run
+
+    .venv/bin/python bench/signoff.py --variant gain-set --pairs 1 --mc 200 [--jobs N] [--json FILE]
+
+Runs size -> build -> signoff through the `trio-ohm` command with the simulation cache off, then reports the
+wall time, the time of each stage (size, draw, fill, DRC, LVS, extraction, benches per view, views; draw and fill
+are split by drawing the cell once more without fill), the CPU-seconds of the benches with a 2-core estimate, and
+the parallel speed-up of the benches (the same reduced verify with --jobs 1 and with every core).
+
+gain-set single, layout c8f51d4 (3,923 um^2 cell), all 8 cores (`--jobs 8`), the machine shared with another
+engineer's simulations (load 10-20), simulation cache off:
+
+| stage | s | % of wall |
+|---|---|---|
+| size | 2.8 | 0.4 |
+| draw + fill (fill below the timing noise of a re-draw, < 0.5 s) | 1.0 | 0.1 |
+| DRC (kit's full deck, density included) | 15.6 | 2.1 |
+| LVS | 3.8 | 0.5 |
+| extraction (fill as metal, reduced) | 3.6 | 0.5 |
+| build other (netlists, PNG, start-up) | 0.7 | 0.1 |
+| benches schematic (15 conditions, 8 benches, MC 200 at each) | 480.3 | 63.6 |
+| benches extracted (the same) | 240.4 | 31.9 |
+| views | 4.0 | 0.5 |
+| signoff other (report, copies) | 2.3 | 0.3 |
+| **wall** | **754.6 (12.6 min)** | |
+
+Benches: 4,249 CPU-s, longest single simulation 353 s (a 200-draw Monte Carlo at 125 C): about 35 min on 2
+cores. Parallel speed-up of the benches, measured on the reduced verify (extracted, typ + ss at 27 C, MC 20: 10
+simulations): --jobs 1 32.3 s, --jobs 8 8.9 s, 3.6x (bounded by its longest simulation; the sign-off has 120
+simulations per view, so CPU-s / wall = 4,249 / 721 = 5.9 cores busy on average). An earlier run on the 8,890 um^2
+layout, 6 cores: 13.4 min wall, 3,838 CPU-s, speed-up 2.6x on 6 cores.
