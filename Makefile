@@ -62,12 +62,11 @@ blocks: setup
 	@for b in $(BLOCKS); do \
 	  s=$$(grep -m1 -o 'PASS\|FAIL' blocks/$$b/signoff.md 2>/dev/null || echo 'NOT MADE'); \
 	  echo "blocks/$$b: $$s"; done
-	@! grep -L -m1 'PASS' $(addsuffix /signoff.md,$(BLOCK_TARGETS)) 2>/dev/null | grep -q . && \
-	  test $$(ls $(addsuffix /signoff.md,$(BLOCK_TARGETS)) 2>/dev/null | wc -l) -eq $(words $(BLOCKS))
+	@$(PY) -c "import json, sys; sys.exit(0 if all(json.load(open(f'blocks/{b}/signoff.json'))['pass'] for b in '$(BLOCKS)'.split()) else 1)" 2>/dev/null
 
 define BLOCK_RULE
 blocks/$(1): setup
-	@set -o pipefail; W=build/blocks/$(1); rm -rf $$$$W; mkdir -p $$$$W; \
+	@set -o pipefail; W=build/blocks/$(1); rm -rf $$$$W blocks/$(1); mkdir -p $$$$W; \
 	echo "blocks/$(1): [1/3] size $(2)"; \
 	$(TRIO) size --use $(2) -o $$$$W/sizing > $$$$W/size.out || exit 1; \
 	echo "blocks/$(1): [2/3] build --pairs $(3) (layout, fill, DRC, LVS, extraction)"; \
