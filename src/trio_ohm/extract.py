@@ -106,15 +106,20 @@ def _value(text: str) -> float:
 
 
 def extract(gds: Path, topcell: str, pins: list[str], run_dir: Path, resistance: bool = False,
-            kit_name: str = "sg13g2", merge: bool = True, fill: str = "metal") -> dict:
+            kit_name: str = "sg13g2", merge: bool | None = None, fill: str = "metal") -> dict:
     """Extract, check ports and models, and write run_dir/<topcell>_pex.spice in schematic port order.
 
     merge: parallel fingers merged into one instance with M=n by Magic (ext2spice merge aggressive; see the
-    template). fill: "ignore" extracts the GDS as drawn: the fill tiles are on the filler datatype (22), which
+    template); default from $TRIO_OHM_PEX_MERGE (1). Speed 3-20x, but a merged instance draws the kit's dW/dL
+    mismatch once on the finger width instead of once per finger, so it over-estimates the pair mismatch
+    (gain-set-pair 86fe57b, ss 125 C, 200 draws: 0.431 % merged, 0.336 % with every finger); docs/verification.md. fill: "ignore" extracts the GDS as drawn: the fill tiles are on the filler datatype (22), which
     the kit's Magic tech reads as m1fill..m7fill, types with no extraction rule, so the fill adds no C and
     shields nothing (the coupling through the tiles is missing). "metal" extracts a copy in which every filler
     shape is drawn metal / Activ / GatPoly, so each tile is a floating net with its real couplings, and then
     removes those floating nets exactly (reduce_floating). Study of the two: docs/verification.md."""
+    if merge is None:       # the build's layout stage passes none: $TRIO_OHM_PEX_MERGE=0 keeps every finger
+        import os
+        merge = os.environ.get("TRIO_OHM_PEX_MERGE", "1") != "0"
     if fill not in ("ignore", "metal"):
         raise ValueError(f"fill must be 'ignore' or 'metal', not {fill!r}")
     src = Path(gds)

@@ -141,11 +141,13 @@ relative):
 The reduced netlist gives the unreduced one's pole to 4 digits with 1/180 of the capacitors. The fill adds
 15-50 fF to C_p: the pole at typ drops by 10-20 %; the sign-off's worst pole (ss, 125 C) on c8f51d4 is 22.2 MHz
 (+11 % margin) with the fill, where the old extraction would have reported more. The two sigma figures (0.347 and
-0.368 %) are one estimate each from 200 draws (95 % interval +-10 %), so they agree. Open point: on the committed
-gain-set-pair (86fe57b) the extracted pair mismatch is 0.431 % worst against 0.306 % on the schematic. Part of it
-may be the merge (a merged M=n instance draws dW/dL once, on the finger width, where the schematic's ng=2 device
-draws it on the total width): the merge is conservative there; an unmerged run of the worst condition
-(`extract(..., merge=False)`, about 3x slower) tells how much.
+0.368 %) are one estimate each from 200 draws (95 % interval +-10 %), so they agree. **Merge bias (measured)**: on the committed
+gain-set-pair (86fe57b) the extracted pair mismatch is 0.431 % worst (ss, 125 C) against 0.306 % on the schematic.
+The same condition with every finger its own device (`TRIO_OHM_PEX_MERGE=0`) gives 0.336 % (200 draws, 347 s
+instead of about 100 s): a merged M=n instance draws the kit's dW/dL mismatch once on the finger width for all n
+fingers, so the merged netlist over-estimates pair mismatch by about 25 % (beyond the +-10 % interval). It is
+conservative (a row that passes merged passes), but a row judged near its limit should be re-run unmerged:
+`make blocks/NAME BLOCK_MERGE=0` (extracted Monte Carlo about 3x slower).
 
 **CI** (`tests/test_signoff_ci.py`, in the fast set): rebuilds gain-set-pair from scratch (size, build with layout),
 asserts the sizing equals the committed one, DRC 0 and LVS match for the cell and the pair, the area, then runs
