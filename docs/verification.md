@@ -141,7 +141,7 @@ relative):
 The reduced netlist gives the unreduced one's pole to 4 digits with 1/180 of the capacitors. The fill adds
 15-50 fF to C_p: the pole at typ drops by 10-20 %; the sign-off's worst pole (ss, 125 C) on c8f51d4 is 22.2 MHz
 (+11 % margin) with the fill, where the old extraction would have reported more. The two sigma figures (0.347 and
-0.368 %) are one estimate each from 200 draws (95 % interval +-10 %), so they agree. **Merge bias (measured)**: on the committed
+0.368 %) agree within the 95 % interval of 200 draws (+-10 %) at typ, 27 C; at ss, 125 C they do not. **Merge bias (measured)**: on the committed
 gain-set-pair (86fe57b) the extracted pair mismatch is 0.431 % worst (ss, 125 C) against 0.306 % on the schematic.
 The same condition with every finger its own device (`TRIO_OHM_PEX_MERGE=0`) gives 0.336 % (200 draws, 347 s
 instead of about 100 s): a merged M=n instance draws the kit's dW/dL mismatch once on the finger width for all n
