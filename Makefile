@@ -53,8 +53,8 @@ spec-evidence: setup
 BLOCKS     := gain-set gain-set-pair filter-tune filter-tune-pair micro-bias micro-bias-pair
 BLOCK_MC   ?= 200
 BLOCK_JOBS ?=
-# BLOCK_MERGE=0: extract every finger as its own device (about 3x slower extracted Monte Carlo; the merged
-# netlist over-estimates pair mismatch, docs/verification.md)
+# BLOCK_MERGE=0: extract every finger as its own device (about 3x slower extracted Monte Carlo); the default
+# merges parallel fingers into the PCell form w = n W, ng = n, as the schematic (docs/verification.md)
 BLOCK_MERGE ?= 1
 export TRIO_OHM_PEX_MERGE := $(BLOCK_MERGE)
 BLOCK_TARGETS := $(addprefix blocks/,$(BLOCKS))

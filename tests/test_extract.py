@@ -76,3 +76,14 @@ def test_wrapped_header_is_read_whole():
     out = extract.enforce_ports(text, "p", pins)
     assert out.splitlines()[0] == ".subckt p " + " ".join(pins)
     assert out.splitlines()[1].startswith("X0")
+
+
+def test_merged_fingers_take_the_pcell_form():
+    """Magic's 'w=W M=n' becomes 'w=nW ng=n' (the kit draws dW once per instance: see extract.merged_as_fingers)."""
+    from trio_ohm.extract import merged_as_fingers
+    line = "X12 sg vc in sg sg13_hv_nmos ad=0.3145p pd=2.53u as=0.17575p ps=1.305u w=0.925u l=10u M=2"
+    out = merged_as_fingers(line + "\nX1 a b c d sg13_hv_nmos w=1u l=1u\n").splitlines()
+    assert out[0].split()[-1] == "ng=2" and " M=" not in out[0]
+    vals = dict(t.split("=") for t in out[0].split()[6:])
+    assert abs(float(vals["w"]) - 1.85e-6) < 1e-12 and abs(float(vals["ad"]) - 0.629e-12) < 1e-18
+    assert vals["l"] == "10u" and out[1] == "X1 a b c d sg13_hv_nmos w=1u l=1u"

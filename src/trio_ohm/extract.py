@@ -109,10 +109,11 @@ def extract(gds: Path, topcell: str, pins: list[str], run_dir: Path, resistance:
             kit_name: str = "sg13g2", merge: bool | None = None, fill: str = "metal") -> dict:
     """Extract, check ports and models, and write run_dir/<topcell>_pex.spice in schematic port order.
 
-    merge: parallel fingers merged into one instance with M=n by Magic (ext2spice merge aggressive; see the
-    template); default from $TRIO_OHM_PEX_MERGE (1). Speed 3-20x, but a merged instance draws the kit's dW/dL
-    mismatch once on the finger width instead of once per finger, so it over-estimates the pair mismatch
-    (gain-set-pair 86fe57b, ss 125 C, 200 draws: 0.431 % merged, 0.336 % with every finger); docs/verification.md. fill: "ignore" extracts the GDS as drawn: the fill tiles are on the filler datatype (22), which
+    merge: parallel fingers merged by Magic (ext2spice merge aggressive) and written in the PCell's own form
+    w = n W, ng = n (merged_as_fingers), as the schematic; default from $TRIO_OHM_PEX_MERGE (1). Extracted
+    Monte Carlo 3-20x faster. Magic's M=n form would draw the kit's dW/dL mismatch once on one finger's width
+    (gain-set-pair, ss 125 C, 200 draws: 0.431 % with M=n, 0.312 % as ng, 0.336 % with every finger its own
+    device, 0.291 % schematic); docs/verification.md. fill: "ignore" extracts the GDS as drawn: the fill tiles are on the filler datatype (22), which
     the kit's Magic tech reads as m1fill..m7fill, types with no extraction rule, so the fill adds no C and
     shields nothing (the coupling through the tiles is missing). "metal" extracts a copy in which every filler
     shape is drawn metal / Activ / GatPoly, so each tile is a floating net with its real couplings, and then
@@ -129,12 +130,37 @@ def extract(gds: Path, topcell: str, pins: list[str], run_dir: Path, resistance:
     raw = run_magic(src, topcell, run_dir, resistance, kit_name, merge=merge)
     text = enforce_ports(raw.read_text(), topcell, pins)
     text, red = reduce_floating(text, topcell)
+    text = merged_as_fingers(text)
     bad = device_models(text) - ALLOWED_MODELS
     if bad:
         raise ToolError(f"extracted netlist uses devices outside the kit's hv models: {sorted(bad)}; log {run_dir / 'extract.log'}")
     raw.write_text(text)
     return {"netlist": str(raw), **parasitics(text), "floating_nets_removed": red["removed"],
             "merge": merge, "fill": fill}
+
+
+_MERGED = re.compile(r"\sM=(\d+)\s*$", re.I)
+
+
+def merged_as_fingers(text: str) -> str:
+    """Magic's merged instance "w=W M=n" (n parallel fingers of one device) as the kit PCell's own form
+    "w=n*W ng=n", the form the schematic uses: the kit's mismatch model draws dW and dL once per instance on its
+    total W (sg13g2_moshv_mod_mismatch.lib), so M=n would apply the whole-device dW to one finger (n times the
+    relative W error) and over-state the pair mismatch. AS/AD/PS/PD become the instance totals (n x)."""
+    out = []
+    for ln in text.splitlines():
+        m = _MERGED.search(ln)
+        if not m or not re.search(r"\bsg13_hv_[np]mos\b", ln) or int(m.group(1)) < 2:
+            out.append(ln)
+            continue
+        n = int(m.group(1))
+        head = ln[:m.start()]
+
+        def scale(mm):
+            return f"{mm.group(1)}={_value(mm.group(2)) * n:.6g}"
+        head = re.sub(r"\b(w|as|ad|ps|pd)=(\S+)", scale, head)
+        out.append(f"{head} ng={n}")
+    return "\n".join(out) + ("\n" if text.endswith("\n") else "")
 
 
 def fill_as_metal(gds: Path, out: Path) -> Path:

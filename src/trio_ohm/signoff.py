@@ -208,7 +208,7 @@ def markdown(rec: dict) -> str:
          f"- Layout: " + "; ".join(f"{b['cell']}: DRC {b['drc']} items (full kit deck, density included), LVS "
                                    f"{'match' if b['lvs'] else 'MISMATCH'}, {b['area_um2']:.0f} um^2"
                                    for b in lay["blocks"]),
-         f"- Extraction: Magic, {'parallel fingers merged (M=n; over-estimates pair mismatch, docs/verification.md)' if rec.get('pex_merged', True) else 'every finger its own device'}, "
+         f"- Extraction: Magic, {'parallel fingers merged into the PCell form (w = n W, ng = n, as in the schematic)' if rec.get('pex_merged', True) else 'every finger its own device'}, "
          f"metal fill extracted as floating metal and removed exactly (extract.reduce_floating)",
          f"- Run time {rec['seconds']['total']:.0f} s on {rec['jobs']} processes "
          f"(schematic {rec['seconds']['schematic']:.0f} s, extracted {rec['seconds']['extracted']:.0f} s, "
@@ -294,7 +294,7 @@ def signoff(build: Path, out: Path, kit, mc: int = PLAN["mc"], jobs: int | None 
     blocks = [{"cell": b["cell"], "drc": b["drc"]["count"], "lvs": b["lvs"]["match"], "area_um2": b["area_um2"],
                "drc_by_rule": b["drc"].get("items_by_rule", {})} for b in lay.get("blocks", [])]
     pair_nl = build / info["views"]["extracted"]["pair_netlist"]
-    merged = any(re.search(r"\sM=\d", ln) for p in pair_nl.parent.glob("*.spice") for ln in p.read_text().splitlines()
+    merged = any(re.search(r"\sng=\d", ln) for p in pair_nl.parent.glob("*.spice") for ln in p.read_text().splitlines()
                  if ln[:1] in "Xx")
     rows = {v: row_summary(reps[v]["rows"], spec, mc, {}) for v in reps}
     clean = bool(blocks) and all(b["drc"] == 0 and b["lvs"] for b in blocks)

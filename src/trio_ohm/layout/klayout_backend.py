@@ -24,7 +24,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..kits import sg13g2_layout as T
-from .plan import Plan, Unit, dummy_counts, make_plan, nmos_rows, unit_wl_ng
+from .plan import Plan, Unit, make_plan, nmos_rows, unit_wl_ng
 
 _LIB = None
 
@@ -537,28 +537,3 @@ class CellBuilder:
         R = T.R
         hv = R["via_w"] / 2
         self.D.rect("via1", xv - hv, yv - hv, xv + hv, yv + hv)
-
-
-def draw_cell(sizing: dict, out_gds: Path, pair: bool = False, fill: bool = True) -> dict:
-    """Draw the cell (or the pair) into out_gds. Returns area [um^2], bbox, pin positions, style."""
-    from .fill import add_fill
-    out_gds = Path(out_gds)
-    b = CellBuilder(sizing, pair)
-    b.build()
-    bbox = b.core
-    info = {}
-    if fill:
-        bbox, info = add_fill(b.D, b.core, b.keepout)
-    x0, y0, x1, y1 = bbox
-    b.D.rect("prboundary", x0, y0, x1, y1)
-    rounded = {}
-    for k, d in sizing["devices"].items():
-        wd, ld = T.drawn_wl(d["w"], d["l"], int(d.get("ng", 1)))
-        if abs(wd - d["w"]) > 1e-13 or abs(ld - d["l"]) > 1e-13:
-            rounded[k] = {"w": wd, "l": ld}
-    out_gds.parent.mkdir(parents=True, exist_ok=True)
-    b.D.ly.write(str(out_gds))
-    return {"cell": b.plan.cell, "gds": str(out_gds), "area_um2": round((x1 - x0) * (y1 - y0), 2),
-            "bbox_um": [round(v, 3) for v in bbox], "core_bbox_um": [round(v, 3) for v in b.core],
-            "pins": b.pins, "style": b.plan.style, "dummies": dummy_counts(b.plan),
-            "pmos_rows": len(b.plan.prows), "fill": info, "rounded_to_grid": rounded}

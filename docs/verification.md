@@ -111,11 +111,11 @@ on 2 idle cores. Six blocks: about 1 h 20 min on 8 cores with `make blocks` (one
 each), a little less with `make -j2 blocks BLOCK_JOBS=4`.
 
 **Extraction** (`extract.py`, changed for sign-off):
-- Parallel fingers are merged by Magic (`ext2spice merge aggressive`) into one instance with M=n. The kit's
-  mismatch scales delvto and factuo by 1/sqrt(m W L), so n merged fingers have the statistics of n separate
-  ones; the small dW/dL mismatch terms are drawn once per merged instance instead of once per finger (the
-  schematic netlist does the same with its m=). Junction areas of the merged fingers are Magic's per-finger
-  values (edge fingers differ slightly): the pole moves by about 1 %.
+- Parallel fingers are merged by Magic (`ext2spice merge aggressive`) and written back in the PCell's own form,
+  w = n W, ng = n, with AS/AD/PS/PD the instance totals (`extract.merged_as_fingers`): the form the schematic
+  uses. The kit's mismatch model (sg13g2_moshv_mod_mismatch.lib) scales delvto and factuo by 1/sqrt(m W L) but
+  draws dW and dL once per instance on its W, so Magic's own M=n form (w = W, M = n) gives one finger's width the
+  whole device's dW: n times the relative W error. Measured below.
 - Fill. On the committed layouts the tiles are on the filler datatype 22, which the kit's Magic tech reads as
   m1fill..m7fill, types with no extraction rule: **before, the fill was not extracted at all** (no capacitance,
   no shielding), so the pole was optimistic. Now (`extract(fill="metal")`, the default) a copy of the GDS with the
@@ -141,13 +141,12 @@ relative):
 The reduced netlist gives the unreduced one's pole to 4 digits with 1/180 of the capacitors. The fill adds
 15-50 fF to C_p: the pole at typ drops by 10-20 %; the sign-off's worst pole (ss, 125 C) on c8f51d4 is 22.2 MHz
 (+11 % margin) with the fill, where the old extraction would have reported more. The two sigma figures (0.347 and
-0.368 %) agree within the 95 % interval of 200 draws (+-10 %) at typ, 27 C; at ss, 125 C they do not. **Merge bias (measured)**: on the committed
-gain-set-pair (86fe57b) the extracted pair mismatch is 0.431 % worst (ss, 125 C) against 0.306 % on the schematic.
-The same condition with every finger its own device (`TRIO_OHM_PEX_MERGE=0`) gives 0.336 % (200 draws, 347 s
-instead of about 100 s): a merged M=n instance draws the kit's dW/dL mismatch once on the finger width for all n
-fingers, so the merged netlist over-estimates pair mismatch by about 25 % (beyond the +-10 % interval). It is
-conservative (a row that passes merged passes), but a row judged near its limit should be re-run unmerged:
-`make blocks/NAME BLOCK_MERGE=0` (extracted Monte Carlo about 3x slower).
+0.368 %) agree within the 95 % interval of 200 draws (+-10 %) at typ, 27 C; at ss, 125 C they do not. **Merge form (measured)**, gain-set-pair, ss, 125 C, 200 draws, extracted pair mismatch: Magic's M=n
+form 0.431 %, every finger its own device (`TRIO_OHM_PEX_MERGE=0`, 347 s instead of about 100 s) 0.336 %, the
+PCell form w = n W, ng = n (now the default) 0.312 %, schematic 0.291 %. M=n over-stated the mismatch by about
+40 %; separate fingers draw dW per finger, which the kit does not do for one multi-finger PCell (its schematic
+form is one instance); the ng form is the kit's own model of the drawn device, and the remaining +7 % against
+the schematic is inside the +-10 % interval of 200 draws.
 
 **CI** (`tests/test_signoff_ci.py`, in the fast set): rebuilds gain-set-pair from scratch (size, build with layout),
 asserts the sizing equals the committed one, DRC 0 and LVS match for the cell and the pair, the area, then runs
