@@ -39,3 +39,16 @@ two cells sharing vc, sg, vdd, vss (layout: common centroid of the two cells' M2
 (`kit.lib_line(corner, mismatch)`), device names, `kit.env()` (sets PDK=ihp-sg13g2), `kit.klayout_dir`.
 ngspice runner: `trio_ohm.spice` (render(template, **ctx), simulate(kit, workdir, name, text, expect=...),
 decks print `echo RESULT <name> $&vec`). Templates live under src/trio_ohm/templates/<stage>/.
+
+## Layout backends
+`trio_ohm.layout.backends.draw_cell(sizing, out_gds, pair=False, fill=True, backend="laygo2", warn=print)`
+draws the floorplan of `layout/klayout_backend.CellBuilder` (placement from `layout/plan.py`) through a drawer
+with four calls: `rect(layer_key, x0, y0, x1, y1)`, `text(layer_key, s, x, y)`, `pcell(kind, params) ->
+(handle, geometry)` and `place(handle, x, y)` (um; layer keys of `kits/sg13g2_layout.L`).
+- laygo2 (`layout/laygo2_backend.py`): a laygo2 Design; devices are instances of the ParameterizedInstanceTemplates
+  nmosHV / pmosHV whose geometry comes from `kits/sg13g2_laygo2.yaml` (derived from the PCells by
+  `trio-ohm kit laygo2-tech`, exact for finger W >= 0.3 um and L >= 0.45 um), placed on its placement grid;
+  written through klayout.db, where the instances become SG13_dev PCell variants.
+- klayout (`layout/klayout_backend.Drawer`): klayout.db directly, geometry read from the PCells.
+Both give the same GDS (XOR empty, tests/test_laygo2.py). A device outside the templates' range, or laygo2 not
+importable, falls back to klayout with a warning; build.json's `layout.backend` says which drew the cell.
