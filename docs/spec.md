@@ -69,6 +69,12 @@ Engineering reason for the change: a 2:1 ratio is beyond one cell of this topolo
 ground while THD <= 1 % holds at R_max. The limit is set to 1.4:1, below the worst measured 1.42:1. Wider ranges
 are covered by a family of cells: `trio-ohm size` names the smallest family for any request (8k:24k takes three
 cells).
+Sign-off beyond the stated conditions (blocks/, 2026-12-16: every corner at every temperature, extracted):
+ff at 125 C gives 1.397 (gain-set) and 1.398 (micro-bias), 0.2 % under the limit; filter-tune 1.415. At the
+conditions this table states (corners at 27 C, temperatures at typ) the worst is 1.42-1.44. ff and 125 C both
+lower the thresholds, so V_C,min - V_TN2 - V_TN3 grows and the fixed V_C range spans less ratio. The sizer's
+V_C window is checked at typ -40 C, ss 27 C, ff 27 C and typ 27 C; adding ff 125 C to those conditions (a lower
+V_C,min where THD allows it) is the fix, not a lower limit. Reported as a failing row of the cross product.
 
 ### 2. Quiescent current: 40 uA confirmed
 I_q = k_n/2 (V_SS + V_TN3)^2 (eq. 5) plus the trim DAC's reference (about 0.1 I_q). Since R_max = 1/(k_n drive),
@@ -118,6 +124,12 @@ Engineering reason for stating the temperature: k'_n and k'_p and the two thresh
 resolution fixes that; holding 2 mV over temperature needs a periodic (background) trim or a different M1 bias.
 The row is therefore the residual at the temperature where the trim is done, at every corner; the drift is
 reported beside it and is an open question for the user.
+Sign-off over every corner at every temperature with 200 draws (blocks/, extracted): 1.49-1.52 mV worst for the
+single cells; the filter-tune pair (two trimmed cells per draw) reaches 2.054 mV at fs, 125 C, 3 % over the limit,
+the only trimmed figure over it (1.70 mV at the conditions stated above). The residual is half the worst code
+step, which grows at 125 C (R_eq 1.35x) and at the carries of the narrow low bits. The fix is in the DAC, not the
+limit: draw bits 0-2 so that each weighs exactly 2**i wide units (their L lengthened by the narrow-width current
+ratio, about 1.44x for the 0.3 um finger), which restores the identical-unit worst step with the folded layout.
 
 ### 7. Pair mismatch: 0.5 % confirmed
 sigma(dR/R) of one cell at R_max is sqrt(2 A_VT^2 / (W L) + (A_beta drive)^2/(W L) + 2 (dw/W)^2) / drive, with

@@ -46,11 +46,11 @@ trim searched per condition. Limits: docs/spec.md.
 |---|---|---|---|---|---|---|---|
 | R_max/R_min over the V_C range | 1.397 | 1.500 | 1.597 | >= 1.400 | ff/125C | -0 % | FAIL |
 | Quiescent current | 10.66 uA | 15.15 uA | 21.11 uA | <= 40.00 uA | ff/-40C | +47 % | PASS |
-| Pole f_C at R_max (C_p from extraction) | 23.3 MHz | 34.0 MHz | 47.7 MHz | >= 20.0 MHz | ss/125C | +16 % | PASS |
+| Pole f_C at R_max (C_p from extraction) | 23.3 MHz | 33.9 MHz | 47.6 MHz | >= 20.0 MHz | ss/125C | +16 % | PASS |
 | THD at 100 mV peak, 1 MHz | 0.342 % | 0.399 % | 0.666 % | <= 1.000 % | ss/-40C | +33 % | PASS |
-| Zero-current offset, untrimmed 3 sigma | 6.67 mV | 7.02 mV | 7.58 mV | <= 20.00 mV | sf/125C | +62 % | PASS |
-| Zero-current offset after trim | 1.24 mV | 1.40 mV | 1.51 mV | <= 2.00 mV | sf/-40C | +25 % | PASS |
-| Pair mismatch in R_eq, sigma | 0.407 % | 0.423 % | 0.431 % | <= 0.500 % | ss/125C | +14 % | PASS |
+| Zero-current offset, untrimmed 3 sigma | 6.22 mV | 6.52 mV | 6.90 mV | <= 20.00 mV | sf/-40C | +65 % | PASS |
+| Zero-current offset after trim | 1.23 mV | 1.40 mV | 1.49 mV | <= 2.00 mV | typ/-40C | +25 % | PASS |
+| Pair mismatch in R_eq, sigma | 0.297 % | 0.311 % | 0.322 % | <= 0.500 % | fs/-40C | +36 % | PASS |
 | Area | 3810 um^2 | 3810 um^2 | 3810 um^2 | <= 3000 um^2 | layout | -27 % | FAIL |
 
 ## Plots
