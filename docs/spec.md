@@ -72,9 +72,11 @@ cells).
 Sign-off beyond the stated conditions (blocks/, 2026-12-16: every corner at every temperature, extracted):
 ff at 125 C gives 1.397 (gain-set) and 1.398 (micro-bias), 0.2 % under the limit; filter-tune 1.415. At the
 conditions this table states (corners at 27 C, temperatures at typ) the worst is 1.42-1.44. ff and 125 C both
-lower the thresholds, so V_C,min - V_TN2 - V_TN3 grows and the fixed V_C range spans less ratio. The sizer's
-V_C window is checked at typ -40 C, ss 27 C, ff 27 C and typ 27 C; adding ff 125 C to those conditions (a lower
-V_C,min where THD allows it) is the fix, not a lower limit. Reported as a failing row of the cross product.
+lower the thresholds, so V_C,min - V_TN2 - V_TN3 grows and the fixed V_C range spans less ratio. The sizer sets
+V_C,min by THD at typ -40 C, ss 27 C, ff 27 C and typ 27 C and checks the ratio at the stated conditions only;
+a lower V_C,min is blocked by THD at the cold and slow corners, so holding 1.4 at ff 125 C needs the sizer to
+trade THD margin (60 % of its limit today) for ratio, or a trimmed V_C range per die. Open; reported as a
+failing row of the cross product, the limit stays.
 
 ### 2. Quiescent current: 40 uA confirmed
 I_q = k_n/2 (V_SS + V_TN3)^2 (eq. 5) plus the trim DAC's reference (about 0.1 I_q). Since R_max = 1/(k_n drive),

@@ -3,11 +3,11 @@
 **FAIL** (post-layout: the extracted view must pass every row)
 
 - Rebuild: `make blocks/filter-tune-pair`
-- trio-ohm 0.1.0 (source 95e2f51); kit [Unreleased] - 2024-10-14; hv models sha256:9e93aedbfc17; tools: ngspice ngspice-45, klayout KLayout 0.30.8, magic 8.3.629, netgen Netgen 1.5.321, openvaf OpenVAF-reloaded unknown
+- trio-ohm 0.1.0 (source d1ec238); kit [Unreleased] - 2024-10-14; hv models sha256:9e93aedbfc17; tools: ngspice ngspice-45, klayout KLayout 0.30.8, magic 8.3.629, netgen Netgen 1.5.321, openvaf OpenVAF-reloaded unknown
 - Conditions: corners typ, fs, sf, ss, ff x -40, 27, 125 C on the schematic and the extracted view; Monte Carlo 200 draws (seeds 11..210) at every condition; sigma rows with their 95 % chi-square interval
 - Layout: trio_filter_tune: DRC 0 items (full kit deck, density included), LVS match, 4185 um^2; trio_filter_tune_pair: DRC 0 items (full kit deck, density included), LVS match, 7710 um^2
 - Extraction: Magic, parallel fingers merged into the PCell form (w = n W, ng = n, as in the schematic), metal fill extracted as floating metal and removed exactly (extract.reduce_floating)
-- Run time 3 s on 3 processes (schematic 1 s, extracted 1 s, views 2 s); simulations from the ngspice cache: schematic 120 of 120, extracted 120 of 120
+- Run time 3 s on 2 processes (schematic 1 s, extracted 1 s, views 2 s); simulations from the ngspice cache: schematic 120 of 120, extracted 120 of 120
 
 The verdict is over the full cross product (15 conditions); the column 'spec conditions' is the worst over the conditions docs/spec.md names (temperatures at typ, corners at 27 C).
 
