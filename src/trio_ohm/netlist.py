@@ -233,9 +233,8 @@ def build(kit, variant: str, out: Path, pairs: int = 1, trim_bits: int | None = 
     at the end. layout=False stops after the netlists (no extracted view)."""
     from . import variants
     variants.get_variant(variant)                       # one-line error for an unknown variant
-    from .layout.backends import BACKENDS
-    if layout_backend not in BACKENDS:
-        raise UsageError(f"--layout-backend must be one of {', '.join(BACKENDS)}, not {layout_backend!r}")
+    from .layout.backends import check_backend
+    check_backend(layout_backend)                       # before the sizing: a bad name writes nothing
     if pairs not in (1, 2):
         raise UsageError(f"--pairs must be 1 or 2, not {pairs}")
     if trim_bits is not None and not 1 <= trim_bits <= 8:

@@ -16,11 +16,15 @@ BACKENDS = ("laygo2", "klayout")
 DEFAULT = "laygo2"
 
 
-def build_cell(sizing: dict, pair: bool, backend: str, warn=print):
-    """(builder, klayout drawer, backend used) with the cell's floorplan drawn."""
+def check_backend(backend: str) -> None:
     if backend not in BACKENDS:
         from ..errors import UsageError
         raise UsageError(f"--layout-backend must be one of {', '.join(BACKENDS)}, not {backend!r}")
+
+
+def build_cell(sizing: dict, pair: bool, backend: str, warn=print):
+    """(builder, klayout drawer, backend used) with the cell's floorplan drawn."""
+    check_backend(backend)
     if backend == "laygo2":
         from .laygo2_backend import Laygo2CellBuilder, Laygo2Unavailable
         try:

@@ -69,8 +69,7 @@ class Laygo2Drawer:
         D = Drawer.__new__(Drawer)
         import klayout.db as db
         D.db = db
-        D.ly = db.Layout()
-        D.ly, D.top = L2.export_gds(self.dsn, self.tech, layout=D.ly)
+        D.ly, D.top = L2.export_gds(self.dsn, self.tech)
         D._li, D._pc = {}, {}
         return D
 

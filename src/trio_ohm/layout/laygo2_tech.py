@@ -197,7 +197,6 @@ def mos_template(kind: str, rules: dict):
 
 def technology(tech: dict | None = None):
     """(templates {nmos, pmos}, grids {name: laygo2 grid}) from the derived file."""
-    import laygo2
     import laygo2.object.grid as lg
     tech = tech or load_tech_file()
     templates = {k: mos_template(k, r) for k, r in tech["mos"].items()}
@@ -207,7 +206,6 @@ def technology(tech: dict | None = None):
         name="placement_basic",
         vgrid=lg.OneDimGrid(name="pv", scope=p["vertical"]["scope"], elements=p["vertical"]["elements"]),
         hgrid=lg.OneDimGrid(name="ph", scope=p["horizontal"]["scope"], elements=p["horizontal"]["elements"]))
-    del laygo2
     return templates, grids_
 
 

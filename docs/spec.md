@@ -32,7 +32,7 @@ with a new engineering reason written beside its row.**
 | 5 | Zero-current offset, untrimmed, 3 sigma | <= 20 mV | <= 20 mV | confirmed |
 | 6 | Zero-current offset after trim | <= 2 mV | <= 2 mV | confirmed, at the trim temperature (reason below) |
 | 7 | Pair mismatch in R_eq, sigma | <= 0.5 % | <= 0.5 % | confirmed |
-| 8 | Area | <= 3000 um^2 | <= 3000 um^2 | confirmed (estimate; layout measures) |
+| 8 | Area | <= 3000 um^2 | <= 3000 um^2 | confirmed; not met by the drawn layout (reason below) |
 
 Measured worst cases (pre-layout, every condition above), from `docs/spec-evidence.md`:
 
