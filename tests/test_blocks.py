@@ -76,6 +76,22 @@ def test_a_spec_row_without_its_bench_is_refused(tmp_path):
         load_spec(f)
 
 
+def test_a_bench_only_at_a_condition_runs_there_alone(tmp_path):
+    """The VCR's datasheet curves (thd_sweep, only_at: nominal) run at typ 27 C only; the row benches everywhere.
+    An only_at that names no condition is one UsageError line."""
+    from trio_ohm import verify
+    spec = blocks.for_variant("gain-set").spec()
+    jobs = verify.plan(spec, ["typ", "ss"], [-40, 27], 0, 11)
+    assert sorted(j.key for j in jobs if j.bench == "thd_sweep") == ["thd_sweep/typ/27"]
+    assert len([j for j in jobs if j.bench == "tran"]) == 4
+    assert not [j for j in verify.plan(spec, ["ss"], [27], 0, 11) if j.bench == "thd_sweep"]
+    f = tmp_path / "spec.yaml"
+    f.write_text("conditions: {temperatures: [27]}\nbenches: {dc: {cost: 1, only_at: nominal}}\n"
+                 "rows: {r: {figure: x, unit: '', min: 1, bench: dc, reads: y}}\n")
+    with pytest.raises(UsageError, match="only_at 'nominal' names no condition"):
+        load_spec(f)
+
+
 def test_opamp_builds_through_the_registry_and_names_its_scripts():
     op = blocks.for_variant("opamp")
     from trio_ohm.blocks.opamp.block import build

@@ -132,13 +132,19 @@ AGGREGATES = ("worst",)      # the worst value over the conditions, against the 
 
 
 def load_spec(path: Path) -> dict:
-    """A block's spec.yaml: `conditions`, `benches` (the verify plan: bench name -> cost, first, passes, monte_carlo)
+    """A block's spec.yaml: `conditions`, `benches` (the verify plan: bench name -> cost, first, passes, monte_carlo,
+    only_at: a condition of `conditions` with a corner and a temp, the only one the bench runs at)
     and `rows` (name -> figure, unit, min and/or max, bench, reads, aggregate, note; `without` gives the bench and
     figure used when the row's bench is not in the plan; `measured_by` names a stage other than the benches, e.g.
     layout; `sigma: true`: a standard deviation over Monte Carlo draws, given its confidence interval in the
     sign-off). A row that lacks what the runner needs is one UsageError line."""
     spec = yaml.safe_load(Path(path).read_text())
     benches = spec.get("benches") or {}
+    for name, b in benches.items():
+        at = (b or {}).get("only_at")
+        cond = (spec.get("conditions") or {}).get(at) if at else None
+        if at and not (isinstance(cond, dict) and {"corner", "temp"} <= set(cond)):
+            raise UsageError(f"{path}: bench {name} only_at '{at}' names no condition with a corner and a temp")
     for name, row in (spec.get("rows") or {}).items():
         unknown = set(row) - ROW_KEYS
         if unknown:

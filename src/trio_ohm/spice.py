@@ -96,6 +96,15 @@ def write_deck(kit, workdir: Path, name: str, text: str) -> Path:
     return deck
 
 
+def mc_chunks(seed: int, runs: int, chunk: int) -> list[tuple[int, int]]:
+    """(first seed, draws) of each chunk of a Monte Carlo run of `runs` draws from `seed`: as few chunks as hold
+    `chunk` draws at most, of equal size (40 draws: 20 + 20, not 25 + 15, so that two processes end together).
+    Each draw is set by its own seed, so any split gives the same draws in the same order."""
+    n = max(1, -(-runs // chunk))
+    size = -(-runs // n)
+    return [(s, min(size, seed + runs - s)) for s in range(seed, seed + runs, size)]
+
+
 def run_deck(kit, deck: Path, timeout: float = 600, cache: bool = True, accept: re.Pattern | None = None) -> str:
     """Run one deck in batch mode; return stdout, raising SimulationError on a failure of any kind. `accept`: lines
     that look fatal (FATAL) but that the bench knows to be recovered from (e.g. a singular matrix met during gmin

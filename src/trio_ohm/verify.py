@@ -47,23 +47,24 @@ MC_CHUNK = 25    # Monte Carlo draws per process: a condition's draws run as chu
 
 
 def mc_chunks(seed: int, runs: int, chunk: int = MC_CHUNK) -> list[tuple[int, int]]:
-    """(first seed, draws) of each chunk of a Monte Carlo run of `runs` draws from `seed`: as few chunks as hold
-    `chunk` draws at most, of equal size (40 draws: 20 + 20, not 25 + 15, so that two processes end together)."""
-    n = max(1, -(-runs // chunk))
-    size = -(-runs // n)
-    return [(s, min(size, seed + runs - s)) for s in range(seed, seed + runs, size)]
+    """spice.mc_chunks with the sign-off's chunk size."""
+    return spice.mc_chunks(seed, runs, chunk)
 
 
 def plan(spec: dict, corners, temps, mc_runs: int, seed: int, benches_: tuple | None = None,
          mc_chunk: int = MC_CHUNK) -> list[Job]:
     """Every bench of the spec (or of benches_, in the spec's order) at every condition; Monte Carlo benches in
-    chunks of at most mc_chunk draws; longest first (spec `cost`), so the pool finishes together."""
+    chunks of at most mc_chunk draws; longest first (spec `cost`), so the pool finishes together. A bench with
+    `only_at: NAME` runs only at the condition the spec's conditions name so (e.g. the datasheet's curves at
+    `nominal`), when the plan holds it."""
     jobs = []
     table = spec["benches"]
     names = [b for b in table if benches_ is None or b in benches_]
     for c in corners:
         for t in temps:
             for b in names:
+                if not runs_at(spec, b, c, float(t)):
+                    continue
                 if table[b].get("monte_carlo"):
                     if mc_runs > 0:
                         jobs += _mc_jobs(spec, b, c, float(t), temps, mc_runs, seed, mc_chunk)
@@ -72,6 +73,15 @@ def plan(spec: dict, corners, temps, mc_runs: int, seed: int, benches_: tuple | 
     cost = {b: float(table[b].get("cost", 1)) + float(table[b].get("cost_per_draw", 0)) * min(mc_runs, mc_chunk)
             for b in table}
     return sorted(jobs, key=lambda j: -cost[j.bench])
+
+
+def runs_at(spec: dict, bench: str, corner: str, temp: float) -> bool:
+    """Whether the plan runs `bench` at this condition: everywhere, or only at its `only_at` condition."""
+    at = spec["benches"][bench].get("only_at")
+    if not at:
+        return True
+    cond = spec["conditions"][at]
+    return corner == cond["corner"] and float(temp) == float(cond["temp"])
 
 
 def _mc_jobs(spec, bench, corner, t, temps, mc_runs, seed, mc_chunk) -> list[Job]:

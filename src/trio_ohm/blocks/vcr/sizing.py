@@ -25,6 +25,7 @@ from __future__ import annotations
 import copy
 import json
 import math
+import os
 import re
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -460,7 +461,10 @@ def _cell_ctx(data) -> dict:
                 mr=dac.spice_device(d["mr"], dac.reference(data)))
 
 
-MC_CHUNK = 50                 # Monte Carlo draws per ngspice process (the chunks run in parallel; same draws per seed)
+def sizing_chunk(runs: int) -> int:
+    """Draws per ngspice process of the sizer's Monte Carlo: one chunk per core this process may use (the sizer
+    runs alone; the chunks run in parallel and give the same draws per seed, so the sizing does not depend on it)."""
+    return -(-runs // max(1, len(os.sched_getaffinity(0))))
 
 
 SIZING_MC_RUNS = 100          # draws of the sizer's pair Monte Carlo (sign-off takes 200 at every condition)
@@ -468,15 +472,15 @@ SIZING_MC_RUNS = 100          # draws of the sizer's pair Monte Carlo (sign-off 
 
 def pair_sigma(kit, data, vc_list, runs=SIZING_MC_RUNS, seed=11, corner="typ", temp=27.0) -> list[float]:
     """sigma of (R_a - R_b)/R of two sized cells (mid code) by Monte Carlo of the kit's local mismatch, per V_C;
-    the draws (seeds seed .. seed+runs-1) run in chunks of MC_CHUNK in parallel processes."""
-    def chunk(first):
+    the draws (seeds seed .. seed+runs-1) run in chunks (sizing_chunk) in parallel processes."""
+    def chunk(part):
+        first, n = part
         with tempfile.TemporaryDirectory(prefix="trio-ohm-size-") as tmp:
-            n = min(MC_CHUNK, seed + runs - first)
             text = spice.render("sizing/pair_mc.cir.j2", vc_list=list(vc_list), runs=n, seed=first, corner=corner,
                                 temp=temp, lib_line=kit.lib_line(corner, mismatch=True), **_cell_ctx(data))
             res = spice.simulate(kit, Path(tmp), "pair_mc.cir", text, expect=tuple(f"d_{k}" for k in range(len(vc_list))))
-            return [np.atleast_1d(res[f"d_{k}"]) for k in range(len(vc_list))]
-    parts = _pool_map(chunk, range(seed, seed + runs, MC_CHUNK))
+            return [np.atleast_1d(res[f"d_{k}"])[:n] for k in range(len(vc_list))]
+    parts = _pool_map(chunk, spice.mc_chunks(seed, runs, max(2, sizing_chunk(runs))))
     return [float(np.std(np.concatenate([p[k] for p in parts]), ddof=1)) for k in range(len(vc_list))]
 
 

@@ -24,7 +24,7 @@ XM3{{ s }} in{{ s }} in{{ s }} 0 0 {{ m3.model }} w={{ m3.w }} l={{ m3.l }} ng={
 {% endfor %}
 .control
 {% for vc in vc_list %}
-let d{{ loop.index0 }} = vector({{ runs }}) * 0
+let d{{ loop.index0 }} = vector({{ [runs, 2] | max }}) * 0
 {% endfor %}
 let k = 0
 while k < {{ runs }}

@@ -35,7 +35,7 @@ converges without gmin stepping).
 | dc | terminal forced to sg + v, v in +-0.4 V, 7 V_C points: R_eq at zero current (local slope at the zero crossing), zero-current voltage, cubic fit a0..a3 of eq. (16) over +-100 mV around sg; tuning ratio |
 | ac | unit AC current at zero DC current, V_C min / max: \|Z\|, phase, f_C where \|Z\| = R/sqrt 2, C_p = 1/(2 pi R f_C) (eq. 2) |
 | tran | sinusoidal current of amplitude 100 mV / R_eq (R_eq measured in the deck by AC at 1 kHz) at 1 MHz, at R_max and R_min; DFT over 10 whole periods after 4 of settling, 128 samples per period (within 0.1 % of 256), harmonics 2..10 |
-| thd_sweep | THD vs amplitude (25..400 mV) and vs frequency (0.1..10 MHz), same method |
+| thd_sweep | THD vs amplitude (25..400 mV) and vs frequency (0.1..10 MHz), same method; the datasheet's curves, so it runs at the spec's `nominal` condition only (typ, 27 C: spec.yaml `only_at: nominal`; at the other 14 conditions x 2 views it was 13 % of a sign-off's CPU and read by nothing) |
 | noise | `.noise` at the terminal (open: ideal current source): density at 1 kHz / 1 MHz, integral 1 kHz..10 MHz |
 | offset | zero-current node voltage minus sg for all 2**B codes at V_C min / max (one process); best code, residual, mid-code (untrimmed) offset, I_q from V_DD |
 | mc | pair, kit `_mismatch` section, `setseed seed+k` + `reset` per draw, all draws in one process: R of both cells (AC), untrimmed offsets, then each cell trimmed by successive approximation at V_C min (+ better of c, c+1) and its residual at both V_C |
