@@ -3,6 +3,7 @@ transistor netlist (schematic or extracted) and compiled by OpenVAF."""
 from __future__ import annotations
 
 import math
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -34,29 +35,34 @@ def sweep_coefficients(kit, data, netlist: Path, work: Path, corner="typ", temp=
 def fit_model(kit, data, netlist: Path, work: Path, source: str, corner="typ", temp=27.0) -> dict:
     """Coefficients as polynomials in V_C, the LSB of the trim, C_p at R_max and the noise factor."""
     mid = data["trim"]["mid_code"]
-    base = sweep_coefficients(kit, data, netlist, work / "mid", corner, temp, mid)
-    i_bits = bit_currents(kit, data, netlist, work, base, corner, temp)
+    bits = range(int(data["trim"]["bits"]))
+    with ThreadPoolExecutor() as pool:         # every sweep is its own deck and folder: run them at once
+        sweeps = list(pool.map(lambda c: sweep_coefficients(kit, data, netlist, work / c[0], corner, temp, c[1]),
+                               [("mid", mid)] + [(f"bit{i}", mid ^ (1 << i)) for i in bits]))
+        base = sweeps[0]
+        i_bits = bit_currents(data, base, sweeps[1:])
+        r_max = 1 / base["a"][0, 1]
+        at_f = pool.submit(evidence.ac_tran, kit, data, netlist, mid, float(base["vc"][0]), r_max, work / "ac")
+        nf_f = pool.submit(noise_factor, kit, data, netlist, work / "noise", float(base["vc"][0]), r_max, corner, temp)
+        at, nf = at_f.result(), nf_f.result()
     i_lsb = i_bits[0]
     center = float(np.mean(base["vc"]))
     u = base["vc"] - center
     coeffs = [np.polyfit(u, base["a"][:, k], U_DEGREE)[::-1].tolist() for k in range(4)]
-    r_max = 1 / base["a"][0, 1]
-    at = evidence.ac_tran(kit, data, netlist, mid, float(base["vc"][0]), r_max, work / "ac")
-    nf = noise_factor(kit, data, netlist, work / "noise", float(base["vc"][0]), r_max, corner, temp)
     return {"cell": data["cell"], "variant": data["variant"], "version": __version__, "source": source,
             "corner": corner, "temp": temp, "vc_center": center, "vc_min": data["vc"]["min"],
             "vc_max": data["vc"]["max"], "coeffs": coeffs, "mid_code": mid, "bits": data["trim"]["bits"],
             "i_lsb": i_lsb, "bit_weights": [i / i_lsb for i in i_bits], "c_p": at["c_p"], "nf": nf}
 
 
-def bit_currents(kit, data, netlist: Path, work: Path, base: dict, corner, temp) -> list[float]:
-    """The current each trim bit adds, from mid code with that one bit toggled. The folded DAC (trio_ohm.dac) is
-    not exactly binary: its narrow low bits carry more current per unit than the wide fingers."""
+def bit_currents(data, base: dict, steps: list[dict]) -> list[float]:
+    """The current each trim bit adds, from the sweeps at mid code (`base`) and with that one bit toggled (`steps`,
+    bit 0 first). The folded DAC (trio_ohm.dac) is not exactly binary: its narrow low bits carry more current per
+    unit than the wide fingers."""
     mid = data["trim"]["mid_code"]
     out = []
-    for i in range(int(data["trim"]["bits"])):
+    for i, step in enumerate(steps):
         code = mid ^ (1 << i)
-        step = sweep_coefficients(kit, data, netlist, work / f"bit{i}", corner, temp, code)
         added = 1.0 if code & (1 << i) else -1.0
         out.append(added * float(np.mean(base["a"][:, 0] - step["a"][:, 0])))
     return out
