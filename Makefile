@@ -50,7 +50,7 @@ spec-evidence: setup
 # A block: size -> build (layout, fill, full DRC, LVS, extraction) -> signoff (verify both views over
 # typ,fs,sf,ss,ff x -40,27,125 C with BLOCK_MC Monte Carlo draws each, views) -> blocks/NAME/ (signoff.md).
 # `make blocks` keeps going past a failing block (-k) and ends with one PASS/FAIL line per block.
-BLOCKS     := gain-set gain-set-pair filter-tune filter-tune-pair micro-bias micro-bias-pair
+BLOCKS     := gain-set gain-set-pair filter-tune filter-tune-pair micro-bias micro-bias-pair gain-set-ln gain-set-ln-pair
 BLOCK_MC   ?= 200
 BLOCK_JOBS ?=
 # BLOCK_MERGE=0: extract every finger as its own device (about 3x slower extracted Monte Carlo); the default

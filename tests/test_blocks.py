@@ -76,6 +76,22 @@ def test_a_spec_row_without_its_bench_is_refused(tmp_path):
         load_spec(f)
 
 
+def test_rows_scoped_to_a_variant_stay_out_of_the_others(tmp_path):
+    """A row and bench with `variants:` enter that variant's spec only, after the common rows (whose numbers do not
+    move); a row reading a bench scoped narrower than itself is refused."""
+    vcr = blocks.for_variant("gain-set")
+    common, ln = vcr.spec("gain-set"), vcr.spec("gain-set-ln")
+    assert "noise_lf" not in common["benches"] and not any(k.startswith("noise_") for k in common["rows"])
+    assert list(ln["rows"])[:len(common["rows"])] == list(common["rows"])
+    assert {"noise_10hz", "noise_100khz"} <= set(ln["rows"]) and "noise_lf" in ln["benches"]
+    assert vcr.spec() == common
+    f = tmp_path / "spec.yaml"
+    f.write_text("conditions: {temperatures: [27]}\nbenches: {dc: {cost: 1, variants: [a]}}\n"
+                 "rows: {r: {figure: x, unit: '', min: 1, bench: dc, reads: y}}\n")
+    with pytest.raises(UsageError, match="runs for \\['a'\\] only"):
+        load_spec(f)
+
+
 def test_opamp_builds_through_the_registry_and_names_its_scripts():
     op = blocks.for_variant("opamp")
     from trio_ohm.blocks.opamp.block import build

@@ -1,4 +1,4 @@
-"""Issue #4's matrix on the redesigned cell: gain-set, filter-tune, micro-bias; single and pair; --trim-bits 4 and
+"""Issue #4's matrix on the redesigned cell: gain-set, filter-tune, micro-bias, gain-set-ln; single and pair; --trim-bits 4 and
 the trim width the spec needs. Each is drawn by both backends (XOR empty), the laygo2 cell passes the kit's full
 DRC deck (density included) and LVS, and stays inside spec row 8's area (3000 um^2 per cell, 6000 the pair); the
 pair passes the layout check and fails it with any two matched fingers exchanged. Slow (12 DRC + LVS runs): `make test-all`."""
@@ -16,7 +16,7 @@ import laygo2  # noqa: E402,F401  (missing: the module fails to import, a failur
 @pytest.mark.slow
 @pytest.mark.parametrize("pair", [False, True], ids=["single", "pair"])
 @pytest.mark.parametrize("bits", [4, None], ids=["trim4", "trim-spec"])
-@pytest.mark.parametrize("variant", ["gain-set", "filter-tune", "micro-bias"])
+@pytest.mark.parametrize("variant", ["gain-set", "filter-tune", "micro-bias", "gain-set-ln"])
 def test_variant_drc_lvs_both_backends(tmp_path, variant, bits, pair):
     from trio_ohm.checks import run_drc, run_lvs
     from trio_ohm.kits import get_kit

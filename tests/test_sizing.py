@@ -26,7 +26,7 @@ BAD = [
     (["--req", "-8k:24k"], "cannot read resistance '-8k'"),
     (["--req", "8 k:24k"], "cannot read resistance '8 k'"),
     (["--req", "8k:24kV"], "cannot read resistance '24kV'"),
-    (["--use", "gain"], "unknown variant 'gain'; known variants: gvcpr, ina, opamp, gain-set, filter-tune, micro-bias"),
+    (["--use", "gain"], "unknown variant 'gain'; known variants: gvcpr, ina, opamp, gain-set, filter-tune, micro-bias, gain-set-ln"),
     (["--kit", "sky130"], "unknown kit 'sky130'; known kits: sg13g2"),
     (["--supply", "5"], "--supply 5 V: the sg13g2 hv devices take 1.8 V to 3.6 V"),
     (["--supply", "1.2"], "--supply 1.2 V"),
@@ -92,6 +92,20 @@ def test_variants_keep_their_objectives(sized):
     for v, r in sized.items():
         mc = r.data["pair_sigma_mc"]
         assert mc["sigma"] * 100 <= limit * VARIANTS[v].pair_sigma_target * 1.04, v
+
+
+def test_low_noise_variant_halves_the_mirror_gain(sized):
+    """gain-set-ln: MN is two of M3's fingers and MP two of M1's (mirror 2:1 where gain-set's is 4:1), so the
+    replica carries I3/2 and the supply current rises by about I3/4, still inside row 2; the replica's area is
+    twice gain-set's at a longer L (the variant's pair-mismatch target is tighter)."""
+    ln, gs = sized["gain-set-ln"].data, sized["gain-set"].data
+    d, g = ln["devices"], gs["devices"]
+    assert d["mn"]["ng"] == d["mp"]["ng"] == 2 and d["m3"]["ng"] == d["m1"]["ng"] == 4
+    assert d["mn"]["w"] == pytest.approx(d["m3"]["w"] / 2)
+    assert d["mn"]["w"] * d["mn"]["l"] > 2 * g["mn"]["w"] * g["mn"]["l"]
+    assert d["m3"]["l"] > g["m3"]["l"]
+    i_sup = ln["i_supply_worst"]["value"]
+    assert gs["i_supply_worst"]["value"] < i_sup <= SPEC["rows"]["i_q"]["max"]
 
 
 def test_too_wide_range_is_refused_with_reason_nearest_and_family():

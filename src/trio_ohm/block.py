@@ -119,24 +119,29 @@ class Block:
                              + (f"; run: {how}" if how else ""))
         return importlib.import_module(f"{self.package}.{self.benches}")
 
-    def spec(self) -> dict:
-        """The block's spec file, checked: every row names its bench figure or says where it is measured."""
+    def spec(self, variant: str | None = None) -> dict:
+        """The block's spec file, checked: every row names its bench figure or says where it is measured. The rows
+        and benches scoped to variants (`variants:`) are kept only for one of theirs (none when variant is None)."""
         if self.spec_file is None:
             raise UsageError(f"block '{self.name}' has no spec file")
-        return load_spec(self.folder / self.spec_file)
+        return load_spec(self.folder / self.spec_file, variant)
 
 
 # ---------------------------------------------------------------------------------------------- the spec file
-ROW_KEYS = {"figure", "unit", "min", "max", "bench", "reads", "aggregate", "note", "without", "measured_by", "sigma"}
+ROW_KEYS = {"figure", "unit", "min", "max", "bench", "reads", "aggregate", "note", "without", "measured_by", "sigma",
+            "variants"}
 AGGREGATES = ("worst",)      # the worst value over the conditions, against the row's limit (min: lowest, max: highest)
 
 
-def load_spec(path: Path) -> dict:
+def load_spec(path: Path, variant: str | None = None) -> dict:
     """A block's spec.yaml: `conditions`, `benches` (the verify plan: bench name -> cost, first, passes, monte_carlo)
     and `rows` (name -> figure, unit, min and/or max, bench, reads, aggregate, note; `without` gives the bench and
     figure used when the row's bench is not in the plan; `measured_by` names a stage other than the benches, e.g.
     layout; `sigma: true`: a standard deviation over Monte Carlo draws, given its confidence interval in the
-    sign-off). A row that lacks what the runner needs is one UsageError line."""
+    sign-off; `variants`: the row applies to those variants of the block only). A bench may be scoped the same
+    way (`variants:` in its entry of `benches`). A row that lacks what the runner needs is one UsageError line.
+    The scoped rows and benches are kept only when `variant` is one of theirs: a variant's own figures never enter
+    the plan or the verdict of the others."""
     spec = yaml.safe_load(Path(path).read_text())
     benches = spec.get("benches") or {}
     for name, row in (spec.get("rows") or {}).items():
@@ -149,4 +154,16 @@ def load_spec(path: Path) -> dict:
             raise UsageError(f"{path}: row {name} names no bench of the spec's benches and no figure it reads")
         if row.get("aggregate", "worst") not in AGGREGATES:
             raise UsageError(f"{path}: row {name} aggregate must be one of {AGGREGATES}")
-    return spec
+        scope = (benches[row["bench"]] or {}).get("variants")
+        if scope is not None and ("variants" not in row or not set(row["variants"]) <= set(scope)):
+            raise UsageError(f"{path}: row {name} reads bench {row['bench']}, which runs for {scope} only")
+    return scoped(spec, variant)
+
+
+def scoped(spec: dict, variant: str | None) -> dict:
+    """The spec as it applies to `variant`: rows and benches with a `variants` list that does not name it left out."""
+    keep = lambda entry: "variants" not in (entry or {}) or variant in entry["variants"]
+    out = dict(spec)
+    out["benches"] = {k: v for k, v in (spec.get("benches") or {}).items() if keep(v)}
+    out["rows"] = {k: v for k, v in (spec.get("rows") or {}).items() if keep(v)}
+    return out

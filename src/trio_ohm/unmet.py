@@ -30,7 +30,7 @@ def spec_rows_of(rec: dict) -> dict:
     except UsageError:
         return {}
     try:
-        return block.spec()["rows"] if block.spec_file else {}
+        return block.spec(rec.get("variant"))["rows"] if block.spec_file else {}
     except (UsageError, OSError, KeyError, TypeError) as e:
         raise ValueError(f"the spec of block type '{block.name}' is unreadable ({str(e).splitlines()[0][:60]})") from None
 

@@ -141,6 +141,13 @@ def ctx_noise(dut, kit, corner, temp, deck_dir, fstart=1e3, fstop=10e6, ppd=20):
     return c
 
 
+def ctx_noise_lf(dut, kit, corner, temp, deck_dir, fstart=1.0, fstop=1e6, ppd=10):
+    """The noise bench down to 1 Hz (10 points per decade: 10 Hz, 1 kHz and 100 kHz are grid points)."""
+    c = _base_context(dut, kit, "noise_lf", corner, temp, deck_dir)
+    c.update(fstart=fstart, fstop=fstop, ppd=ppd)
+    return c
+
+
 def ctx_offset(dut, kit, corner, temp, deck_dir):
     c = _base_context(dut, kit, "offset", corner, temp, deck_dir)
     c.update(codes=[dict(code=k, pins=dut.trim_pins(k)) for k in range(2 ** dut.bits)])
@@ -275,6 +282,22 @@ def parse_noise(res, ctx):
         out["sv_1M"].append(float(np.exp(np.interp(math.log(1e6), lf, np.log(sv)))))
         out["v_int"].append(float(res[f"vtot_{k}"]))
     out.update(v_int_max=max(out["v_int"]), sv_1k_max=max(out["sv_1k"]))
+    return out
+
+
+NOISE_LF_AT = {"10": 10.0, "1k": 1e3, "100k": 1e5}     # figure suffix -> frequency [Hz]
+
+
+def parse_noise_lf(res, ctx):
+    """Terminal voltage noise density (the cell's current noise times its impedance, open terminal) per V_C at
+    10 Hz, 1 kHz and 100 kHz; the worst (highest) over V_C of each: the R_max end, where the cell is noisiest."""
+    out = {"vc": ctx["vc"], "temp": ctx["temp"]}
+    for k, _ in enumerate(ctx["vc"]):
+        f, sv = _arr(res, f"f_{k}"), _arr(res, f"sv_{k}")
+        for key, at in NOISE_LF_AT.items():
+            out.setdefault(f"sv_{key}", []).append(float(np.exp(np.interp(math.log(at), np.log(f), np.log(sv)))))
+    for key in NOISE_LF_AT:
+        out[f"sv_{key}_max"] = max(out[f"sv_{key}"])
     return out
 
 
@@ -415,6 +438,7 @@ BENCHES = {b.name: b for b in (
     Bench("tran", "benches/tran.cir.j2", ctx_tran, parse_tran),
     Bench("thd_sweep", "benches/tran.cir.j2", ctx_thd_sweep, parse_tran),
     Bench("noise", "benches/noise.cir.j2", ctx_noise, parse_noise),
+    Bench("noise_lf", "benches/noise.cir.j2", ctx_noise_lf, parse_noise_lf),
     Bench("offset", "benches/offset.cir.j2", ctx_offset, parse_offset),
     Bench("mc", "benches/mc.cir.j2", ctx_mc, parse_mc),
     Bench("biquad", "benches/biquad.cir.j2", ctx_biquad, parse_biquad),
@@ -500,6 +524,8 @@ def figures(outcomes, spec: dict) -> dict:
             d.update(thd_sweep={cc["label"]: cc["thd"] for cc in r["cases"]})
         elif o.job.bench == "noise":
             d.update(noise_1k=r["sv_1k"], noise_1M=r["sv_1M"], noise_int_1k_10M=r["v_int"])
+        elif o.job.bench == "noise_lf":
+            d.update({f"noise_{k}": r[f"sv_{k}"] for k in NOISE_LF_AT})
         elif o.job.bench == "offset":
             d.update(offset_untrimmed=r["untrimmed_signed"], chosen_code=r["chosen_code"],
                      offset_residual=r["residual"], trim_step=r["trim_step"])

@@ -58,6 +58,7 @@ N_REF_TARGET = 32            # MNR's stack is chosen for about this many MR unit
 THD_TARGET_FRACTION = 0.8    # the sizer keeps the quasi-static THD within 80 % of the spec limit over the V_C range
 M3_FINGER_W_MIN = 0.35e-6    # M3 fingers (and their replicas MN, MNR) no narrower: the narrow-width effect is steep below
 M3_FINGERS_MAX = 8
+M3_FINGERS_DRAWN = 4         # the layout plan draws M3 as 2 + 2 fingers about its replica (layout/plan.py n1_*)
 V_SG_MIRROR = None           # MP's V_SG target: the signal ground (then M1, MP and MN all see |V_DS| = V_SG)
 RHO_COARSE = tuple(np.round(np.arange(1.1, 2.01, 0.1), 3))    # trial W2/W3 over the hand value (H4), first pass
 RHO_FINE = (0.94, 0.97, 1.0, 1.03, 1.06)                       # second pass, around the first answer
@@ -183,7 +184,7 @@ def size(kit, variant, supply: float, req: tuple[float, float] | None, trim_bits
         "vc": {"min": hand["vc_min"] + vs, "max": min(hand["vc_max"] + vs, supply)},
         "k_n": hand["k3"], "i_q": hand["i_q"], "hand": hand,
         "thresholds": {"vtn2": hand["vt0"], "vtn3": hand["vt0"], "vtp": hand["vtp"]},
-        "devices": initial_devices(kit, char, hand, vs), "dummies": {"n": 2, "p": 2},
+        "devices": initial_devices(kit, char, hand, vs, v.replica_fingers), "dummies": {"n": 2, "p": 2},
     }
     data["trim"] = trim_design(kit, data, rows, trim_bits, hand)
     if refine and not reasons:
@@ -250,7 +251,7 @@ def hand_analysis(kit, char, v, asked, vs, vpk, thd_goal, rows) -> dict:
                                      "square-law hand analysis, eqs. H2-H4 and 7'"))
     i3 = k3 / 2 * vov3 ** 2
     fingers = _m3_fingers(k3 / n_fig.kp_sat * 6e-6)
-    i_q = i3 * (1 + 1 / fingers + 1 / (fingers * 4))
+    i_q = i3 * (1 + v.replica_fingers / fingers + 1 / (fingers * 4))
     lim = rows["i_q"]["max"]
     if i_q > lim:
         r_ok = r_max * i_q / lim
@@ -300,15 +301,16 @@ def range_verdict(r_min, r_max, ratio, supply, vc_min_abs, vt2, vt3, vpk, thd_go
             + ", ".join(f"{fmt_r(edges[k])}:{fmt_r(edges[k + 1])}" for k in range(n_cells)) + ".")
 
 
-def initial_devices(kit, char, hand, vs) -> dict:
-    """Devices from the hand analysis: M3 (ng3 fingers) and M2 at L; MN one M3 finger; MNR a stack of M3
-    fingers; MP one finger at V_SG = V_sg; M1 ng3 fingers of MP's width (I1 ~ I3, the DAC's mid code fills the
-    rest: eq. 5'). The DAC devices come with the trim design."""
+def initial_devices(kit, char, hand, vs, replica: int = 1) -> dict:
+    """Devices from the hand analysis: M3 (ng3 fingers) and M2 at L; MN `replica` M3 fingers; MNR a stack of M3
+    fingers; MP `replica` fingers at V_SG = V_sg; M1 ng3 fingers of MP's finger width (I1 ~ I3, the DAC's mid code
+    fills the rest: eq. 5'). The DAC devices come with the trim design. The mirror's gain ng3 / replica multiplies
+    the power of MN's and MP's noise at the terminal (their own current noise grows only with their current)."""
     l = snap(hand["l"])
     nf = figures(char, "n", l)
     pf = figures(char, "p", l)
     w3 = hand["k3"] / nf.kp_sat * l
-    ng3 = _m3_fingers(w3)
+    ng3 = min(_m3_fingers(w3), M3_FINGERS_DRAWN)
     w3 = snap(w3 / ng3) * ng3
     w2 = hand["rho_w"] * w3
     ng2 = 2
@@ -316,6 +318,13 @@ def initial_devices(kit, char, hand, vs) -> dict:
     vsg = V_SG_MIRROR or vs
     wp = 2 * i_ref1 / (pf.kp_sat * (vsg - pf.vt0) ** 2) * l
     wp = max(wp, kit.pmos.w_min)
+    if replica > 1:
+        return {"m3": _device(kit.nmos.model, w3, l, ng=ng3),
+                "m2": _device(kit.nmos.model, snap(w2 / ng2) * ng2, l, ng=ng2),
+                "mn": _device(kit.nmos.model, snap(w3 / ng3) * replica, l, ng=replica),
+                "mnr": _device(kit.nmos.model, w3 / ng3, l, ns=4),
+                "mp": _device(kit.pmos.model, snap(wp) * replica, l, ng=replica),
+                "m1": _device(kit.pmos.model, snap(wp) * ng3, l, ng=ng3)}
     return {"m3": _device(kit.nmos.model, w3, l, ng=ng3), "m2": _device(kit.nmos.model, snap(w2 / ng2) * ng2, l, ng=ng2),
             "mn": _device(kit.nmos.model, w3 / ng3, l),
             "mnr": _device(kit.nmos.model, w3 / ng3, l, ns=4),
@@ -537,7 +546,9 @@ def balance(kit, data, rows, r_max_req, trim_bits) -> None:
             d[key]["w"] = snap(d[key]["w"] * scale / d[key]["ng"]) * d[key]["ng"]
         f = simulate_cell(kit, data, [vc_min])[0]
         i1 = f["i_mn"] * d["m1"]["w"] / d["mp"]["w"]          # about: the mirror's current
-        d["mp"]["w"] = snap(d["mp"]["w"] * i1 / max(i1 + f["a0"], 0.5 * i1))
+        mp_w = d["mp"]["w"] * i1 / max(i1 + f["a0"], 0.5 * i1)
+        ng_p = d["mp"]["ng"]
+        d["mp"]["w"] = snap(mp_w) if ng_p == 1 else snap(mp_w / ng_p) * ng_p
         data["i3_sim"] = i1 + f["a0"] + data["trim"]["mid_code"] * data["trim"]["lsb_current"]
         data["i_ref_dac_sim"] = f["i_mnr"]
         data["trim"] = trim_design(kit, data, rows, trim_bits, data["hand"])
@@ -711,6 +722,8 @@ def report_markdown(res: SizingResult, rows: dict) -> str:
              ("m3", "diode"))
     for key, note in notes:
         x = dv.get(key)
+        if key == "mn" and x and x["ng"] > 1:
+            note = f"replica: {x['ng']} M3 fingers at V_GS = V_SG (mirror {dv['m1']['ng']}:{x['ng']})"
         if not x:
             continue
         extra = f" ({x['ns']} in series)" if x.get("ns", 1) > 1 else ""

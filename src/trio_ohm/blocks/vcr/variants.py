@@ -14,6 +14,7 @@ class Variant:
     pair_sigma_target: float             # fraction of the spec's pair-mismatch limit the sizing aims at
     min_area_for_matching: bool          # size M2/M3 area from the mismatch target (else from C_p)
     cell: str
+    replica_fingers: int = 1             # MN's fingers (each one of M3's) and MP's: the mirror M1:MP is ng3 : this
 
 
 VARIANTS = {
@@ -31,6 +32,13 @@ VARIANTS = {
         "is the highest R_max, taken where the extracted pole at the worst condition keeps about 5-10 % margin to "
         "its limit (the hand C_p of the sizer reads about 40 fF low on this cell: docs/spec.md row 3)",
         (11e3, 27e3), 0.85, True, "trio_micro_bias"),
+    "gain-set-ln": Variant(
+        "gain-set-ln", "gain-set's range with low noise and a matched zero-current balance, for the INA's R_G "
+        "(docs/spec-ina.md 4.5, issue 17): the replica MN is two of M3's fingers and MP two of M1's (mirror 2:1, "
+        "not 4:1), and M2/M3 and the mirror are longer (pair mismatch aimed at 72 % of its limit), so the mirror's "
+        "1/f and thermal noise and the replica's mismatch reach the terminal less; the supply current (row 2) and "
+        "the extracted pole (row 3) bound both steps; R_max = 24 kohm as gain-set",
+        (10e3, 24e3), 0.72, True, "trio_gain_set_ln", replica_fingers=2),
 }
 
 

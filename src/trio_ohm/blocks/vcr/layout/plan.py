@@ -192,20 +192,44 @@ class Names:
         return f"{kind}{k}"
 
 
-def n1_single(n: dict, dn: Names) -> list:
-    """[D M3 M3] [MN] [M3 M3 D]: MN at the centre of M3's fingers (common centroid), dummies at the row ends."""
+def replica_fingers(sizing: dict) -> int:
+    """MN's fingers (each one of M3's) and MP's: 1, or an even count drawn half on each side of the pair's centre."""
+    k = int(sizing["devices"]["mn"].get("ng", 1))
+    if k != int(sizing["devices"]["mp"].get("ng", 1)) or (k > 1 and k % 2):
+        raise ValueError(f"MN and MP must have the same number of fingers, 1 or even (MN {k}, MP "
+                         f"{sizing['devices']['mp'].get('ng', 1)})")
+    return k
+
+
+def n1_single(n: dict, dn: Names, replica: int = 1) -> list:
+    """[D M3 M3] [MN] [M3 M3 D]: MN at the centre of M3's fingers (common centroid), dummies at the row ends;
+    MN of k fingers: [MN x k] alternating vss / gp, its drains shared."""
     vss, i_, gp, sg = n["vss"], n["in"], n["gp"], n["sg"]
     m3 = lambda: Finger("M3", "m3", i_, vss)
     a = Piece("m3", [dummy(dn("MDN"), "m3", vss), m3(), m3()], [vss, vss, i_, vss], matched=True)
-    mn = Piece("mn", [Finger("MN", "mn", sg, vss)], [vss, gp], matched=True)
+    if replica > 1:
+        mn = Piece("mn", [Finger("MN", "mn", sg, vss) for _ in range(replica)], _alt(vss, gp, replica), matched=True)
+    else:
+        mn = Piece("mn", [Finger("MN", "mn", sg, vss)], [vss, gp], matched=True)
     b = Piece("m3", [m3(), m3(), dummy(dn("MDN"), "m3", vss)], [vss, i_, vss, vss], matched=True)
     return [a, mn, b]
 
 
-def n1_pair(na: dict, nb: dict, dn: Names) -> list:
-    """[D M3A M3A M3B M3B MNA] [MNB M3B M3B M3A M3A D] (M3: ABBA per half, both halves mirrored)."""
+def n1_pair(na: dict, nb: dict, dn: Names, replica: int = 1) -> list:
+    """[D M3A M3A M3B M3B MNA] [MNB M3B M3B M3A M3A D] (M3: ABBA per half, both halves mirrored). MN of k (even)
+    fingers per cell: [D M3A M3A M3B M3B] [MNA x k/2] [MNB x k] [MNA x k/2] [M3B M3B M3A M3A D], every MN piece
+    alternating vss / gp from vss, the row its own mirror image: A's and B's replicas share the row's centre."""
     vss, sg = na["vss"], na["sg"]
     f = lambda n, nm: Finger(nm, "m3", n["in"], vss)
+    if replica > 1:
+        mn = lambda n, nm, k: Piece("mn", [Finger(nm, "mn", sg, vss) for _ in range(k)], _alt(vss, n["gp"], k),
+                                    matched=True)
+        a = Piece("m3", [dummy(dn("MDN"), "m3", vss), f(na, "M3A"), f(na, "M3A"), f(nb, "M3B"), f(nb, "M3B")],
+                  [vss, vss, na["in"], vss, nb["in"], vss], matched=True)
+        mids = [mn(na, "MNA", replica // 2), mn(nb, "MNB", replica), mn(na, "MNA", replica // 2).mirrored()]
+        b = Piece("m3", [f(nb, "M3B"), f(nb, "M3B"), f(na, "M3A"), f(na, "M3A"), dummy(dn("MDN"), "m3", vss)],
+                  [vss, nb["in"], vss, na["in"], vss, vss], matched=True)
+        return [a] + mids + [b]
     a = Piece("m3", [dummy(dn("MDN"), "m3", vss), f(na, "M3A"), f(na, "M3A"), f(nb, "M3B"), f(nb, "M3B"),
                      Finger("MNA", "mn", sg, vss)],
               [vss, vss, na["in"], vss, nb["in"], vss, na["gp"]], matched=True)
@@ -257,12 +281,16 @@ def m2_pieces(n: dict, dn: Names, halves: str = "both") -> list:
     return [left] if halves == "left" else [left.mirrored()]
 
 
-def p1_pieces(ns: list, dn: Names) -> list:
+def p1_pieces(ns: list, dn: Names, replica: int = 1) -> list:
     """M1 with its replica MP in the middle: single [D M1 M1] [MP] [M1 M1 D]; pair
-    [D M1A M1A M1B M1B] [MPA] [MPB] [M1B M1B M1A M1A D]."""
+    [D M1A M1A M1B M1B] [MPA] [MPB] [M1B M1B M1A M1A D]. MP of k fingers: [MP x k] (single) or
+    [MPA x k/2] [MPB x k] [MPA x k/2] (pair), alternating vdd / gp from vdd."""
     vdd = ns[0]["vdd"]
     m1 = lambda n, tag: Finger("M1" + tag, "m1", n["gp"], vdd)
     mp = lambda n, tag: Piece("mp", [Finger("MP" + tag, "mp", n["gp"], vdd)], [vdd, n["gp"]], matched=True)
+    if replica > 1:
+        mp = lambda n, tag, k=replica: Piece("mp", [Finger("MP" + tag, "mp", n["gp"], vdd) for _ in range(k)],
+                                             _alt(vdd, n["gp"], k), matched=True)
     if len(ns) == 1:
         n = ns[0]
         a = lambda: Piece("m1", [dummy(dn("MDP"), "m1", vdd), m1(n, ""), m1(n, "")], [vdd, vdd, n["in"], vdd],
@@ -273,6 +301,8 @@ def p1_pieces(ns: list, dn: Names) -> list:
               [vdd, vdd, na["in"], vdd, nb["in"], vdd], matched=True)
     b = Piece("m1", [m1(nb, "B"), m1(nb, "B"), m1(na, "A"), m1(na, "A"), dummy(dn("MDP"), "m1", vdd)],
               [vdd, nb["in"], vdd, na["in"], vdd, vdd], matched=True)
+    if replica > 1:
+        return [a, mp(na, "A", replica // 2), mp(nb, "B"), mp(na, "A", replica // 2).mirrored(), b]
     return [a, mp(na, "A"), mp(nb, "B").mirrored(), b]
 
 
@@ -524,10 +554,10 @@ def make_plan(sizing: dict, pair: bool = False, width: float | None = None, dac:
     # NMOS stack: ptap | N2 (MNR, gates up; its gt strip to the gate channel) | N1 (M3/MN, gates down) | ptap
     if pair:
         n2 = mnr_pair(sizing, ns[0], ns[1], dn)
-        n1 = n1_pair(ns[0], ns[1], dn)
+        n1 = n1_pair(ns[0], ns[1], dn, replica_fingers(sizing))
     else:
         n2 = [mnr_piece(sizing, ns[0], "", dn), lone_dummy("mnr", vss, dn, "MDN")]
-        n1 = n1_single(ns[0], dn)
+        n1 = n1_single(ns[0], dn, replica_fingers(sizing))
     joined = tuple(s_ for p in n2 for s_ in (p.strips[0], p.strips[-1]) if s_ != vss)  # gt, the pair's A middle node
     nstack = [Tap(vss), Row("N2", n2, True, gate_side_nets=joined), Row("N1", n1, False, matched=True), Tap(vss)]
     # M2 in its isolbox(es): the p-well and the NWell ring both on the terminal
@@ -547,7 +577,7 @@ def make_plan(sizing: dict, pair: bool = False, width: float | None = None, dac:
     else:
         wells = [Well("ISO", ns[0]["in"], Row("W", m2_pieces(ns[0], dn), True, ("sg",), True))]
     # NWell stack: ntap | P1 (gates down, its vdd strips to the tap below) | DAC rows | ntap
-    p1 = p1_pieces(ns, dn)
+    p1 = p1_pieces(ns, dn, replica_fingers(sizing))
     pstack = [Tap(vdd), Row("P1", p1, False, gate_side_nets=(vdd,), matched=True)]
     nd = 0
     if dac:

@@ -272,7 +272,9 @@ def build_datasheet(build: Path, out: Path | None = None) -> dict:
         "R_eq against V_C": plot_req(res, out / "req_vs_vc.png", main_view),
         "Impedance": plot_z(_bench_log(build, main_view, "ac"), vcs, out / "impedance.png", main_view),
         "THD": plot_thd(res, out / "thd.png", main_view, spec),
-        "Noise": plot_noise(_bench_log(build, main_view, "noise"), vcs, out / "noise.png", main_view),
+        # the variants with noise rows run the bench down to 1 Hz (noise_lf): their plot shows that one
+        "Noise": plot_noise(_bench_log(build, main_view, "noise_lf") or _bench_log(build, main_view, "noise"), vcs,
+                            out / "noise.png", main_view),
         "Monte Carlo": plot_mc(res, out / "monte_carlo.png", main_view, spec),
         "Biquad tracking": plot_biquad(res, out / "biquad.png", main_view),
     }
