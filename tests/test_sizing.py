@@ -97,13 +97,16 @@ def test_variants_keep_their_objectives(sized):
 def test_low_noise_variant_halves_the_mirror_gain(sized):
     """gain-set-ln: MN is two of M3's fingers and MP two of M1's (mirror 2:1 where gain-set's is 4:1), so the
     replica carries I3/2 and the supply current rises by about I3/4, still inside row 2; the replica's area is
-    twice gain-set's at a longer L (the variant's pair-mismatch target is tighter)."""
+    twice gain-set's at a longer L (the variant's pair-mismatch target is tighter); the PMOS mirror MP/M1 is longer
+    still (its flicker noise power falls as 1/L^2), MN keeps M3's fingers (the replica tracks M3)."""
     ln, gs = sized["gain-set-ln"].data, sized["gain-set"].data
     d, g = ln["devices"], gs["devices"]
     assert d["mn"]["ng"] == d["mp"]["ng"] == 2 and d["m3"]["ng"] == d["m1"]["ng"] == 4
     assert d["mn"]["w"] == pytest.approx(d["m3"]["w"] / 2)
     assert d["mn"]["w"] * d["mn"]["l"] > 2 * g["mn"]["w"] * g["mn"]["l"]
-    assert d["m3"]["l"] > g["m3"]["l"]
+    assert d["m3"]["l"] > g["m3"]["l"] and d["mn"]["l"] == d["m3"]["l"]
+    assert d["m1"]["l"] == d["mp"]["l"] == pytest.approx(VARIANTS["gain-set-ln"].mirror_l)
+    assert d["m1"]["l"] > d["m3"]["l"]
     i_sup = ln["i_supply_worst"]["value"]
     assert gs["i_supply_worst"]["value"] < i_sup <= SPEC["rows"]["i_q"]["max"]
 

@@ -497,6 +497,18 @@ def scale_length(data, f: float) -> None:
         x["w"] = snap(x["w"] * f / x["ng"]) * x["ng"]
 
 
+def lengthen_mirror(data, l: float) -> None:
+    """The PMOS mirror MP and M1 at length l (longer than M3's), W/L kept: their currents hold while the flicker
+    noise power each puts on the terminal falls as 1/L^2 (at a fixed V_ov, S_I ~ g_m^2 / (W L) ~ I / L^2) and their
+    mismatch as 1/L. MN stays M3's fingers: a replica of another length tracks M3 less over temperature (tried:
+    the mid-code offset moved 1.2 mV over -40..27 C at typ against 0.4 mV)."""
+    for key in ("mp", "m1"):
+        x = data["devices"][key]
+        f = l / x["l"]
+        x["l"] = snap(l)
+        x["w"] = snap(x["w"] * f / x["ng"]) * x["ng"]
+
+
 def window_search(kit, data, conds, thd_goal, vc_grid, factors) -> dict:
     """W2/W3 and the fixed V_C range with the widest worst-case ratio at THD <= goal over every condition.
     Each trial W2 is a candidate in one deck per condition; the range [V_C,min, V_DD]: V_C,min the lowest grid
@@ -585,6 +597,11 @@ def _refine(kit, data, rows, asked, thd_goal, vpk, spec, trim_bits):
         if abs(f - 1) < 0.02 or d["m3"]["l"] * f > L_MAX:
             break
         scale_length(data, f)
+    mirror_l = get_variant(data["variant"]).mirror_l
+    if mirror_l and mirror_l > d["m3"]["l"]:
+        lengthen_mirror(data, mirror_l)
+        balance(kit, data, rows, r_max_req, trim_bits)
+        sig = max(pair_sigma(kit, data, [win["vc_min"], supply]))
     data["pair_sigma_mc"] = {"sigma": sig, "target": target, "runs": SIZING_MC_RUNS, "condition": "typ/27C",
                              "devices": "two cells, mid code"}
     # every condition at the mid code: supply current, the spread of a0 (the trim's range), the ratio over the fixed

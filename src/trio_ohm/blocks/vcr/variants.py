@@ -15,6 +15,7 @@ class Variant:
     min_area_for_matching: bool          # size M2/M3 area from the mismatch target (else from C_p)
     cell: str
     replica_fingers: int = 1             # MN's fingers (each one of M3's) and MP's: the mirror M1:MP is ng3 : this
+    mirror_l: float | None = None        # MP and M1 this long [m] (W/L kept) when longer than M3 (else M3's L)
 
 
 VARIANTS = {
@@ -36,9 +37,10 @@ VARIANTS = {
         "gain-set-ln", "gain-set's range with low noise and a matched zero-current balance, for the INA's R_G "
         "(docs/spec-ina.md 4.5, issue 17): the replica MN is two of M3's fingers and MP two of M1's (mirror 2:1, "
         "not 4:1), and M2/M3 and the mirror are longer (pair mismatch aimed at 72 % of its limit), so the mirror's "
-        "1/f and thermal noise and the replica's mismatch reach the terminal less; the supply current (row 2) and "
-        "the extracted pole (row 3) bound both steps; R_max = 24 kohm as gain-set",
-        (10e3, 24e3), 0.72, True, "trio_gain_set_ln", replica_fingers=2),
+        "1/f and thermal noise and the replica's mismatch reach the terminal less; the PMOS mirror MP/M1 at 9 um "
+        "(its flicker power falls as 1/L^2; the pair's area, 2 x row 8, bounds it); the supply current (row 2) and "
+        "the extracted pole (row 3) bound the other two steps; R_max = 24 kohm as gain-set",
+        (10e3, 24e3), 0.72, True, "trio_gain_set_ln", replica_fingers=2, mirror_l=9e-6),
 }
 
 
