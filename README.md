@@ -22,7 +22,7 @@ Monte Carlo draws per condition, kit DRC full deck 0, LVS match; what fails is l
 
 | block type (spec) | blocks | verdict |
 |---|---|---|
-| VCR grounded resistor (docs/spec.md) | gain-set, filter-tune, micro-bias, each single and -pair | PASS, every row |
+| VCR grounded resistor (docs/spec.md) | gain-set, filter-tune, micro-bias, gain-set-ln (low noise; its own rows 9-10), each single and -pair | PASS, every row |
 | two-stage op-amp (docs/spec-opamp.md) | opamp | PASS, every row (17,912 um^2) |
 | seed 001's five-transistor GVCPR (docs/spec-gvcpr.md; docs/comparison.md) | gvcpr | FAIL: power, THD, pair mismatch, area |
 
@@ -105,7 +105,9 @@ one (for example `--req 8k:24k`). R_min is what V_DD gives; a request must not a
 example asks 4: the sizing warns that some dies then stay untrimmable).
 
 Variants (R at typ, 27 C): `gain-set` (matched pairs, 20 % margin on pair mismatch, 10k:24k), `filter-tune`
-(lowest R, widest band, 9k:21.5k), `micro-bias` (least current, 11k:27k).
+(lowest R, widest band, 9k:21.5k), `micro-bias` (least current, 11k:27k), `gain-set-ln` (gain-set's range with
+a 2:1 replica mirror and longer devices: lower terminal noise and a better-matched zero-current balance for the
+INA's R_G, 10k:24k; its own noise rows 9 and 10).
 
 ## Figures not yet met
 `docs/unmet.md` is the one list of what the committed blocks do not meet: one row per block and sign-off row that
@@ -134,7 +136,7 @@ Add `--debug` before the command to see a traceback.
 | message | what to do |
 |---|---|
 | `unknown kit 'X'; known kits: sg13g2` | use `--kit sg13g2` |
-| `unknown variant 'X'; known variants: ...` | `gain-set`, `filter-tune`, `micro-bias` (the VCR cells) or `opamp` |
+| `unknown variant 'X'; known variants: ...` | `gain-set`, `filter-tune`, `micro-bias`, `gain-set-ln` (the VCR cells) or `opamp` |
 | `unknown corner 'tt'; known corners: typ, ff, ss, fs, sf` | trio-ohm's corner names, not the kit's sections |
 | `block 'opamp' has no size stage on the shared flow; run: ...` | the op-amp's sizing is its own script: run the one the message names |
 | `X/build.json names no views (made before the op-amp joined the shared runner); rebuild with: ...` | an op-amp build folder of an older trio-ohm: rebuild it |

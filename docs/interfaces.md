@@ -29,7 +29,7 @@ block folder).
       templates/              the shared stages' templates: characterize/, extract/, views/ (symbol, LEF)
       blocks/
         __init__.py           the registry: all_blocks(), get_block(), for_variant(), of_build(), read_record()
-        vcr/                  the three-transistor GVCR (variants gain-set, filter-tune, micro-bias)
+        vcr/                  the three-transistor GVCR (variants gain-set, filter-tune, micro-bias, gain-set-ln)
           __init__.py         BLOCK
           spec.yaml           conditions, benches (the verify plan), rows: limit, unit, bench, figure, aggregate
           sizing.py linearity.py variants.py dac.py     sizing (eqs. H1-H4, 7', 5'), the trim DAC

@@ -22,6 +22,9 @@ gate on signal ground):
   M1 (as many fingers of MP's width as M3 has fingers) mirrors it. I1 then follows I3 over process and
   temperature, and the a0 balance of eq. (5) holds without a trim per corner or temperature (row 6). The trim
   DAC's reference MR is fed by MNR, a series stack of M3 fingers, so the DAC's steps follow too.
+  The low-noise variant gain-set-ln draws MN as two of M3's fingers and MP as two fingers of M1's width (mirror
+  ng3 : 2 = 2:1), drawn at the centre of M3's and M1's rows ([D M3 M3] [MN MN] [M3 M3 D]; the pair
+  [D M3A M3A M3B M3B] [MNA] [MNB MNB] [MNA] [M3B M3B M3A M3A D], so that A's and B's replicas share the centre).
 
 ## Conditions the benches use
 
@@ -51,6 +54,11 @@ gate on signal ground):
 | 6 | Zero-current offset after trim | <= 2 mV | <= 2 mV | confirmed, at the trim temperature; the offset over -40..125 C after one 27 C trim is reported beside it (target 2 mV) |
 | 7 | Pair mismatch in R_eq, sigma | <= 0.5 % | <= 0.5 % | confirmed |
 | 8 | Area | <= 3000 um^2 | <= 3000 um^2 | confirmed |
+| 9 | Terminal noise at 10 Hz, R_max (gain-set-ln only) | - (the INA's: <= 1 uV/rtHz at its input) | <= 4.6 uV/rtHz | new, variant row (reason below) |
+| 10 | Terminal noise at 100 kHz, R_max (gain-set-ln only) | - (the INA's: <= 30 nV/rtHz white, <= 35 nV/rtHz chopped) | <= 72 nV/rtHz | new, variant row (reason below) |
+
+Rows 9 and 10 apply to the variant gain-set-ln only (`variants:` in spec.yaml): the other variants' plans,
+verdicts and sign-offs do not contain them, and their rows keep their numbers.
 
 The post-layout worst cases of the committed blocks, over the full cross product, are at the end of this file
 (table "Signed off"); the pre-layout evidence per variant is in `docs/spec-evidence.md`.
@@ -155,6 +163,45 @@ Per cell (the title of this spec): `trio-ohm verify` takes the single cell as dr
 kit's full DRC deck needs inside its own boundary; a pair is two cells, held to 2 x 3000 um^2. L = 5-7 um for
 M2, M3 and their replicas (not 10 um) and a 5-bit DAC drawn as unit fingers bring the drawn cells to 2,068-2,368
 um^2 (pairs 4,506-5,190 um^2), DRC 0 on the full deck (density included) and LVS match, in both backends.
+gain-set-ln (M2/M3/MN 8.12 um, MP/M1 9 um, two replica fingers each, a 4-bit DAC): 2,519 um^2, pair 5,602 um^2;
+with MP/M1 at 10 um its pair drew 6,055 um^2, over 2 x 3000: the pair's area set the mirror's length.
+
+### 9. Terminal noise at 10 Hz, R_max: 4.6 uV/rtHz, gain-set-ln only (new, issue 17)
+What is measured: the open-terminal voltage noise density of one cell (`noise_lf` bench: an AC current source
+of zero DC current into `in`, `.noise` from 1 Hz to 1 MHz, 10 points per decade), i.e. the cell's terminal
+current noise times its impedance R_eq, at V_C,min (R_max, where it is largest) and V_DD, the worst of the two,
+the cell at the condition's trim code; worst over the 15 conditions, extracted view.
+Why the row exists. The three-op-amp INA takes its gain from a gain-set pair as R_G (docs/spec-ina.md 2.2); its
+input-referred noise holds the two cells' terminal noise in quadrature (4.5): with gain-set 5.5-7.6 uV/rtHz at
+10 Hz and 71-121 nV/rtHz white over the conditions, far above its rows (1 uV/rtHz at 10 Hz; 30 nV/rtHz white,
+35 nV/rtHz chopped, where the chopper at 10-50 kHz leaves the cells' density near 100 kHz, 5.2). The cell's noise
+is the flicker noise of the four devices that carry its current, each reaching the terminal with the power
+(g_m R_eq)^2 K / (C_ox W L f): M3, the replica MN and the mirror MP (x the mirror's gain ng3 / n_MN in current,
+gain-set 4) and M1. Measured on gain-set (typ 27 C, V_C,min, 10 Hz): MN 41 %, MP 37 %, M3 11 %, M1 10 % of
+the power, DAC 2 %. At a fixed V_ov that power goes as I / L^2 per device, so MN's and MP's grow with the mirror's
+gain at a given L.
+Why the INA's own figure is not the limit. 1 uV/rtHz at the INA leaves about 0.5 uV/rtHz per cell (the op-amps
+add ~0.6 uV/rtHz each at 10 Hz, 60.5 nV at 1 kHz), ten times below gain-set: 100 times its flicker power, i.e.
+about 100 times the gate area of M3, MN, MP and M1 (some 20,000 um^2 of gate per cell against the 3,000 um^2 of
+row 8), and M3's and M2's area is bounded by row 3 (C_p) besides. The white rows cannot be met by any R_G of
+24 kohm at all: the resistor's own 4kT R is 20 nV/rtHz per half. Those rows stay the INA's (listed there as not
+met by a cell), not this cell's.
+The limit: what a cell inside rows 2, 3 and 8 can give, held as the variant's objective. The replica is two of
+M3's fingers and MP two of M1's (mirror 2:1: MN's and MP's noise power halved; 1:1 would take the worst supply
+current to about 47 uA, row 2), M2/M3 are longer (8.12 um against 7.29: the extracted pole keeps 16 %, row 3),
+and the PMOS mirror MP/M1 is 9 um long (the pair at 10 um drew 6,055 um^2, over 2 x row 8). Predicted: 0.7 of
+gain-set's 10 Hz noise. The row asks for at most 85 % of gain-set's worst on the same bench (5.48 uV/rtHz, ss/125 C,
+V_C,min, mid code, the netlist of blocks/gain-set): at least 1.4 dB less noise power at every condition, the
+rest of the margin for the corner spread of the measurement. A variant that does not beat gain-set by that has
+no reason to exist; its INA would still be above the INA's 10 Hz row by about 4x (listed in docs/spec-ina.md).
+
+### 10. Terminal noise at 100 kHz, R_max: 72 nV/rtHz, gain-set-ln only (new, issue 17)
+Measured as row 9, at 100 kHz: the band the chopped INA keeps (its chopper at 10-50 kHz moves the cells' noise
+near f_ch and its odd harmonics into the signal band, docs/spec-ina.md 5.2). There the cell's noise is still
+mostly flicker (gain-set 66.8 nV/rtHz typ 27 C, of which the 1/f extrapolated from 1 kHz is about 43 nV) plus the
+thermal noise of MN and MP (x the mirror's gain) and of M3. The INA's 35 nV/rtHz chopped row is out of reach
+for the reason of row 9 (a 24 kohm R_G half alone is 20 nV/rtHz, two are 28 nV). The limit is set as row 9's:
+at most 85 % of gain-set's worst on the same bench (85.3 nV/rtHz, ss/125 C): 72 nV/rtHz.
 
 ## Pair layout (`trio-ohm check-layout`, run by `build` on every pair)
 
@@ -187,8 +234,10 @@ Measured (2026-12-16, the committed pair blocks `blocks/*-pair/signoff.json`, la
 | gain-set | 5,190 um^2 | 0.0000 / 0.0000 um | +3.6e-05 / 0 % | -0.0026 mV |
 | filter-tune | 4,506 um^2 | 0.0000 / 0.0000 um | +1.3e-15 / 0 % | -0.0008 mV |
 | micro-bias | 5,154 um^2 | 0.0000 / 0.0000 um | -3.2e-05 / 0 % | -0.0017 mV |
+| gain-set-ln | 5,602 um^2 | 0.0000 / 0.0000 um (MN and MP judged: two fingers per cell) | 0 / 0 % | 0 mV |
 
-(The small non-zero figures are MN and MP, whose opposite sensitivities do not cancel to the last printed digit.)
+(The small non-zero figures are MN and MP, whose opposite sensitivities do not cancel to the last printed digit;
+in gain-set-ln they share the row's centre, A's halves around B's, and the gradient leaves nothing.)
 
 ## Variants (defaults of `trio-ohm size --use NAME`)
 
@@ -197,6 +246,7 @@ Measured (2026-12-16, the committed pair blocks `blocks/*-pair/signoff.json`, la
 | gain-set | matched pairs for gain nodes: L by Monte Carlo for 20 % margin on pair mismatch; R_max 24 kohm, the top of the user's 8k:24k gain range | 10k:24k |
 | filter-tune | lowest R, widest band: the R_max at which the worst-case supply current keeps about 10 % margin | 9k:21.5k |
 | micro-bias | least quiescent current: the highest R_max the extracted pole at the worst condition allows with 5-25 % margin | 11k:27k |
+| gain-set-ln | gain-set's range with low noise and a matched zero-current balance, for the INA's R_G (issue 17): replica MN two of M3's fingers and MP two of M1's (mirror 2:1, not 4:1: its noise power at the terminal halved), M2/M3 longer (pair mismatch aimed at 72 % of its limit: L 8.12 um), the PMOS mirror at 9 um; the supply current (row 2), the extracted pole (row 3) and the pair's area (2 x row 8) bound the three steps. Its own rows 9 and 10 (noise) | 10k:24k |
 
 I_q R_max is fixed by the topology (row 2), so "least current" and "highest R" go together; the pole bounds R_max
 from above (row 3), the supply current from below. R_min is what V_DD gives (the whole ratio of the cell).
@@ -221,17 +271,24 @@ The committed blocks (`make blocks`: size, build, full DRC, LVS, extraction, sig
 to the limit, condition). Measured 2026-12-16, re-signed on the block-generic flow at 785e1f1 (filter-tune-pair's committed sign-off was of an older drawing: its pair is now 4,506 um^2, the others' figures reproduced exactly); the full reports are
 `blocks/*/signoff.md`, the figures not met `docs/unmet.md` (none).
 
-| # | figure | gain-set | gain-set-pair | filter-tune | filter-tune-pair | micro-bias | micro-bias-pair |
-|---|---|---|---|---|---|---|---|
-| 1 | R_max/R_min over the V_C range | 2.25 (+12 %, ff/125C) | 2.25 (+12 %, ff/125C) | 2.13 (+6 %, ff/125C) | 2.13 (+6 %, ff/125C) | 2.23 (+12 %, ff/125C) | 2.23 (+12 %, ff/125C) |
-| 2 | Quiescent current | 30.1 uA (+25 %, ff/-40C) | 30.1 uA (+25 %, ff/-40C) | 33.8 uA (+15 %, ff/-40C) | 33.8 uA (+15 %, ff/-40C) | 26.9 uA (+33 %, ff/-40C) | 26.9 uA (+33 %, ff/-40C) |
-| 3 | Pole f_C at R_max (C_p from extraction) | 25.7 MHz (+28 %, ss/125C) | 25.7 MHz (+28 %, ss/125C) | 33.7 MHz (+68 %, ss/125C) | 33.7 MHz (+68 %, ss/125C) | 24.8 MHz (+24 %, ss/125C) | 24.8 MHz (+24 %, ss/125C) |
-| 4 | THD at 100 mV peak, 1 MHz | 0.776 % (+22 %, ss/-40C) | 0.776 % (+22 %, ss/-40C) | 0.72 % (+28 %, ss/-40C) | 0.72 % (+28 %, ss/-40C) | 0.782 % (+22 %, ss/-40C) | 0.782 % (+22 %, ss/-40C) |
-| 5 | Zero-current offset, untrimmed 3 sigma | 12.6 mV (+37 %, ss/-40C) | 12.7 mV (+36 %, ss/-40C) | 13.9 mV (+30 %, ss/-40C) | 14.0 mV (+30 %, ss/-40C) | 13.2 mV (+34 %, ss/-40C) | 13.9 mV (+30 %, ss/-40C) |
-| 6 | Zero-current offset after trim | 0.96 mV (+52 %, ff/-40C) | 1.31 mV (+35 %, typ/-40C) | 1.39 mV (+31 %, ss/-40C) | 1.17 mV (+41 %, fs/-40C) | 1.01 mV (+49 %, sf/27C) | 1.05 mV (+47 %, ss/-40C) |
-| 7 | Pair mismatch in R_eq, sigma | 0.411 % (+18 %, ss/-40C) | 0.418 % (+16 %, ss/-40C) | 0.426 % (+15 %, ss/-40C) | 0.421 % (+16 %, ss/-40C) | 0.438 % (+12 %, ss/-40C) | 0.44 % (+12 %, ss/-40C) |
-| 8 | Area (per cell) | 2,368 um^2 (+21 %) | 2,368 um^2 (+21 %; pair 5,190) | 2,068 um^2 (+31 %) | 2,068 um^2 (+31 %; pair 4,506) | 2,315 um^2 (+23 %) | 2,315 um^2 (+23 %; pair 5,154) |
-| | verdict | PASS | PASS | PASS | PASS | PASS | PASS |
+| # | figure | gain-set | gain-set-pair | filter-tune | filter-tune-pair | micro-bias | micro-bias-pair | gain-set-ln | gain-set-ln-pair |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | R_max/R_min over the V_C range | 2.25 (+12 %, ff/125C) | 2.25 (+12 %, ff/125C) | 2.13 (+6 %, ff/125C) | 2.13 (+6 %, ff/125C) | 2.23 (+12 %, ff/125C) | 2.23 (+12 %, ff/125C) | 2.27 (+13 %, ff/125C) | 2.27 (+13 %, ff/125C) |
+| 2 | Quiescent current | 30.1 uA (+25 %, ff/-40C) | 30.1 uA (+25 %, ff/-40C) | 33.8 uA (+15 %, ff/-40C) | 33.8 uA (+15 %, ff/-40C) | 26.9 uA (+33 %, ff/-40C) | 26.9 uA (+33 %, ff/-40C) | 35.4 uA (+12 %, ff/-40C) | 35.4 uA (+12 %, ff/-40C) |
+| 3 | Pole f_C at R_max (C_p from extraction) | 25.7 MHz (+28 %, ss/125C) | 25.7 MHz (+28 %, ss/125C) | 33.7 MHz (+68 %, ss/125C) | 33.7 MHz (+68 %, ss/125C) | 24.8 MHz (+24 %, ss/125C) | 24.8 MHz (+24 %, ss/125C) | 23.1 MHz (+16 %, ss/125C) | 23.1 MHz (+16 %, ss/125C) |
+| 4 | THD at 100 mV peak, 1 MHz | 0.776 % (+22 %, ss/-40C) | 0.776 % (+22 %, ss/-40C) | 0.72 % (+28 %, ss/-40C) | 0.72 % (+28 %, ss/-40C) | 0.782 % (+22 %, ss/-40C) | 0.782 % (+22 %, ss/-40C) | 0.739 % (+26 %, ss/-40C) | 0.739 % (+26 %, ss/-40C) |
+| 5 | Zero-current offset, untrimmed 3 sigma | 12.6 mV (+37 %, ss/-40C) | 12.7 mV (+36 %, ss/-40C) | 13.9 mV (+30 %, ss/-40C) | 14.0 mV (+30 %, ss/-40C) | 13.2 mV (+34 %, ss/-40C) | 13.9 mV (+30 %, ss/-40C) | 8.44 mV (+58 %, ss/-40C) | 8.40 mV (+58 %, ss/-40C) |
+| 6 | Zero-current offset after trim | 0.96 mV (+52 %, ff/-40C) | 1.31 mV (+35 %, typ/-40C) | 1.39 mV (+31 %, ss/-40C) | 1.17 mV (+41 %, fs/-40C) | 1.01 mV (+49 %, sf/27C) | 1.05 mV (+47 %, ss/-40C) | 0.92 mV (+54 %, fs/27C) | 0.98 mV (+51 %, sf/-40C) |
+| 7 | Pair mismatch in R_eq, sigma | 0.411 % (+18 %, ss/-40C) | 0.418 % (+16 %, ss/-40C) | 0.426 % (+15 %, ss/-40C) | 0.421 % (+16 %, ss/-40C) | 0.438 % (+12 %, ss/-40C) | 0.44 % (+12 %, ss/-40C) | 0.368 % (+26 %, ss/-40C) | 0.429 % (+14 %, ss/-40C) |
+| 8 | Area (per cell) | 2,368 um^2 (+21 %) | 2,368 um^2 (+21 %; pair 5,190) | 2,068 um^2 (+31 %) | 2,068 um^2 (+31 %; pair 4,506) | 2,315 um^2 (+23 %) | 2,315 um^2 (+23 %; pair 5,154) | 2,519 um^2 (+16 %) | 2,519 um^2 (+16 %; pair 5,602) |
+| 9 | Terminal noise at 10 Hz, R_max (gain-set-ln only) | - | - | - | - | - | - | 3.67 uV/rtHz (+20 %, ss/125C) | 3.67 uV/rtHz (+20 %, ss/125C) |
+| 10 | Terminal noise at 100 kHz, R_max (gain-set-ln only) | - | - | - | - | - | - | 65.4 nV/rtHz (+9 %, ss/125C) | 65.4 nV/rtHz (+9 %, ss/125C) |
+| | verdict | PASS | PASS | PASS | PASS | PASS | PASS | PASS | PASS |
 
 Offset over -40..125 C after one trim at 27 C (extracted, Monte Carlo worst per block): 1.64, 1.85, 1.82,
-1.79, 1.76, 1.90 mV (target 2 mV, bound 10 mV).
+1.79, 1.76, 1.90, 1.38, 1.46 mV (target 2 mV, bound 10 mV).
+
+gain-set-ln and gain-set-ln-pair signed off 2026-12-16 at 6240fbf (`make blocks/gain-set-ln blocks/gain-set-ln-pair`).
+Its pair's row 7 (0.429 %) is above its single cell's (0.368 %) on the same seeds 11..210; 400 other draws
+(seeds 211..610, typ 27 C, extracted) give 0.351 % for the drawn pair and 0.348 % for two extracted single cells,
+and 0.387 % for gain-set-pair: the difference is the sample (the same seeds at every condition), not the drawing.

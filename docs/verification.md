@@ -88,7 +88,7 @@ for temperatures at typ and corners at 27 C; the cross product is a superset).
 
 ## Sign-off of the committed blocks (issue 7)
 
-    make blocks                      # all six: gain-set, filter-tune, micro-bias, each single and -pair
+    make blocks                      # all eight: gain-set, filter-tune, micro-bias, gain-set-ln, each single and -pair
     make blocks/gain-set-pair        # one block (build/blocks/NAME/ is its work folder, blocks/NAME/ the result)
     make -j2 blocks BLOCK_JOBS=4     # two blocks at a time, 4 ngspice processes each (8 cores)
     trio-ohm signoff BUILD -o blocks/NAME [--mc 200] [--jobs N]    # what the make target runs after size + build
