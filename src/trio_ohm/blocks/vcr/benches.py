@@ -525,7 +525,7 @@ def figures(outcomes, spec: dict) -> dict:
         elif o.job.bench == "noise":
             d.update(noise_1k=r["sv_1k"], noise_1M=r["sv_1M"], noise_int_1k_10M=r["v_int"])
         elif o.job.bench == "noise_lf":
-            d.update({f"noise_{k}": r[f"sv_{k}"] for k in NOISE_LF_AT})
+            d.update({f"noise_lf_{k}": r[f"sv_{k}"] for k in NOISE_LF_AT})
         elif o.job.bench == "offset":
             d.update(offset_untrimmed=r["untrimmed_signed"], chosen_code=r["chosen_code"],
                      offset_residual=r["residual"], trim_step=r["trim_step"])

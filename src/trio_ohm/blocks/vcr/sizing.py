@@ -8,7 +8,8 @@ symmetric supplies. Absolute voltages (what a bench applies) are written with an
 
 The cell (docs/interfaces.md): M3 a diode of ng3 fingers; M2 in a kit isolbox whose p-well and isolation n-well
 are tied to the terminal; M1 (ng3 fingers) mirrors MP, fed by MN = one finger of M3 at V_GS = V_SG, so that
-I1/I3 holds over process and temperature; the DAC's reference MR is fed by MNR, a stack of M3 fingers.
+I1/I3 holds over process and temperature; the DAC's reference MR is fed by MNR, a stack of M3 fingers. (A variant
+may draw MN and MP as more fingers, Variant.replica_fingers: the mirror's gain ng3 / fingers falls.)
 
 Hand analysis, body-referenced square law with slope factor n (strong inversion, both ends of M2 inverted):
   (H1) n = 1 + gamma / (2 sqrt(2 phi_F))                       slope factor of M2 at V_SB = 0

@@ -35,8 +35,8 @@ VARIANTS = {
         (11e3, 27e3), 0.85, True, "trio_micro_bias"),
     "gain-set-ln": Variant(
         "gain-set-ln", "gain-set's range with low noise and a matched zero-current balance, for the INA's R_G "
-        "(docs/spec-ina.md 4.5, issue 17): the replica MN is two of M3's fingers and MP two of M1's (mirror 2:1, "
-        "not 4:1), and M2/M3 and the mirror are longer (pair mismatch aimed at 72 % of its limit), so the mirror's "
+        "(docs/spec-ina.md 4.5, issue 17): the replica MN is two of M3's fingers and MP two fingers (mirror M1:MP "
+        "4:2, not 4:1), and M2/M3 and the mirror are longer (pair mismatch aimed at 72 % of its limit), so the mirror's "
         "1/f and thermal noise and the replica's mismatch reach the terminal less; the PMOS mirror MP/M1 at 9 um "
         "(its flicker power falls as 1/L^2; the pair's area, 2 x row 8, bounds it); the supply current (row 2) and "
         "the extracted pole (row 3) bound the other two steps; R_max = 24 kohm as gain-set",

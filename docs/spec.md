@@ -22,8 +22,8 @@ gate on signal ground):
   M1 (as many fingers of MP's width as M3 has fingers) mirrors it. I1 then follows I3 over process and
   temperature, and the a0 balance of eq. (5) holds without a trim per corner or temperature (row 6). The trim
   DAC's reference MR is fed by MNR, a series stack of M3 fingers, so the DAC's steps follow too.
-  The low-noise variant gain-set-ln draws MN as two of M3's fingers and MP as two fingers of M1's width (mirror
-  ng3 : 2 = 2:1), drawn at the centre of M3's and M1's rows ([D M3 M3] [MN MN] [M3 M3 D]; the pair
+  The low-noise variant gain-set-ln draws MN as two of M3's fingers and MP as two fingers (mirror M1:MP
+  4:2), drawn at the centre of M3's and M1's rows ([D M3 M3] [MN MN] [M3 M3 D]; the pair
   [D M3A M3A M3B M3B] [MNA] [MNB MNB] [MNA] [M3B M3B M3A M3A D], so that A's and B's replicas share the centre).
 
 ## Conditions the benches use
@@ -187,7 +187,7 @@ row 8), and M3's and M2's area is bounded by row 3 (C_p) besides. The white rows
 24 kohm at all: the resistor's own 4kT R is 20 nV/rtHz per half. Those rows stay the INA's (listed there as not
 met by a cell), not this cell's.
 The limit: what a cell inside rows 2, 3 and 8 can give, held as the variant's objective. The replica is two of
-M3's fingers and MP two of M1's (mirror 2:1: MN's and MP's noise power halved; 1:1 would take the worst supply
+M3's fingers and MP two fingers (mirror M1:MP 4:2: MN's and MP's noise power halved; 1:1 would take the worst supply
 current to about 47 uA, row 2), M2/M3 are longer (8.12 um against 7.29: the extracted pole keeps 16 %, row 3),
 and the PMOS mirror MP/M1 is 9 um long (the pair at 10 um drew 6,055 um^2, over 2 x row 8). Predicted: 0.7 of
 gain-set's 10 Hz noise. The row asks for at most 85 % of gain-set's worst on the same bench (5.48 uV/rtHz, ss/125 C,
@@ -246,7 +246,7 @@ in gain-set-ln they share the row's centre, A's halves around B's, and the gradi
 | gain-set | matched pairs for gain nodes: L by Monte Carlo for 20 % margin on pair mismatch; R_max 24 kohm, the top of the user's 8k:24k gain range | 10k:24k |
 | filter-tune | lowest R, widest band: the R_max at which the worst-case supply current keeps about 10 % margin | 9k:21.5k |
 | micro-bias | least quiescent current: the highest R_max the extracted pole at the worst condition allows with 5-25 % margin | 11k:27k |
-| gain-set-ln | gain-set's range with low noise and a matched zero-current balance, for the INA's R_G (issue 17): replica MN two of M3's fingers and MP two of M1's (mirror 2:1, not 4:1: its noise power at the terminal halved), M2/M3 longer (pair mismatch aimed at 72 % of its limit: L 8.12 um), the PMOS mirror at 9 um; the supply current (row 2), the extracted pole (row 3) and the pair's area (2 x row 8) bound the three steps. Its own rows 9 and 10 (noise) | 10k:24k |
+| gain-set-ln | gain-set's range with low noise and a matched zero-current balance, for the INA's R_G (issue 17): replica MN two of M3's fingers and MP two fingers (mirror M1:MP 4:2, not 4:1: its noise power at the terminal halved), M2/M3 longer (pair mismatch aimed at 72 % of its limit: L 8.12 um), the PMOS mirror at 9 um; the supply current (row 2), the extracted pole (row 3) and the pair's area (2 x row 8) bound the three steps. Its own rows 9 and 10 (noise) | 10k:24k |
 
 I_q R_max is fixed by the topology (row 2), so "least current" and "highest R" go together; the pole bounds R_max
 from above (row 3), the supply current from below. R_min is what V_DD gives (the whole ratio of the cell).
