@@ -288,7 +288,7 @@ to the limit, condition). Measured 2026-12-16, re-signed on the block-generic fl
 Offset over -40..125 C after one trim at 27 C (extracted, Monte Carlo worst per block): 1.64, 1.85, 1.82,
 1.79, 1.76, 1.90, 1.38, 1.46 mV (target 2 mV, bound 10 mV).
 
-gain-set-ln and gain-set-ln-pair signed off 2026-12-16 at 6240fbf (`make blocks/gain-set-ln blocks/gain-set-ln-pair`).
+gain-set-ln and gain-set-ln-pair signed off 2026-12-16 at 071c13a (`make blocks/gain-set-ln blocks/gain-set-ln-pair`).
 Its pair's row 7 (0.429 %) is above its single cell's (0.368 %) on the same seeds 11..210; 400 other draws
 (seeds 211..610, typ 27 C, extracted) give 0.351 % for the drawn pair and 0.348 % for two extracted single cells,
 and 0.387 % for gain-set-pair: the difference is the sample (the same seeds at every condition), not the drawing.

@@ -3,11 +3,11 @@
 **PASS** (post-layout: the extracted view must pass every row)
 
 - Rebuild: `make blocks/gain-set-ln-pair`
-- trio-ohm 0.1.0 (source 6240fbf); kit [Unreleased] - 2024-10-14; hv models sha256:6d4a014852f8; tools: ngspice ngspice-45, klayout KLayout 0.30.8, magic 8.3.629, netgen Netgen 1.5.321, openvaf OpenVAF-reloaded unknown
+- trio-ohm 0.1.0 (source 071c13a); kit [Unreleased] - 2024-10-14; hv models sha256:6d4a014852f8; tools: ngspice ngspice-45, klayout KLayout 0.30.8, magic 8.3.629, netgen Netgen 1.5.321, openvaf OpenVAF-reloaded unknown
 - Conditions: corners typ, fs, sf, ss, ff x -40, 27, 125 C on the schematic and the extracted view; Monte Carlo 200 draws (seeds 11..210) at every condition; sigma rows with their 95 % chi-square interval
 - Layout: trio_gain_set_ln: DRC 0 items (full kit deck, density included), LVS match, 2519 um^2; trio_gain_set_ln_pair: DRC 0 items (full kit deck, density included), LVS match, 5602 um^2, layout check PASS
 - Extraction: Magic, parallel fingers merged into the PCell form (w = n W, ng = n, as in the schematic), metal fill extracted as floating metal and removed exactly (extract.reduce_floating)
-- Run time 312 s on 2 processes (schematic 2 s, extracted 304 s, views 7 s); simulations from the ngspice cache: schematic 240 of 240, extracted 120 of 240
+- Run time 8 s on 2 processes (schematic 3 s, extracted 3 s, views 5 s); simulations from the ngspice cache: schematic 240 of 240, extracted 240 of 240
 
 The verdict is over the full cross product (15 conditions); the column 'spec conditions' is the worst over the conditions docs/spec.md names (temperatures at typ, corners at 27 C).
 

@@ -3,11 +3,11 @@
 **PASS** (post-layout: the extracted view must pass every row)
 
 - Rebuild: `make blocks/gain-set-ln`
-- trio-ohm 0.1.0 (source 505e395); kit [Unreleased] - 2024-10-14; hv models sha256:6d4a014852f8; tools: ngspice ngspice-45, klayout KLayout 0.30.8, magic 8.3.629, netgen Netgen 1.5.321, openvaf OpenVAF-reloaded unknown
+- trio-ohm 0.1.0 (source 071c13a); kit [Unreleased] - 2024-10-14; hv models sha256:6d4a014852f8; tools: ngspice ngspice-45, klayout KLayout 0.30.8, magic 8.3.629, netgen Netgen 1.5.321, openvaf OpenVAF-reloaded unknown
 - Conditions: corners typ, fs, sf, ss, ff x -40, 27, 125 C on the schematic and the extracted view; Monte Carlo 200 draws (seeds 11..210) at every condition; sigma rows with their 95 % chi-square interval
 - Layout: trio_gain_set_ln: DRC 0 items (full kit deck, density included), LVS match, 2519 um^2
 - Extraction: Magic, parallel fingers merged into the PCell form (w = n W, ng = n, as in the schematic), metal fill extracted as floating metal and removed exactly (extract.reduce_floating)
-- Run time 482 s on 2 processes (schematic 476 s, extracted 342 s, views 6 s); simulations from the ngspice cache: schematic 0 of 240, extracted 120 of 240
+- Run time 636 s on 2 processes (schematic 632 s, extracted 2 s, views 4 s); simulations from the ngspice cache: schematic 0 of 240, extracted 240 of 240
 
 The verdict is over the full cross product (15 conditions); the column 'spec conditions' is the worst over the conditions docs/spec.md names (temperatures at typ, corners at 27 C).
 
