@@ -65,6 +65,7 @@ class Block:
     scripts: dict = field(default_factory=dict)   # stage -> the block's own script for stages not on the shared flow
     commands: str | None = None          # "module:name" of a list of click commands the block adds to trio-ohm
     build_options: tuple = ()            # the `trio-ohm build` options its build stage reads (the others are refused)
+    spec_files: dict = field(default_factory=dict)   # variant -> its own spec file (the others use spec_file)
 
     @property
     def folder(self) -> Path:
@@ -119,11 +120,13 @@ class Block:
                              + (f"; run: {how}" if how else ""))
         return importlib.import_module(f"{self.package}.{self.benches}")
 
-    def spec(self) -> dict:
-        """The block's spec file, checked: every row names its bench figure or says where it is measured."""
-        if self.spec_file is None:
+    def spec(self, variant: str | None = None) -> dict:
+        """The spec file of a variant (its own in spec_files, else the block's), checked: every row names its bench
+        figure or says where it is measured."""
+        name = self.spec_files.get(variant, self.spec_file)
+        if name is None:
             raise UsageError(f"block '{self.name}' has no spec file")
-        return load_spec(self.folder / self.spec_file)
+        return load_spec(self.folder / name)
 
 
 # ---------------------------------------------------------------------------------------------- the spec file

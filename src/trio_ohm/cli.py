@@ -302,10 +302,10 @@ def signoff_cmd(build_dir, output, kit_name, mc_runs, corners, temps, jobs, sizi
     cl = [c.strip() for c in corners.split(",") if c.strip()] if corners is not None else None
     tl = parse_temps(temps)
     from . import verify as verify_mod
-    from .blocks import of_build
+    from .blocks import of_build, variant_of
     block = of_build(build_dir)
     block.require("signoff")
-    base = S.plan_of(block.spec())
+    base = S.plan_of(block.spec(variant_of(build_dir)))
     mc_runs = base["mc"] if mc_runs is None else mc_runs
     verify_mod.check_args(cl if cl is not None else base["corners"], tl if tl is not None else base["temps"],
                           mc_runs, base["seed"], jobs, get_kit(kit_name))

@@ -244,7 +244,7 @@ def signoff(build: Path, out: Path, kit, mc: int | None = None, jobs: int | None
     info, _ = blk.bench_module().open_build(build)
     if "extracted" not in info.get("views", {}):
         raise UsageError(f"{build} has no layout (extracted view); sign-off needs `trio-ohm build` with the layout")
-    spec = blk.spec()
+    spec = blk.spec(info.get("variant"))
     base = plan_of(spec)
     mc = base["mc"] if mc is None else mc
     plan = dict(base, mc=mc, corners=list(corners or base["corners"]), temps=list(temps or base["temps"]))

@@ -30,7 +30,8 @@ def spec_rows_of(rec: dict) -> dict:
     except UsageError:
         return {}
     try:
-        return block.spec()["rows"] if block.spec_file else {}
+        variant = str(rec.get("variant") or rec.get("block"))
+        return block.spec(variant)["rows"] if (block.spec_file or variant in block.spec_files) else {}
     except (UsageError, OSError, KeyError, TypeError) as e:
         raise ValueError(f"the spec of block type '{block.name}' is unreadable ({str(e).splitlines()[0][:60]})") from None
 

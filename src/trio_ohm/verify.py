@@ -397,9 +397,10 @@ def verify(build_dir: Path, kit, corners, temps=None, mc_runs: int = 40, seed: i
     """Verify one view of a build with its block's benches and spec (the block found from the build's variant);
     corners None: the spec's verify_corners, temps None: its temperatures."""
     from .blocks import of_build
+    from .blocks import variant_of
     block = of_build(build_dir, variant)
     B = block.bench_module()
-    spec = block.spec()
+    spec = block.spec(variant or variant_of(build_dir))
     temps = [float(t) for t in (temps if temps else spec["conditions"]["temperatures"])]
     corners = list(spec["conditions"]["verify_corners"] if corners is None else corners)
     check_args(corners, temps, mc_runs, seed, jobs, kit)

@@ -7,10 +7,12 @@ BLOCK = Block(
     name="opamp",
     package=__name__,
     summary="two-stage Miller op-amp",
+    variants=("opamp", "opamp-ln"),
     build_stage="block:build",
     views_stage="views:views_stage",
     benches="benches",
     signoff="signoff",
     spec_file="spec.yaml",
+    spec_files={"opamp-ln": "spec-ln.yaml"},
     scripts={"size": "python src/trio_ohm/blocks/opamp/size.py"},
 )

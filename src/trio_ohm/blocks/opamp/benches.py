@@ -67,10 +67,12 @@ def open_build(build_dir, variant: str | None = None):
     import json
     from ...blocks import read_record
     build_dir = Path(build_dir)
+    from .variants import VARIANTS
     info = read_record(build_dir, variant or CELL)
-    again = f"trio-ohm build {CELL} -o {build_dir}"
-    if info.get("variant") != CELL or (variant not in (None, CELL)):
-        raise UsageError(f"{build_dir} holds variant {info.get('variant')!r}, not the op-amp; make it with: {again}")
+    again = f"trio-ohm build {variant or info.get('variant') or CELL} -o {build_dir}"
+    if info.get("variant") not in VARIANTS or (variant not in (None, info.get("variant"))):
+        raise UsageError(f"{build_dir} holds variant {info.get('variant')!r}, not "
+                         f"{'the op-amp' if variant is None else repr(variant)}; make it with: {again}")
     views = info.get("views")
     if not isinstance(views, dict) or "schematic" not in views:
         raise UsageError(f"{build_dir}/build.json names no views (made before the op-amp joined the shared "
@@ -108,6 +110,8 @@ def deck_text(bench: str, dut: Dut, kit, corner: str, temp: float, deck_dir: Pat
     s = _sub(s, r"^\.temp .*$", f".temp {temp:g}", "the temperature")
     rel = os.path.relpath(dut.netlist, Path(deck_dir).resolve())
     s = _sub(s, r"^\.include \.\./opamp\.spice\s*$", f".include {rel}", "the netlist")
+    if dut.subckt != CELL:         # another variant's cell: the decks instantiate the subckt by name
+        s = _sub(s, rf"^(X[A-Z]\s.*\s){CELL}\s*$", rf"\g<1>{dut.subckt}", "the subckt name")
     if dut.view != "schematic":
         s = _without_internal_probes(s)
     if bench == MC_BENCH:
@@ -177,10 +181,16 @@ def mc_figures(d: dict) -> dict:
             "psrrp_min": float(min(d["psrrp"])), "psrrn_min": float(min(d["psrrn"]))}
 
 
-def expected(bench: str) -> tuple:
-    """The figures a bench must give: those its spec rows read."""
+def spec_of(cell: str) -> dict:
+    """The spec of the variant whose cell this is."""
     from . import BLOCK
-    return tuple(r["reads"] for r in BLOCK.spec()["rows"].values() if r.get("bench") == bench and "reads" in r)
+    from .variants import of_cell
+    return BLOCK.spec(of_cell(cell).name)
+
+
+def expected(bench: str, cell: str = CELL) -> tuple:
+    """The figures a bench must give: those its spec rows read."""
+    return tuple(r["reads"] for r in spec_of(cell)["rows"].values() if r.get("bench") == bench and "reads" in r)
 
 
 def run(bench: str, dut: Dut, kit, corner: str, temp: float, workdir: Path, timeout: float = 3600, runs=None,
@@ -203,7 +213,7 @@ def run(bench: str, dut: Dut, kit, corner: str, temp: float, workdir: Path, time
         if dut.use_kit_models:
             spice.distinct_draws([d["vos"], d["cmrr"]], n, f"mc_offset (seeds {seed}..{(seed or 1) + n - 1})", str(deck))
         out = dict(mc_figures(d), runs=n, seed=1 if seed is None else int(seed), draws=d)
-    missing = [k for k in expected(bench) if k not in out or not math.isfinite(out[k])]
+    missing = [k for k in expected(bench, dut.subckt) if k not in out or not math.isfinite(out[k])]
     if missing:
         raise SimulationError(f"measurement(s) missing: {', '.join(missing)}; log {deck.with_suffix('.log')}",
                               str(deck))
@@ -275,14 +285,13 @@ def information(figs: dict) -> list[dict]:
 def report(rep: dict) -> list[str]:
     """The op-amp's sections of results.md after the rows: the information figures (no limit) and every figure of
     the rows' benches per condition."""
-    from . import BLOCK
     figs = rep["figures"]
     L = ["", "## Information (no limit)", "", "| figure | min | at | max | at |", "|---|---|---|---|---|"]
     for r in information(figs):
         L.append(f"| {r['label']} | {r['min'] * r['scale']:.4g} {r['unit']} | {r['min_at']} | "
                  f"{r['max'] * r['scale']:.4g} {r['unit']} | {r['max_at']} |")
     conds = list(figs)
-    keys = [(r["bench"], r["reads"]) for r in BLOCK.spec()["rows"].values() if "reads" in r]
+    keys = [(r["bench"], r["reads"]) for r in spec_of(rep.get("cell", CELL))["rows"].values() if "reads" in r]
     keys += [(b, k) for b, k, *_ in INFORMATION]
     L += ["", "## Every condition (SI units, dB, deg)", "", "| bench | figure | " + " | ".join(conds) + " |",
           "|---|---|" + "---|" * len(conds)]

@@ -12,9 +12,9 @@ def build(kit, variant: str, out: Path, options: dict, progress) -> Built:
     """Layout, fill, the kit's full DRC and LVS, Magic extraction (build.py); it reads no build option (the CLI
     refuses one given: BLOCK.build_options is empty)."""
     from .build import build as build_opamp
-    rec = build_opamp(out, progress=progress)
+    rec = build_opamp(out, progress=progress, variant=variant)
     rec = record_shared(Path(out), variant, kit.name)
-    line = (f"wrote {out}: opamp {rec['area_um2']:.0f} um^2, DRC {rec['drc']['count']} items, "
+    line = (f"wrote {out}: {rec['cell']} {rec['area_um2']:.0f} um^2, DRC {rec['drc']['count']} items, "
             f"LVS {'match' if rec['lvs']['match'] else 'MISMATCH'}, extracted {rec['extraction']['netlist']}")
     return Built(rec, [line], clean=rec["drc"]["count"] == 0 and rec["lvs"]["match"])
 
@@ -28,18 +28,20 @@ def record_shared(out: Path, variant: str, kit_name: str) -> dict:
     import shutil
     from ...files import write_atomic
     from . import layout as L
-    here = Path(__file__).resolve().parent
+    from .variants import get
+    v = get(variant)
+    c = v.cell
     rec = json.loads((out / "build.json").read_text())
     (out / "netlist").mkdir(exist_ok=True)
-    shutil.copy2(here / f"{L.CELL}.spice", out / "netlist" / f"{L.CELL}.spice")
-    shutil.copy2(here / "sizing.json", out / "sizing.json")
-    (out / "layout" / L.CELL).mkdir(parents=True, exist_ok=True)
-    shutil.copy2(out / f"{L.CELL}_lvs.spice", out / "layout" / L.CELL / f"{L.CELL}_lvs.spice")
+    shutil.copy2(v.netlist_path, out / "netlist" / f"{c}.spice")
+    shutil.copy2(v.sizing_path, out / "sizing.json")
+    (out / "layout" / c).mkdir(parents=True, exist_ok=True)
+    shutil.copy2(out / f"{c}_lvs.spice", out / "layout" / c / f"{c}_lvs.spice")
     pex = Path(rec["extraction"]["netlist"])
-    cell = {"cell": L.CELL, "area_um2": rec["area_um2"], "drc": rec["drc"], "lvs": rec["lvs"],
-            "gds": f"{L.CELL}.gds", "lvs_netlist": f"layout/{L.CELL}/{L.CELL}_lvs.spice"}
+    cell = {"cell": c, "area_um2": rec["area_um2"], "drc": rec["drc"], "lvs": rec["lvs"],
+            "gds": f"{c}.gds", "lvs_netlist": f"layout/{c}/{c}_lvs.spice"}
     rec.update(variant=variant, kit=kit_name, pins=list(L.PINS),
-               views={"schematic": {"cell_netlist": f"netlist/{L.CELL}.spice"},
+               views={"schematic": {"cell_netlist": f"netlist/{c}.spice"},
                       "extracted": {"cell_netlist": f"pex/{pex.name}"}},
                layout={"blocks": [cell], "clean": rec["drc"]["count"] == 0 and bool(rec["lvs"]["match"])})
     write_atomic(out / "build.json", json.dumps(rec, indent=1) + "\n")

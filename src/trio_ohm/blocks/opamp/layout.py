@@ -129,10 +129,13 @@ def seg_stack(N: dict, names: list, kind: str) -> Seg:
     return Seg(kind, wf, l, [d["nets"][1] for d in devs], strips, [n for n in names][::-1], name=names[0])
 
 
-def seg_abba(N: dict, a: str, b: str, kind: str, units: int) -> Seg:
-    """A and B (common source) as ABBA x units: drains on the even strips, shared by two fingers of one
-    device; the sources on the odd strips."""
+def seg_abba(N: dict, a: str, b: str, kind: str, units: int | None = None) -> Seg:
+    """A and B (common source) as ABBA x units (default: ng / 2 of A, every finger of both devices in the row):
+    drains on the even strips, shared by two fingers of one device; the sources on the odd strips."""
     da, db = N[a], N[b]
+    units = units or int(da["p"]["ng"]) // 2
+    if 2 * units != int(da["p"]["ng"]) or int(db["p"]["ng"]) != int(da["p"]["ng"]):
+        raise ValueError(f"{a}/{b}: ABBA x {units} needs ng = {2 * units} on both (ng {da['p']['ng']:g}, {db['p']['ng']:g})")
     wf, l = _fw(da)
     seq = "ABBA" * units
     gates = [(da if c == "A" else db)["nets"][1] for c in seq]
@@ -206,17 +209,17 @@ def floorplan(N: dict) -> list:
          Res(rbs[0]["nets"][0], rbs[-1]["nets"][1], [r["p"]["l"] for r in rbs])],
     ])
     B2 = Block("B2", "n", "iso", "tn", [
-        [dummy(N, "DN1", "n", used), seg_abba(N, "MN1", "MN2", "n", 4), dummy(N, "DN1", "n", used)],
+        [dummy(N, "DN1", "n", used), seg_abba(N, "MN1", "MN2", "n"), dummy(N, "DN1", "n", used)],
     ])
     B3 = Block("B3", "p", "nwell", "vdd", [
-        [dummy(N, "DP3", "p", used), seg_abba(N, "MP3", "MP4", "p", 5), dummy(N, "DP3", "p", used)],
+        [dummy(N, "DP3", "p", used), seg_abba(N, "MP3", "MP4", "p"), dummy(N, "DP3", "p", used)],
         [seg_simple(N, "MPT", "p"), seg_simple(N, "MPC3", "p"), seg_simple(N, "MPC4", "p"),
          seg_simple(N, "M6", "p"), seg_simple(N, "MRZ", "p"), seg_simple(N, "MB3", "p"),
          seg_simple(N, "MB4", "p"), seg_simple(N, "MB5", "p"), seg_simple(N, "MB8", "p"),
          seg_stack(N, ["MS1A", "MS1B", "MS1C", "MS1D"], "p")],
     ])
     B4 = Block("B4", "p", "nwell", "tp", [
-        [dummy(N, "DP1", "p", used), seg_abba(N, "MP1", "MP2", "p", 5), dummy(N, "DP1", "p", used)],
+        [dummy(N, "DP1", "p", used), seg_abba(N, "MP1", "MP2", "p"), dummy(N, "DP1", "p", used)],
     ])
     return [B4, B1, B2, B3]
 
@@ -247,10 +250,10 @@ class Chan:
 
 
 class OpampLayout:
-    def __init__(self, netlist: Path = HERE / "opamp.spice"):
+    def __init__(self, netlist: Path = HERE / "opamp.spice", cell: str = CELL):
         self.N = read_netlist(netlist)
         self.blocks = floorplan(self.N)
-        self.D = Drawer(CELL)
+        self.D = Drawer(cell)
         self.chans: list[Chan] = []
         self.spines: dict = {}
         self.spine_pts: dict = {}       # net -> extra y points a spine must reach (via stacks of the passives)
@@ -605,13 +608,13 @@ class OpampLayout:
                 _g(max(ys1)))
 
 
-def lvs_reference(netlist: Path = HERE / "opamp.spice") -> str:
+def lvs_reference(netlist: Path = HERE / "opamp.spice", cell: str = CELL) -> str:
     """The schematic in the form the kit LVS reads: MOS as M (W total, ng), rppd as a 3-terminal R, the MIM as
     C, the isolbox as D with its tub on a net of its own (the kit LVS extracts the nBuLay terminal on no
     named net; the project does the same for the VCR's well, layout/lvs_netlist.py)."""
     N = read_netlist(netlist)
-    L = [f"* LVS reference of {CELL}, from {netlist.name} (trio_ohm.blocks.opamp.layout.lvs_reference)",
-         f".subckt {CELL} {' '.join(PINS)}"]
+    L = [f"* LVS reference of {cell}, from {netlist.name} (trio_ohm.blocks.opamp.layout.lvs_reference)",
+         f".subckt {cell} {' '.join(PINS)}"]
     rbs = [k for k in N if re.fullmatch(r"RB\d+", k)]
     if rbs:       # the serpentine's bodies in series: the kit LVS combines them into one rppd of the summed length
         ends = [N[rbs[0]]["nets"][0], N[rbs[-1]]["nets"][1], N[rbs[0]]["nets"][2]]
@@ -635,12 +638,14 @@ def lvs_reference(netlist: Path = HERE / "opamp.spice") -> str:
             L.append(f"D{name} {n[0]} {name.lower()}_tub {n[2]} isolbox l={p['l']:g}u w={p['w']:g}u")
         else:
             raise ValueError(f"{name}: no LVS form for {m}")
-    L.append(f".ends {CELL}")
+    L.append(f".ends {cell}")
     return "\n".join(L) + "\n"
 
 
-def draw(out_gds: Path, fill: bool = True) -> dict:
-    lay = OpampLayout()
+def draw(out_gds: Path, fill: bool = True, variant: str | None = None) -> dict:
+    from .variants import get
+    v = get(variant)
+    lay = OpampLayout(v.netlist_path, v.cell)
     lay.build()
     D = lay.D
     core = lay.core()

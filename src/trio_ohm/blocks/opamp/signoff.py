@@ -30,9 +30,9 @@ def layout_block(build: Path, block: dict) -> dict:
 def passive_corners(build: Path, kit, progress=None) -> dict:
     """spec.yaml's passive_corners on both views: per row the worst value over conditions x (res, cap) corners."""
     from . import BLOCK
-    spec = BLOCK.spec()
-    pc = spec["passive_corners"]
     build = Path(build).resolve()
+    spec = BLOCK.spec(json.loads((build / "build.json").read_text()).get("variant"))
+    pc = spec["passive_corners"]
     jobs = [(view, b, c, float(t), r, cc) for view in ("schematic", "extracted") for b in pc["benches"]
             for c, t in pc["conditions"] for r, cc in pc["combinations"]]
     duts = {v: B.Dut.from_build(build, v) for v in ("schematic", "extracted")}
@@ -71,11 +71,12 @@ def record(reps: dict, build: Path | None = None, kit=None) -> dict:
     rec = json.loads((build / "build.json").read_text())
     ex = rec.get("extraction", {})
     views = build / "views"
-    out = {"spec": "blocks/opamp/spec.yaml",
+    from .variants import get
+    out = {"spec": f"blocks/opamp/{get(rec.get('variant')).spec}",
            "extraction": {k: ex[k] for k in ("capacitors", "resistors", "resistance", "c_total") if k in ex},
            "information": {v: B.information(r["figures"]) for v, r in reps.items()},
            "passive_corners": passive_corners(build, kit or get_kit(rec.get("kit", "sg13g2")))}
-    model = views / f"{B.CELL}_model.json"
+    model = views / f"{rec.get('cell', B.CELL)}_model.json"
     xs = build / "views_work" / "xschem.json"
     if model.is_file():
         out["model_check"] = json.loads(model.read_text())["check"]

@@ -30,6 +30,7 @@ HERE = Path(__file__).resolve().parent
 REPO = HERE.parents[3]
 sys.path.insert(0, str(HERE))
 import ngs  # noqa: E402
+from trio_ohm.blocks.opamp.variants import get as get_variant  # noqa: E402
 
 KIT_JSON = REPO / "src/trio_ohm/kits/sg13g2_devices.json"
 GRID = 5e-9
@@ -43,6 +44,29 @@ CONDITIONS = [(c, t) for c in ("tt", "ff", "ss", "fs", "sf") for t in (-40, 27, 
 SPEC = dict(vdd=3.3, cl=5e-12, ugb=3e6, pm=60.0, vos3s=1.5e-3, en_white=25e-9, en_1k=100e-9,
             sr=2e6, idd=150e-6, rl=100e3)
 MARGIN = 1.10
+
+# The variants' design choices (variants.py). "opamp" is the committed sizing (every number below reproduces its
+# opamp.spice byte for byte); "opamp-ln" is the low-noise variant of docs/spec-opamp-ln.md (section 3 there: why
+# these numbers). units: tail (each pair's tail), top (each top source), i2 (output stage) in I_ref; gmid1 of the
+# input pairs; vov = (V_ov of the PMOS current sources, of the NMOS units, of the bottom mirror); pair_wmax: the
+# input pairs' finger width cap; flicker_wl: floors of the gate area W L per device [m^2] set by the 1/f rows
+# (docs/spec-opamp-ln.md 3.3), beside the offset areas of step 7; iso_drawn: the isolbox as layout.py draws it.
+PARAMS = {
+    "opamp": dict(units=dict(tail=8, top=10, i2=18), gmid1=11.0, vov=(0.36, 0.20, 0.55), pair_wmax=10e-6,
+                  flicker_wl={}, iso_drawn=(152.44, 18.685)),
+    "opamp-ln": dict(units=dict(tail=13, top=14, i2=18), gmid1=18.0, vov=(0.36, 0.20, 0.60), pair_wmax=20e-6,
+                     flicker_wl=dict(n1=840e-12, p1=693e-12, top=370e-12, bot=383e-12), iso_drawn=None),
+}
+P = PARAMS["opamp"]
+VAR = get_variant("opamp")
+
+
+def use(name: str) -> None:
+    """Size the variant `name` from here on (PARAMS; its files: variants.py)."""
+    global P, VAR, ISO_DRAWN, WORK
+    P, VAR = PARAMS[name], get_variant(name)
+    ISO_DRAWN = P["iso_drawn"]
+    WORK = HERE / ("work" if name == "opamp" else f"work-{name}")
 
 
 def grid(x):
@@ -164,14 +188,15 @@ def hand(kit: Kit, verbose=True):
     An, Ap = kit.avt("n"), kit.avt("p")
     # 1
     iref = 2e-6
-    itail = 8 * iref
-    itop = 10 * iref
-    i2 = 18 * iref
-    idd = iref * (2 + 1 + 8 + 20 + 18) + 0.7e-6
+    U = P["units"]
+    itail = U["tail"] * iref
+    itop = U["top"] * iref
+    i2 = U["i2"] * iref
+    idd = iref * (2 + 1 + U["tail"] + 2 * U["top"] + U["i2"]) + 0.7e-6
     out.update(iref=iref, itail=itail, itop=itop, i2=i2, idd_hand=idd, idd_hand_125=idd * 1.3)
     # 2
     id1 = itail / 2
-    gmid1 = 11.0
+    gmid1 = P["gmid1"]
     ic1 = ic_for_gmid(gmid1)
     wl_n1 = wl_for_ic(id1, ic1, kit.fig("n", "kp_sat", 8e-6))
     wl_p1 = wl_for_ic(id1, ic1, kit.fig("p", "kp_sat", 3e-6))
@@ -179,7 +204,7 @@ def hand(kit: Kit, verbose=True):
     Gm = 2 * gm1
     out.update(ic1=ic1, gm1=gm1, Gm=Gm, wl_ratio_n1=wl_n1, wl_ratio_p1=wl_p1)
     # 8 (needed by 3 and 7)
-    vov_p, vov_n, vov_b = 0.36, 0.20, 0.55
+    vov_p, vov_n, vov_b = P["vov"]
     ibot = itop - id1 + id1          # cascode current (I_top - I_D1) + P-pair drain current I_D1
     gm_top = 2 * itop / vov_p
     gm_bot = 2 * ibot / vov_b
@@ -216,6 +241,9 @@ def hand(kit: Kit, verbose=True):
     WL_p1 = 2 * (Ap * w_p / sig_each) ** 2
     WL_top = 2 * (Ap * gm_top / Gm / sig_each) ** 2
     WL_bot = 2 * (An * gm_bot / Gm / sig_each) ** 2
+    floor = P["flicker_wl"]          # the 1/f rows' areas, where they ask for more than the offset
+    WL_n1, WL_p1 = max(WL_n1, floor.get("n1", 0.0)), max(WL_p1, floor.get("p1", 0.0))
+    WL_top, WL_bot = max(WL_top, floor.get("top", 0.0)), max(WL_bot, floor.get("bot", 0.0))
     out.update(sigma_per_pair=sig_each, WL_n1=WL_n1, WL_p1=WL_p1, WL_top=WL_top, WL_bot=WL_bot)
     # geometry from (W/L, W L):  L = sqrt(WL / (W/L)), W = sqrt(WL * W/L)
     def geo(WL, ratio):
@@ -313,16 +341,19 @@ def build(h, over=None):
     # first stage
     # tails: not matched to anything, so their L is chosen for output resistance (CMRR, step 9), W keeps
     # the unit W/L (current ratio 8 up to the small L dependence of V_T and k')
-    D["MPT"] = dev("p", "tp", "pb", "vdd", "vdd", 8 * Wup * 4e-6 / Lp, 4e-6, 8, role="P-pair tail (8 units, L=4u)")
-    D["MNT"] = dev("n", "tn", "nb", "vss", "vss", 8 * Wun * 2, 2 * Ln, 8, role="N-pair tail (8 units, L=8u)")
-    D["MP1"] = dev("p", "fbl", "inn", "tp", "tp", h["Wp1"], h["Lp1"], role="P input pair (inn)")
-    D["MP2"] = dev("p", "fbr", "inp", "tp", "tp", h["Wp1"], h["Lp1"], role="P input pair (inp)")
+    U = P["units"]
+    T, Tp, I2 = U["tail"], U["top"], U["i2"]
+    D["MPT"] = dev("p", "tp", "pb", "vdd", "vdd", T * Wup * 4e-6 / Lp, 4e-6, T, role=f"P-pair tail ({T} units, L=4u)")
+    D["MNT"] = dev("n", "tn", "nb", "vss", "vss", T * Wun * 2, 2 * Ln, T, role=f"N-pair tail ({T} units, L=8u)")
+    ng1 = dict(ng=fingers(h["Wp1"], P["pair_wmax"])), dict(ng=fingers(h["Wn1"], P["pair_wmax"]))
+    D["MP1"] = dev("p", "fbl", "inn", "tp", "tp", h["Wp1"], h["Lp1"], **ng1[0], role="P input pair (inn)")
+    D["MP2"] = dev("p", "fbr", "inp", "tp", "tp", h["Wp1"], h["Lp1"], **ng1[0], role="P input pair (inp)")
     # N pair in its own isolated p-well (kit isolbox) with the well on the common source tn: no body
     # effect, so gm_N and V_GS,N do not move with V_cm (CMRR with mismatch, step 9; ICMR)
-    D["MN1"] = dev("n", "ftl", "inn", "tn", "tn", h["Wn1"], h["Ln1"], role="N input pair (inn), bulk = isolated p-well on tn")
-    D["MN2"] = dev("n", "ftr", "inp", "tn", "tn", h["Wn1"], h["Ln1"], role="N input pair (inp), bulk = isolated p-well on tn")
-    D["MP3"] = dev("p", "ftl", "pb", "vdd", "vdd", 10 * Wup, Lp, 10, role="top source (10 units)")
-    D["MP4"] = dev("p", "ftr", "pb", "vdd", "vdd", 10 * Wup, Lp, 10, role="top source (10 units)")
+    D["MN1"] = dev("n", "ftl", "inn", "tn", "tn", h["Wn1"], h["Ln1"], **ng1[1], role="N input pair (inn), bulk = isolated p-well on tn")
+    D["MN2"] = dev("n", "ftr", "inp", "tn", "tn", h["Wn1"], h["Ln1"], **ng1[1], role="N input pair (inp), bulk = isolated p-well on tn")
+    D["MP3"] = dev("p", "ftl", "pb", "vdd", "vdd", Tp * Wup, Lp, Tp, role=f"top source ({Tp} units)")
+    D["MP4"] = dev("p", "ftr", "pb", "vdd", "vdd", Tp * Wup, Lp, Tp, role=f"top source ({Tp} units)")
     icasc = h["itop"] - h["itail"] / 2
     wl_cp = 2 * icasc / (27e-6 * 0.16 ** 2)
     wl_cn = 2 * icasc / (110e-6 * 0.16 ** 2)
@@ -335,7 +366,7 @@ def build(h, over=None):
     D["MN4"] = dev("n", "fbr", "xl", "vss", "vss", Wbot, Lbot, stack=nst, role="bottom mirror (output side)")
     # second stage + compensation
     D["M6"] = dev("p", "out", "o1", "vdd", "vdd", h["wl_ratio_m6"] * 1e-6, 1e-6, role="output driver (PMOS CS)")
-    D["M7"] = dev("n", "out", "nb", "vss", "vss", 18 * Wun / 2, Ln / 2, 18, role="output sink (18 units, L=2u)")
+    D["M7"] = dev("n", "out", "nb", "vss", "vss", I2 * Wun / 2, Ln / 2, I2, role=f"output sink ({I2} units, L=2u)")
     D["MRZ"] = dev("p", "cz", "vss", "o1", "vdd", h["wl_ratio_rz"] * 1e-6, 1e-6, 1, role="nulling resistor (triode)")
     for k, v in over.items():
         D[k].update(v)
@@ -372,14 +403,14 @@ JOBS = 4        # parallel ngspice runs (the machine is shared)
 
 
 def netlist(D, rb_l, cc_side, info):
-    L = [f"* opamp.spice -- written by src/trio_ohm/blocks/opamp/size.py; do not edit by hand",
+    L = [f"* {VAR.netlist} -- written by src/trio_ohm/blocks/opamp/size.py; do not edit by hand",
          "* two-stage Miller op-amp for the trio-ohm INA: complementary folded-cascode first stage",
          "* (N and P input pairs, PMOS/NMOS cascodes, wide-swing NMOS mirror), PMOS common-source",
          "* second stage, Miller C_c (cap_cmim) with a triode-PMOS nulling resistor; self-biased",
          "* beta-multiplier reference (rppd resistor) with start-up. IHP SG13G2 hv devices, 3.3 V.",
          "* pins: inp inn out vdd vss (no bias pin: the reference is internal)",
          f"* {info}",
-         ".subckt opamp inp inn out vdd vss"]
+         f".subckt {VAR.cell} inp inn out vdd vss"]
     for name, d in D.items():
         L.append(f"* {name}: {d['role']}")
         if d["stack"] == 1:
@@ -409,7 +440,7 @@ def netlist(D, rb_l, cc_side, info):
         for i in range(r["stack"]):
             L.append(f"X{name}{chr(ord('A') + i) if r['stack'] > 1 else ''} {net} {net} {net} {net} "
                      f"{MODEL[kind]} w={um(2 * wf)} l={um(r['l'])} ng=2 m=1")
-    L.append(".ends opamp")
+    L.append(f".ends {VAR.cell}")
     return "\n".join(L) + "\n"
 
 
@@ -428,7 +459,7 @@ OP_DECK = """* size.py refinement: operating point, follower at mid-rail
 .temp {temp}
 Vdd vdd 0 3.3
 Vin inp 0 1.65
-XA inp out out vdd 0 opamp
+XA inp out out vdd 0 {cell}
 CL out 0 5p
 .control
 op
@@ -451,7 +482,7 @@ AC_DECK = """* size.py refinement: loop gain of the follower (Tian), UGB and pha
 .temp {temp}
 Vdd vdd 0 3.3
 Vin inp 0 1.65
-XA inp inn out vdd 0 opamp
+XA inp inn out vdd 0 {cell}
 CL out 0 5p
 Vi inn out dc 0 ac 0
 Ii 0 out dc 0 ac 0
@@ -479,7 +510,7 @@ print pm
 def sim(deck, tag, **kw):
     WORK.mkdir(exist_ok=True)
     p = WORK / f"{tag}.cir"
-    p.write_text(deck.format(**kw))
+    p.write_text(deck.format(cell=VAR.cell, **kw))
     return ngs.measures(ngs.run(p.name, WORK))
 
 
@@ -663,12 +694,17 @@ def area(D, rb_l, cc_side):
 
 
 def main():
+    global JOBS
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--variant", default="opamp", choices=sorted(PARAMS), help="which op-amp (variants.py)")
+    ap.add_argument("--jobs", type=int, default=JOBS, help="parallel ngspice runs")
     ap.add_argument("--hand", action="store_true", help="hand analysis only")
     ap.add_argument("--no-rz", action="store_true", help="skip the phase-margin scan of the nulling resistor")
     ap.add_argument("--pex", default=None, help="extracted netlist (build.py's pex/opamp_pex.spice): step (d) scans "
                     "R_z on it (MRZ's W replaced in place) and keeps the W of the highest worst PM post-layout")
     a = ap.parse_args()
+    JOBS = a.jobs
+    use(a.variant)
     kit = Kit()
     print("hand analysis (typ, 27 C unless noted):")
     h = hand(kit)
@@ -680,7 +716,7 @@ def main():
         return
     print("ngspice refinement:")
     if a.no_rz or a.pex:
-        prev = json.loads((HERE / "sizing.json").read_text())
+        prev = json.loads(VAR.sizing_path.read_text())
         D["MRZ"]["w"] = prev["devices"]["MRZ"]["w"]
     D, rbl = refine(h, D, rb, cc_side, verbose=True, do_rz=not (a.no_rz or a.pex))
     if a.pex:
@@ -688,15 +724,15 @@ def main():
     ar = area(D, rbl, cc_side)
     info = (f"I_ref 2 uA; C_c {C_MIM * (cc_side * 1e6) ** 2 * 1e12:.2f} pF; gate area "
             f"{ar['gate_um2']:.0f} um^2 (+{ar['dummy_gate_um2']:.0f} dummies), MIM {ar['mim_um2']:.0f} um^2")
-    write(D, rbl, cc_side, HERE / "opamp.spice", info)
+    write(D, rbl, cc_side, VAR.netlist_path, info)
     js = dict(generated_by="src/trio_ohm/blocks/opamp/size.py", kit_figures=str(KIT_JSON.relative_to(REPO)),
               hand={k: (list(v) if isinstance(v, tuple) else v) for k, v in h.items()},
               devices={k: {kk: vv for kk, vv in d.items()} for k, d in D.items()},
               rb=dict(model="rppd", w=1e-6, l=rbl * RB_BODIES, bodies=RB_BODIES, l_body=rbl), cc=dict(model="cap_cmim", w=cc_side, l=cc_side,
                                                              c=C_MIM * (cc_side * 1e6) ** 2),
               area=ar)
-    (HERE / "sizing.json").write_text(json.dumps(js, indent=1) + "\n")
-    print(f"wrote {HERE / 'opamp.spice'} and sizing.json; {info}")
+    VAR.sizing_path.write_text(json.dumps(js, indent=1) + "\n")
+    print(f"wrote {VAR.netlist_path} and {VAR.sizing}; {info}")
 
 
 if __name__ == "__main__":

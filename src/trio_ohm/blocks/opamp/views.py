@@ -358,7 +358,7 @@ def make_views(build: Path, out: Path, work: Path, signoff: dict | None = None, 
     out.mkdir(parents=True, exist_ok=True)
     rec = json.loads((build / "build.json").read_text())
     pex = build / rec["views"]["extracted"]["cell_netlist"]
-    made = {"symbol": str(write_symbol(out)), "example": str(out / f"{CELL}_example.sch")}
+    made = {"symbol": str(write_symbol(out, f"{CELL}.spice")), "example": str(out / f"{CELL}_example.sch")}
     made["lef"] = write_lef(build / f"{CELL}.gds", out / f"{CELL}.lef")["lef"]
     progress(f"views: symbol {CELL}.sym, LEF {CELL}.lef")
     meas = measure(kit, pex, "extracted", work / "fit")
@@ -392,12 +392,24 @@ def signoff_of_results(build: Path) -> dict:
             "mc": {k.split("/", 1)[1]: b for k, b in ext["benches"].items() if k.startswith(B.MC_BENCH + "/")}}
 
 
+def use_variant(name: str | None) -> None:
+    """The views and the datasheet of one variant: its cell names the files and the model, its spec the limits
+    (module-wide: one views stage makes one variant's views)."""
+    global CELL
+    from . import datasheet
+    from .variants import get
+    v = get(name)
+    CELL = v.cell
+    datasheet.SPEC = HERE / v.spec
+
+
 def views_stage(build_dir: Path, progress=print, variant: str | None = None) -> dict:
     """The views stage of the shared flow (Block.views_stage): symbol, LEF, Verilog-A (+ its check) into
     BUILD/views, the datasheet into BUILD/datasheet, from the build and its verify results."""
     from .datasheet import build_datasheet
     build = Path(build_dir)
-    B.open_build(build, variant)
+    info, _ = B.open_build(build, variant)
+    use_variant(info.get("variant"))
     sign = signoff_of_results(build)
     made = make_views(build, build / "views", build / "views_work", signoff=sign, progress=progress)
     made["xschem"] = xschem_check(get_kit("sg13g2"), build / "views", build / "views_work" / "symbol",
