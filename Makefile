@@ -100,6 +100,20 @@ blocks/opamp: setup
 	$(TRIO) signoff $$W/build -o $(OPAMP_OUT) --mc $(BLOCK_MC) --jobs $(OPAMP_JOBS) --command "make blocks/opamp" \
 	  2>&1 | tee -a $$W.log | sed 's|^|blocks/opamp:   |'
 
+# Issue 17: the low-noise op-amp for the INA's input stage, variant opamp-ln of the same block type (docs/spec-opamp-ln.md;
+# sizing: python src/trio_ohm/blocks/opamp/size.py --variant opamp-ln), the same flow as blocks/opamp in
+# build/blocks/opamp-ln/.
+OPAMPLN_OUT ?= blocks/opamp-ln
+.PHONY: blocks/opamp-ln
+blocks/opamp-ln: setup
+	@set -o pipefail; W=build/blocks/opamp-ln; rm -rf $$W; mkdir -p $$W; \
+	echo "blocks/opamp-ln: [1/2] build (layout, fill, DRC, LVS, extraction)"; \
+	$(TRIO) build opamp-ln -o $$W/build 2>&1 | tee $$W.log | sed 's|^|blocks/opamp-ln:   |'; \
+	test -f $$W/build/build.json || exit 1; \
+	echo "blocks/opamp-ln: [2/2] signoff (both views, 15 conditions, MC $(BLOCK_MC); views, datasheet, passive corners)"; \
+	$(TRIO) signoff $$W/build -o $(OPAMPLN_OUT) --mc $(BLOCK_MC) --jobs $(OPAMP_JOBS) --command "make blocks/opamp-ln" \
+	  2>&1 | tee -a $$W.log | sed 's|^|blocks/opamp-ln:   |'
+
 # Issue 18: the GVCPR of seed 001 (round 2: its five-transistor core with its own rails, control and bias,
 # trio_gvcpr2), its own flow in src/trio_ohm/blocks/gvcpr: size (the core's hand analysis + ngspice) -> layout, kit
 # DRC (full deck), LVS, Magic extraction -> every bench on both views over the 15 conditions,

@@ -161,6 +161,8 @@ DENSITY_RULES = {  # layer: the kit's (min, max) global density rules, read from
     "metal2": ("Mn_j", "Mn_k"), "metal3": ("Mn_j", "Mn_k"), "metal4": ("Mn_j", "Mn_k"), "metal5": ("Mn_j", "Mn_k"),
     "topmetal1": ("TM1_c", "TM1_d"), "topmetal2": ("TM2_c", "TM2_d"),
 }
+# MIM.g: the largest MIM device (um^2); in the kit's DRC deck (sg13g2_maximal.drc), not in its rule table
+MIM_MAX_AREA_UM2 = 5625.0
 DENSITY_MARGIN = 0.005           # aim this far inside every limit (density is computed exactly, same boundary as the deck)
 FILL = {
     # tile (w, h), pitch (x, y), keep-away from drawn shapes of the listed layers

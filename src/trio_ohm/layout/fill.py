@@ -92,6 +92,35 @@ def _quiet_region(D, quiet, key):
     return r.sized(_um(D, D.T.FILL["quiet_away"]))
 
 
+def _thin_activ(D, fills: list, area: float) -> list:
+    """Activ fill where drawn + fill would exceed AFil.g1's maximum (a cell dense in wide devices): the tiles of
+    every pass dropped evenly (spread over the cell, as the metal fill is) until the density is back at the middle
+    of its window; done before the GatPoly fill, whose strips sit on the Activ tiles that stay. A cell under the
+    maximum keeps its fill unchanged."""
+    db = D.db
+    lo, hi = D.T.DENSITY["activ"]
+    drawn = _region(D, ["activ"])
+    total = db.Region()
+    for f in fills:
+        total += f
+    a = (drawn + total).merged().area() * D.ly.dbu ** 2
+    if a / area <= hi - 4 * D.T.DENSITY_MARGIN:
+        return fills
+    fill_area = total.merged().area() * D.ly.dbu ** 2
+    frac = min(1.0, (a - (lo + hi) / 2 * area) / fill_area) if fill_area else 0.0
+    out = []
+    for f in fills:
+        keep, acc = db.Region(), 0.0
+        for p in sorted(f.each(), key=lambda p: (p.bbox().bottom, p.bbox().left)):
+            acc += frac
+            if acc >= 1.0:
+                acc -= 1.0
+                continue
+            keep.insert(p)
+        out.append(keep)
+    return out
+
+
 def _fill_once(D, bbox, keepout, write=True, quiet=None):
     db = D.db
     F = D.T.FILL
@@ -118,7 +147,9 @@ def _fill_once(D, bbox, keepout, write=True, quiet=None):
     rest = a_allowed - af.sized(_um(D, A["small_away"]))
     af_small = _fit(_tiles(D, inner, A["small"], A["small_pitch"]), rest)
     rest = rest - af_small.sized(_um(D, A["small_away"]))
-    new["activ_fill"] = af + af_small + _pieces(D, inner, rest, F["activ_pieces"])
+    pieces = _pieces(D, inner, rest, F["activ_pieces"])
+    af, af_small, pieces = _thin_activ(D, [af, af_small, pieces], area)
+    new["activ_fill"] = af + af_small + pieces
     # GatPoly filler: one strip across the middle of every big Activ tile, end caps beyond the tile
     G = F["gatpoly"]
     blk = db.Region()

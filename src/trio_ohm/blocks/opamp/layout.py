@@ -23,6 +23,7 @@ top sources ABBA (one row, drains shared by the two fingers of one device), the 
 """
 from __future__ import annotations
 
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -57,6 +58,7 @@ COL_GAP = 0.50                           # blocks to the first spine
 RPPD_PITCH = 1.90                        # rppd bodies side by side (Sal.b 0.42 between their SalBlocks)
 RPPD_W = 1.0
 MIM_ISLAND = 1.6                         # Metal5 island of the cz landing (TopVia1 + Via4)
+MIM_GAP = 1.2                            # between the MIMs of an array (MIM.b 0.6), under one Metal5 and one TopMetal1 plate
 # high-impedance / folding nodes and the compensation node: no Metal3 neighbour along their spines
 SENSITIVE = ("o1", "xl", "fbl", "fbr", "ftl", "ftr", "cz")
 # nets whose wiring the metal fill keeps away from (layout.fill quiet): floating fill next to a track couples it to
@@ -331,14 +333,23 @@ class OpampLayout:
         self.spines = self._place_spines(need)
         self._draw()
 
+    def _caps(self) -> list:
+        """C_c: one MIM (CC), or an array CC1..CCn of equal ones where C_c exceeds the kit's largest MIM device."""
+        return [self.N[k] for k in sorted((k for k in self.N if re.fullmatch(r"CC\d*", k)), key=lambda k: int(k[2:] or 0))]
+
     def _mim_geometry(self) -> dict:
-        cc = self.N["CC"]
-        side_w, side_l = cc["p"]["w"], cc["p"]["l"]
+        caps = self._caps()
+        side_w, side_l = caps[0]["p"]["w"], caps[0]["p"]["l"]
+        cols = math.ceil(math.sqrt(len(caps)))
+        rows = math.ceil(len(caps) / cols)
+        tw = side_w if cols == 1 else cols * side_w + (cols - 1) * MIM_GAP
+        tl = side_l if rows == 1 else rows * side_l + (rows - 1) * MIM_GAP
         e = P.MIM_M5_ENC
-        x0 = _g(self.xmax - side_w - e - COL_GAP / 2)
-        y0 = _g(max(self.ymax_blocks, 0) - side_l - e)
-        return {"x0": x0, "y0": y0, "w": side_w, "l": side_l, "ym": _g(y0 + side_l / 2),
-                "yi": _g(y0 - e - 1.0 - MIM_ISLAND / 2)}
+        x0 = _g(self.xmax - tw - e - COL_GAP / 2)
+        y0 = _g(max(self.ymax_blocks, 0) - tl - e)
+        return {"x0": x0, "y0": y0, "w": tw, "l": tl, "ym": _g(y0 + tl / 2),
+                "yi": _g(y0 - e - 1.0 - MIM_ISLAND / 2), "cols": cols, "rows": rows, "n": len(caps),
+                "side": (side_w, side_l)}
 
     def _place_spines(self, need: list) -> dict:
         """x of each spine. Ideal x: the one that adds the least Metal2 to the net's tracks (sum over its tracks of
@@ -354,7 +365,7 @@ class OpampLayout:
                     xs = [p.x for p in ch.pts if p.net == n]
                     spans.setdefault(n, []).append((min(xs), max(xs)))
                     yr.setdefault(n, []).append(ch.y(n))
-        CC = self.N["CC"]["nets"]
+        CC = self._caps()[0]["nets"]
         yr.setdefault(CC[1], []).append(mim["ym"])
         yr.setdefault(CC[0], []).append(mim["yi"])
         xlo = _g(min(b.outer[0] for b in self.blocks) + COL_GAP)
@@ -544,11 +555,21 @@ class OpampLayout:
         """cap_cmim in the upper right corner over the top blocks and the spines: Metal5 plate (MINUS) on out,
         TopMetal1 (PLUS) on cz, each taken down to its Metal3 spine by a via stack."""
         D = self.D
-        cc = self.N["CC"]
+        cc = self._caps()[0]
         plus, minus = cc["nets"][0], cc["nets"][1]
         g = self._mim_geometry()
         x0, y0, side_w, side_l = g["x0"], g["y0"], g["w"], g["l"]
-        mim = P.draw_mim(D, x0, y0, side_w, side_l)
+        if g["n"] == 1:
+            mim = P.draw_mim(D, x0, y0, side_w, side_l)
+        else:       # the array: each MIM with its Vmim, then one Metal5 plate and one TopMetal1 plate over them all
+            sw, sl = g["side"]
+            for k in range(g["n"]):
+                P.draw_mim(D, _g(x0 + (k % g["cols"]) * (sw + MIM_GAP)), _g(y0 + (k // g["cols"]) * (sl + MIM_GAP)), sw, sl)
+            e = P.MIM_M5_ENC
+            mim = {"bottom": (x0 - e, y0 - e, x0 + side_w + e, y0 + side_l + e),
+                   "top": (x0 + P.MIM_TM1_IN, y0 + P.MIM_TM1_IN, x0 + side_w - P.MIM_TM1_IN, y0 + side_l - P.MIM_TM1_IN)}
+            D.rect("metal5", *mim["bottom"])
+            D.rect("topmetal1", *mim["top"])
         self.mim = mim
         # MINUS (Metal5) to its spine: Via4 + Via3 under the plate
         xm = self.spines[minus]

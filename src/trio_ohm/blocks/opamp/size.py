@@ -38,6 +38,7 @@ L_MAX = 10e-6          # model validity of the hv devices (kits/sg13g2.py: l_max
 K_B, Q = 1.380649e-23, 1.602176634e-19
 N_SLOPE = 1.3          # EKV slope factor assumed for the hv devices (moderate inversion)
 C_MIM = 1.5e-15        # F/um^2, cap_cmim area density (cornerCAP.lib cap_typ)
+N_CC = 1               # MIM devices of C_c (hand() step 4: more than one when C_c exceeds the kit's MIM.g)
 CONDITIONS = [(c, t) for c in ("tt", "ff", "ss", "fs", "sf") for t in (-40, 27, 125)]
 
 # spec (docs/spec-opamp.md) and the design targets = limit with >= 10 % margin where the design allows
@@ -49,13 +50,14 @@ MARGIN = 1.10
 # opamp.spice byte for byte); "opamp-ln" is the low-noise variant of docs/spec-opamp-ln.md (section 3 there: why
 # these numbers). units: tail (each pair's tail), top (each top source), i2 (output stage) in I_ref; gmid1 of the
 # input pairs; vov = (V_ov of the PMOS current sources, of the NMOS units, of the bottom mirror); pair_wmax: the
-# input pairs' finger width cap; flicker_wl: floors of the gate area W L per device [m^2] set by the 1/f rows
+# input pairs' finger width cap; tail_ng: the tails' fingers (default: one per unit); flicker_wl: floors of the gate area W L per device [m^2] set by the 1/f rows
 # (docs/spec-opamp-ln.md 3.3), beside the offset areas of step 7; iso_drawn: the isolbox as layout.py draws it.
 PARAMS = {
     "opamp": dict(units=dict(tail=8, top=10, i2=18), gmid1=11.0, vov=(0.36, 0.20, 0.55), pair_wmax=10e-6,
                   flicker_wl={}, iso_drawn=(152.44, 18.685)),
-    "opamp-ln": dict(units=dict(tail=13, top=14, i2=18), gmid1=18.0, vov=(0.36, 0.20, 0.60), pair_wmax=20e-6,
-                     flicker_wl=dict(n1=840e-12, p1=693e-12, top=370e-12, bot=383e-12), iso_drawn=None),
+    "opamp-ln": dict(units=dict(tail=13, top=14, i2=16), gmid1=18.0, vov=(0.36, 0.20, 0.60), pair_wmax=20e-6,
+                     tail_ng=7, flicker_wl=dict(n1=840e-12, p1=693e-12, top=370e-12, bot=383e-12),
+                     iso_drawn=(110.36, 29.27)),
 }
 P = PARAMS["opamp"]
 VAR = get_variant("opamp")
@@ -216,9 +218,16 @@ def hand(kit: Kit, verbose=True):
     # 4
     fu = SPEC["ugb"] * MARGIN * 1.4 / CC_POST_LAYOUT
     cc = Gm / (2 * math.pi * fu)
-    side = grid(math.sqrt(cc / C_MIM) * 1e-6)
-    cc_drawn = C_MIM * (side * 1e6) ** 2
+    global N_CC
+    from trio_ohm.kits.sg13g2_layout import MIM_MAX_AREA_UM2
+    N_CC = math.ceil(cc / C_MIM / MIM_MAX_AREA_UM2)     # MIM.g: one device at most this large; equal squares,
+    cols = math.ceil(math.sqrt(N_CC))                     # a full grid (layout.py: one plate pair over all)
+    N_CC = cols * math.ceil(N_CC / cols)
+    side = grid(math.sqrt(cc / C_MIM / N_CC) * 1e-6)
+    cc_drawn = N_CC * C_MIM * (side * 1e6) ** 2
     out.update(fu_target=fu, cc_hand=cc, mim_side=side, cc=cc_drawn, fu_hand=Gm / (2 * math.pi * cc_drawn))
+    if N_CC > 1:
+        out.update(mim_count=N_CC)
     # 5
     cl = SPEC["cl"]
     gm6_min = 2.2 * 2 * math.pi * fu * MARGIN * cl
@@ -343,8 +352,9 @@ def build(h, over=None):
     # the unit W/L (current ratio 8 up to the small L dependence of V_T and k')
     U = P["units"]
     T, Tp, I2 = U["tail"], U["top"], U["i2"]
-    D["MPT"] = dev("p", "tp", "pb", "vdd", "vdd", T * Wup * 4e-6 / Lp, 4e-6, T, role=f"P-pair tail ({T} units, L=4u)")
-    D["MNT"] = dev("n", "tn", "nb", "vss", "vss", T * Wun * 2, 2 * Ln, T, role=f"N-pair tail ({T} units, L=8u)")
+    ngt = P.get("tail_ng", T)       # the tails match nothing: fewer, wider fingers keep the rows short
+    D["MPT"] = dev("p", "tp", "pb", "vdd", "vdd", T * Wup * 4e-6 / Lp, 4e-6, ngt, role=f"P-pair tail ({T} units, L=4u)")
+    D["MNT"] = dev("n", "tn", "nb", "vss", "vss", T * Wun * 2, 2 * Ln, ngt, role=f"N-pair tail ({T} units, L=8u)")
     ng1 = dict(ng=fingers(h["Wp1"], P["pair_wmax"])), dict(ng=fingers(h["Wn1"], P["pair_wmax"]))
     D["MP1"] = dev("p", "fbl", "inn", "tp", "tp", h["Wp1"], h["Lp1"], **ng1[0], role="P input pair (inn)")
     D["MP2"] = dev("p", "fbr", "inp", "tp", "tp", h["Wp1"], h["Lp1"], **ng1[0], role="P input pair (inp)")
@@ -427,9 +437,10 @@ def netlist(D, rb_l, cc_side, info):
     for i in range(RB_BODIES):
         L.append(f"XRB{i + 1} {nodes[i]} {nodes[i + 1]} vss rppd w=1u l={um(rb_l)}")
     L.append("* Miller capacitor (kit MIM): bottom plate (Metal5, MINUS) on the low-impedance out, top plate on cz")
-    L.append(f"XCC cz out cap_cmim w={um(cc_side)} l={um(cc_side)}")
+    for k in (range(1, N_CC + 1) if N_CC > 1 else [""]):     # an array (layout.py: a grid under one plate pair)
+        L.append(f"XCC{k} cz out cap_cmim w={um(cc_side)} l={um(cc_side)}")
     iso = iso_side(D)
-    iso_l, iso_w = ISO_DRAWN if ISO_DRAWN else (iso, iso)
+    iso_l, iso_w = ISO_DRAWN if ISO_DRAWN else (iso * 1e6, iso * 1e6)     # um
     L.append("* isolated p-well of the N input pair and its dummies (kit isolbox: isosub, NWell, substrate);")
     L.append("* p-well and isolation n-well both on tn, so the large junction is nBuLay-substrate at tn")
     L.append(f"XISO tn tn vss isolbox l={um(iso_l * 1e-6)} w={um(iso_w * 1e-6)}")
@@ -618,8 +629,8 @@ def rz_on_pex(D, pex: Path, make_sch, cc_side, verbose=True) -> float:
 
     side = um(cc_side)
     mim = re.compile(r"^(X\S+ cz out cap_cmim )l=\S+ w=\S+", re.M)
-    if len(mim.findall(text)) != 1:
-        raise RuntimeError(f"{pex}: the MIM (cz out) not found once")
+    if len(mim.findall(text)) != N_CC:
+        raise RuntimeError(f"{pex}: the MIM (cz out) not found {N_CC} times")
     text = mim.sub(lambda m: f"{m.group(1)}l={side} w={side}", text)     # C_c of this sizing (the plate's own
     # wiring C in the netlist stays that of the drawn MIM: a few fF against pF)
 
@@ -684,9 +695,9 @@ def area(D, rb_l, cc_side):
         side = math.sqrt(a)
         groups[g] = (side + 2 * RING + (2 * ISO_EXTRA if g == "N input pair" else 0)) ** 2
     mos = sum(groups.values()) * ROUTE
-    mim = (cc_side * 1e6 + 2) ** 2
+    mim = (math.sqrt(N_CC) * cc_side * 1e6 + 2) ** 2
     res = (1 + 2) * (RB_BODIES * rb_l * 1e6 / 3 + 2) * 1.0
-    return dict(gate_um2=gate, dummy_gate_um2=dummy, mim_um2=(cc_side * 1e6) ** 2,
+    return dict(gate_um2=gate, dummy_gate_um2=dummy, mim_um2=N_CC * (cc_side * 1e6) ** 2,
                 rb_um2=RB_BODIES * rb_l * 1e6 * 1.0,
                 groups_um2=groups, estimate_um2=mos + mim + res,
                 estimate_rule=f"groups: sum(footprint) x {PACK}, squared, + {RING} um ring; x {ROUTE} routing; "
@@ -722,14 +733,15 @@ def main():
     if a.pex:
         D["MRZ"]["w"] = rz_on_pex(D, Path(a.pex), lambda w, path: write(D, rbl, cc_side, path), cc_side)
     ar = area(D, rbl, cc_side)
-    info = (f"I_ref 2 uA; C_c {C_MIM * (cc_side * 1e6) ** 2 * 1e12:.2f} pF; gate area "
+    info = (f"I_ref 2 uA; C_c {N_CC * C_MIM * (cc_side * 1e6) ** 2 * 1e12:.2f} pF; gate area "
             f"{ar['gate_um2']:.0f} um^2 (+{ar['dummy_gate_um2']:.0f} dummies), MIM {ar['mim_um2']:.0f} um^2")
     write(D, rbl, cc_side, VAR.netlist_path, info)
     js = dict(generated_by="src/trio_ohm/blocks/opamp/size.py", kit_figures=str(KIT_JSON.relative_to(REPO)),
               hand={k: (list(v) if isinstance(v, tuple) else v) for k, v in h.items()},
               devices={k: {kk: vv for kk, vv in d.items()} for k, d in D.items()},
               rb=dict(model="rppd", w=1e-6, l=rbl * RB_BODIES, bodies=RB_BODIES, l_body=rbl), cc=dict(model="cap_cmim", w=cc_side, l=cc_side,
-                                                             c=C_MIM * (cc_side * 1e6) ** 2),
+                                                             c=N_CC * C_MIM * (cc_side * 1e6) ** 2,
+                                                             **({"count": N_CC} if N_CC > 1 else {})),
               area=ar)
     VAR.sizing_path.write_text(json.dumps(js, indent=1) + "\n")
     print(f"wrote {VAR.netlist_path} and {VAR.sizing}; {info}")

@@ -31,11 +31,11 @@ XMB6B mb6_s1 vcn vss vss sg13_hv_nmos w=0.3u l=8u ng=1 m=1
 * MB7: v_cp branch sink (1/2 unit)
 XMB7 vcp nb vss vss sg13_hv_nmos w=1.9u l=4u ng=1 m=1
 * MB8: v_cp diode
-XMB8 vcp vcp vdd vdd sg13_hv_pmos w=1u l=3.5u ng=1 m=1
+XMB8 vcp vcp vdd vdd sg13_hv_pmos w=1u l=6.72u ng=1 m=1
 * MPT: P-pair tail (13 units, L=4u)
-XMPT tp pb vdd vdd sg13_hv_pmos w=60.19u l=4u ng=13 m=1
+XMPT tp pb vdd vdd sg13_hv_pmos w=60.2u l=4u ng=7 m=1
 * MNT: N-pair tail (13 units, L=8u)
-XMNT tn nb vss vss sg13_hv_nmos w=98.67u l=8u ng=13 m=1
+XMNT tn nb vss vss sg13_hv_nmos w=98.665u l=8u ng=7 m=1
 * MP1: P input pair (inn)
 XMP1 fbl inn tp tp sg13_hv_pmos w=421.41u l=1.645u ng=22 m=1
 * MP2: P input pair (inp)
@@ -63,40 +63,43 @@ XMN3B mn3_s1 xl vss vss sg13_hv_nmos w=24.06u l=7.96u ng=4 m=1
 XMN4A fbr xl mn4_s1 vss sg13_hv_nmos w=24.06u l=7.96u ng=4 m=1
 XMN4B mn4_s1 xl vss vss sg13_hv_nmos w=24.06u l=7.96u ng=4 m=1
 * M6: output driver (PMOS CS)
-XM6 out o1 vdd vdd sg13_hv_pmos w=70.84u l=1u ng=8 m=1
-* M7: output sink (18 units, L=2u)
-XM7 out nb vss vss sg13_hv_nmos w=34.2u l=2u ng=18 m=1
+XM6 out o1 vdd vdd sg13_hv_pmos w=26.92u l=1u ng=8 m=1
+* M7: output sink (16 units, L=2u)
+XM7 out nb vss vss sg13_hv_nmos w=30.4u l=2u ng=16 m=1
 * MRZ: nulling resistor (triode)
-XMRZ cz vss o1 vdd sg13_hv_pmos w=5.1u l=1u ng=1 m=1
+XMRZ cz vss o1 vdd sg13_hv_pmos w=2.53u l=1u ng=1 m=1
 * bias resistor of the beta multiplier (kit rppd, body on vss): 22 bodies in series, as drawn
 * (a serpentine); each body carries its two contacted heads (the model's rz), so the heads are counted
-XRB1 rs rb_1 vss rppd w=1u l=8.47u
-XRB2 rb_1 rb_2 vss rppd w=1u l=8.47u
-XRB3 rb_2 rb_3 vss rppd w=1u l=8.47u
-XRB4 rb_3 rb_4 vss rppd w=1u l=8.47u
-XRB5 rb_4 rb_5 vss rppd w=1u l=8.47u
-XRB6 rb_5 rb_6 vss rppd w=1u l=8.47u
-XRB7 rb_6 rb_7 vss rppd w=1u l=8.47u
-XRB8 rb_7 rb_8 vss rppd w=1u l=8.47u
-XRB9 rb_8 rb_9 vss rppd w=1u l=8.47u
-XRB10 rb_9 rb_10 vss rppd w=1u l=8.47u
-XRB11 rb_10 rb_11 vss rppd w=1u l=8.47u
-XRB12 rb_11 rb_12 vss rppd w=1u l=8.47u
-XRB13 rb_12 rb_13 vss rppd w=1u l=8.47u
-XRB14 rb_13 rb_14 vss rppd w=1u l=8.47u
-XRB15 rb_14 rb_15 vss rppd w=1u l=8.47u
-XRB16 rb_15 rb_16 vss rppd w=1u l=8.47u
-XRB17 rb_16 rb_17 vss rppd w=1u l=8.47u
-XRB18 rb_17 rb_18 vss rppd w=1u l=8.47u
-XRB19 rb_18 rb_19 vss rppd w=1u l=8.47u
-XRB20 rb_19 rb_20 vss rppd w=1u l=8.47u
-XRB21 rb_20 rb_21 vss rppd w=1u l=8.47u
-XRB22 rb_21 vss vss rppd w=1u l=8.47u
+XRB1 rs rb_1 vss rppd w=1u l=8.86u
+XRB2 rb_1 rb_2 vss rppd w=1u l=8.86u
+XRB3 rb_2 rb_3 vss rppd w=1u l=8.86u
+XRB4 rb_3 rb_4 vss rppd w=1u l=8.86u
+XRB5 rb_4 rb_5 vss rppd w=1u l=8.86u
+XRB6 rb_5 rb_6 vss rppd w=1u l=8.86u
+XRB7 rb_6 rb_7 vss rppd w=1u l=8.86u
+XRB8 rb_7 rb_8 vss rppd w=1u l=8.86u
+XRB9 rb_8 rb_9 vss rppd w=1u l=8.86u
+XRB10 rb_9 rb_10 vss rppd w=1u l=8.86u
+XRB11 rb_10 rb_11 vss rppd w=1u l=8.86u
+XRB12 rb_11 rb_12 vss rppd w=1u l=8.86u
+XRB13 rb_12 rb_13 vss rppd w=1u l=8.86u
+XRB14 rb_13 rb_14 vss rppd w=1u l=8.86u
+XRB15 rb_14 rb_15 vss rppd w=1u l=8.86u
+XRB16 rb_15 rb_16 vss rppd w=1u l=8.86u
+XRB17 rb_16 rb_17 vss rppd w=1u l=8.86u
+XRB18 rb_17 rb_18 vss rppd w=1u l=8.86u
+XRB19 rb_18 rb_19 vss rppd w=1u l=8.86u
+XRB20 rb_19 rb_20 vss rppd w=1u l=8.86u
+XRB21 rb_20 rb_21 vss rppd w=1u l=8.86u
+XRB22 rb_21 vss vss rppd w=1u l=8.86u
 * Miller capacitor (kit MIM): bottom plate (Metal5, MINUS) on the low-impedance out, top plate on cz
-XCC cz out cap_cmim w=108.735u l=108.735u
+XCC1 cz out cap_cmim w=54.365u l=54.365u
+XCC2 cz out cap_cmim w=54.365u l=54.365u
+XCC3 cz out cap_cmim w=54.365u l=54.365u
+XCC4 cz out cap_cmim w=54.365u l=54.365u
 * isolated p-well of the N input pair and its dummies (kit isolbox: isosub, NWell, substrate);
 * p-well and isolation n-well both on tn, so the large junction is nBuLay-substrate at tn
-XISO tn tn vss isolbox l=0u w=0u
+XISO tn tn vss isolbox l=110.36u w=29.27u
 * dummies: one finger each end of every matched row, all terminals on the row's well/bulk net
 XDN1 tn tn tn tn sg13_hv_nmos w=39.56u l=3.54u ng=2 m=1
 XDP1 tp tp tp tp sg13_hv_pmos w=38.31u l=1.645u ng=2 m=1

@@ -1,0 +1,86 @@
+"""The low-noise op-amp variant (opamp-ln, docs/spec-opamp-ln.md): each test asserts a measured figure against the
+limit of spec-ln.yaml, on the committed opamp_ln.spice."""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from trio_ohm.blocks import for_variant
+from trio_ohm.blocks.opamp import layout as L
+from trio_ohm.blocks.opamp.variants import get
+from trio_ohm.kits.sg13g2_layout import MIM_MAX_AREA_UM2
+
+V = get("opamp-ln")
+SPEC = for_variant("opamp-ln").spec("opamp-ln")
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def limit(row: str) -> float:
+    r = SPEC["rows"][row]
+    return r["max"] if "max" in r else r["min"]
+
+
+def test_variant_is_the_opamp_block_with_its_own_spec():
+    """opamp-ln builds through the op-amp block; its spec differs from the committed op-amp's in the INA's rows."""
+    blk = for_variant("opamp-ln")
+    assert blk.name == "opamp" and blk.spec()["rows"]["en_white"]["max"] == 25e-9
+    assert limit("en_white") == 10e-9 and limit("en_10") == 500e-9 and limit("idd") == 158e-6
+
+
+def test_mim_array_devices_within_the_kit_maximum():
+    """C_c is split into MIM devices no larger than the kit's MIM.g, all alike, in the netlist and the LVS reference."""
+    N = L.read_netlist(V.netlist_path)
+    caps = [d for k, d in N.items() if re.fullmatch(r"CC\d*", k)]
+    assert len(caps) > 1
+    assert all(d["p"]["w"] * d["p"]["l"] <= MIM_MAX_AREA_UM2 and d["p"] == caps[0]["p"] for d in caps)
+    ref = L.lvs_reference(V.netlist_path, V.cell)
+    assert sum(ln.startswith("CCC") for ln in ref.splitlines()) == len(caps)
+    assert ref.splitlines()[1].startswith(f".subckt {V.cell} ")
+
+
+def test_layout_area_and_isolbox_as_drawn(tmp_path):
+    """The drawn cell (with fill) is inside the area row, and the schematic's isolbox is the drawn one."""
+    info = L.draw(tmp_path / f"{V.cell}.gds", fill=True, variant=V.name)
+    assert info["area_um2"] <= limit("area")
+    iso = L.read_netlist(V.netlist_path)["ISO"]["p"]
+    assert (round(iso["l"], 3), round(iso["w"], 3)) == tuple(info["isolbox_um"])
+
+
+def _noise(tmp_path: Path, corner: str, temp: int) -> str:
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice not installed")
+    deck = (V.netlist_path.parent / "benches" / "noise.cir").read_text()
+    deck = deck.replace(".include ../opamp.spice", f".include {V.netlist_path}").replace(" opamp\n", f" {V.cell}\n")
+    deck = re.sub(r"mos_tt\b", f"mos_{corner}", deck).replace("dio_tt", f"dio_{'tt' if corner in ('fs', 'sf') else corner}")
+    deck = re.sub(r"^\.temp .*$", f".temp {temp}", deck, flags=re.M)
+    (tmp_path / "noise.cir").write_text(deck)
+    shutil.copy(PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", tmp_path / ".spiceinit")
+    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    p = subprocess.run(["ngspice", "-b", "noise.cir"], cwd=tmp_path, env=env, capture_output=True, text=True, timeout=300)
+    return p.stdout + p.stderr
+
+
+def _meas(out: str, key: str) -> float:
+    m = re.search(rf"^{key}\s*=\s*(\S+)", out, flags=re.M)
+    assert m, f"{key} not measured:\n{out[-2000:]}"
+    return float(m.group(1))
+
+
+def test_schematic_noise_typ_27(tmp_path):
+    """Noise bench on the schematic at tt, 27 C: the 1/f rows (10 Hz, 1 kHz) and the white row."""
+    out = _noise(tmp_path, "tt", 27)
+    assert _meas(out, "en_10") <= limit("en_10")
+    assert _meas(out, "en_1k") <= limit("en_1k")
+    assert _meas(out, "en_white") <= limit("en_white")
+
+
+def test_schematic_flicker_ss_125(tmp_path):
+    """At ss, 125 C (the noisiest condition) the 1/f rows hold (the white row does not: docs/spec-opamp-ln.md)."""
+    out = _noise(tmp_path, "ss", 125)
+    assert _meas(out, "en_10") <= limit("en_10")
+    assert _meas(out, "en_1k") <= limit("en_1k")

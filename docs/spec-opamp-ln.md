@@ -1,0 +1,152 @@
+# Low-noise op-amp (variant opamp-ln) for the INA's input stage: spec (issue 17)
+
+The INA's two input op-amps A1, A2 (docs/spec-ina.md, sections 2.4 and 4.5). Same circuit and layout generator as
+the committed op-amp (docs/spec-opamp.md: complementary folded-cascode first stage, PMOS common-source second stage,
+Miller C_c with a triode-PMOS R_z, beta-multiplier bias), sized for noise: variant `opamp-ln` of
+`src/trio_ohm/blocks/opamp/` (size.py `PARAMS["opamp-ln"]`, cell `opamp_ln`, `opamp_ln.spice`, `sizing_ln.json`,
+`spec-ln.yaml`). IHP SG13G2, 3.3 V devices, V_DD = 3.3 V, inputs at 1.65 V, C_L = 5 pF; every row is the worst
+case over the 5 MOS corners x -40 / 27 / 125 C (rppd and MIM typical; their corners are information), Monte Carlo
+200 draws (seeds 1..200) per condition, on the schematic and the extracted view (the extracted one signs off).
+
+## 1. The table
+
+Every limit below was derived by hand from the INA's budget and written into `spec-ln.yaml` before the design was
+simulated (commit e73151a); section 4 holds what was measured.
+
+| figure | committed op-amp | opamp-ln limit | reason |
+|---|---|---|---|
+| input noise, white (min over 10 kHz-1 MHz) | <= 25 nV/rtHz | **<= 10 nV/rtHz** | 1.1 |
+| input noise at 10 Hz | - | **<= 500 nV/rtHz** | 1.2 |
+| input noise at 1 kHz | <= 100 nV/rtHz | **<= 50 nV/rtHz** | 1.2 |
+| supply current | <= 150 uA | **<= 158 uA** | 1.3 |
+| area (drawn) | <= 20,000 um^2 | **<= 26,000 um^2** | 1.4 |
+| slew rate (follower, 1 V step) | >= 2 V/us | **>= 1 V/us** | 1.5 |
+| unity-gain bandwidth (open loop) | >= 3 MHz | >= 3 MHz (kept) | 1.6 |
+| phase margin (follower) | >= 60 deg | >= 60 deg (kept) | 1.6 |
+| DC open-loop gain | >= 90 dB | >= 90 dB (kept) | 1.6 |
+| offset abs(mean) + 3 sigma | <= 1.5 mV | <= 1.5 mV (kept) | 1.6 |
+| CMRR (min over MC) | >= 90 dB | >= 90 dB (kept) | 1.6 |
+| PSRR+ / PSRR- (nominal and min over MC) | >= 80 dB | >= 80 dB (kept) | 1.6 |
+| input common-mode range | 0.8-2.5 V | 0.8-2.5 V (kept) | 1.6 |
+| output swing at 100 kOhm to mid-rail | 0.3-3.0 V | 0.3-3.0 V (kept) | 1.6 |
+
+### 1.1 White noise: <= 10 nV/rtHz
+
+The INA's input-referred density (docs/spec-ina.md 4.5) is
+e_INA^2 = e_A1^2 + e_A2^2 + 2 x 4kT R_eq + 2 x 4kT R_eq^2 / R_F + (A3 and its resistors) / G1^2, against
+<= 30 nV/rtHz white, i.e. 900 (nV)^2/Hz. The gain network's thermal noise is fixed by the gain (R_F / R_eq) and by
+R_eq, which the INA owner chooses (the cell is tunable 8.8-24 kOhm); the op-amps' share is the part a design of
+the op-amp can buy down. Allocation: the two op-amps together take at most 2/9 of the power (200 (nV)^2/Hz), the
+gain network the remaining 7/9 (26.5 nV/rtHz, which a resistive R_G of 2 x R_eq reaches for R_eq <= 20 kOhm at
+27 C): each op-amp e_n <= sqrt(100) = **10 nV/rtHz**, at every condition, since the INA's row is a worst case
+over the same 15 conditions. (With the committed op-amps, 15-21.6 nV/rtHz each, the op-amps alone take 450-930
+(nV)^2/Hz: the whole budget.) Note for the INA owner: at R_eq = 24 kOhm (V_C,min, 27 C) R_G alone is 28.2 nV/rtHz
+and R_F's 9.4 nV/rtHz more, so the INA's 30 nV/rtHz row needs R_eq <= ~20 kOhm whatever the op-amp.
+
+### 1.2 1/f noise: <= 500 nV/rtHz at 10 Hz, <= 50 nV/rtHz at 1 kHz
+
+The INA's row is <= 1 uV/rtHz at 10 Hz (unchopped). Resistors (rppd) add essentially no 1/f; the 1/f sources are
+the two op-amps and the gain-set cells' mirrors (4.9 uV/rtHz per committed cell: the INA needs a low-noise cell
+anyway, docs/spec-ina.md 4.5). Allocation: half the 1/f power to the op-amps, half to the cells:
+2 e_op,10^2 <= (1 uV)^2 / 2 -> e_op(10 Hz) <= **500 nV/rtHz**. At 1 kHz a 1/f density is 10 x lower in voltage
+(50 nV/rtHz) and the white floor (<= 10 nV/rtHz) adds in power (51 nV/rtHz); the row keeps **50 nV/rtHz**, so that
+the 1/f slope between the two points is checked, not assumed. (Committed op-amp: 726 nV/rtHz at 10 Hz and
+60.5 nV/rtHz at 1 kHz, ss/125 C.)
+
+### 1.3 Supply current: <= 158 uA
+
+INA row: <= 500 uA for three op-amps and the VCR pair (docs/spec-ina.md table). A3 stays the committed op-amp (its
+noise is divided by G1): <= 124 uA signed off (worst, ss/125 C); the pair <= 2 x 30 uA. Left for A1 + A2:
+500 - 124 - 60 = 316 uA, **158 uA** each, worst over the conditions.
+
+### 1.4 Area: <= 26,000 um^2
+
+INA row <= 0.1 mm^2 (unchopped). Its estimate at gain 10 (docs/spec-ina.md 4.6) is 82,000 um^2 with three
+committed op-amps (3 x 17,912 um^2): the rest (gain-set pair, rppd, +15 % routing) is 28,300 um^2. With A3 committed,
+A1 + A2 may take 100,000 - 28,300 - 17,900 = 53,800 um^2: 26,900 um^2 each; the row keeps 26,000 um^2 (3 % for the
+INA's routing around two larger cells). At gain 100 the INA estimate (101,000 um^2) is already over its row with the
+committed op-amps: that setting needs the narrower R_F of 4.6 before any op-amp change.
+
+### 1.5 Slew rate: >= 1 V/us
+
+The INA has no settling row; its fastest large signal is a full-swing sine at its bandwidth. A1, A2 outputs swing
+at most +-1.35 V around 1.65 V; at the gain-100 bandwidth row (30 kHz) that needs 2 pi x 30 kHz x 1.35 V =
+0.25 V/us. The row keeps 4x: **1 V/us** covers full swing up to 118 kHz. The committed op-amp's 2 V/us came from its
+own table, not from the INA; in the low-noise op-amp C_c grows with G_m (f_u = G_m / 2 pi C_c), and I_top / C_c
+would need I_top (noise and supply current) raised with it to hold 2 V/us.
+
+### 1.6 Kept rows
+
+UGB >= 3 MHz and PM >= 60 deg: the INA's stage-1 bandwidth (f_u / G1) and its chopper frequency (f_ch <= BW1 / 10,
+docs/spec-ina.md 2.4 and 5.1) were worked out with the committed op-amp's >= 3 MHz. A0, offset, CMRR, PSRR: the
+INA's offset (4.1), CMRR (3) and PSRR (4.3) budgets use the committed op-amp's figures for A1, A2. ICMR: A1, A2
+take the INA's inputs directly. Swing at 100 kOhm: A1, A2 drive R_F + R_eq >= 225 kOhm and A3's 100 kOhm units.
+
+## 2. Hand analysis (size.py, `--variant opamp-ln --hand`)
+
+Same equations as docs/spec-opamp.md section 2, on the same characterized figures (typ, 27 C unless noted).
+
+### 2.1 White noise sets G_m and the current-source overdrives
+
+    e_n,white^2 = 16 kT / (3 G_m) (1 + (gm_top + gm_bot) / G_m)          (spec-opamp.md 2.3)
+
+With I_D1 per input device at gm/I_D = g, I_top = a I_tail (top sources, and the bottom mirror carries I_top too),
+gm_top = 2 I_top / V_ov,p, gm_bot = 2 I_top / V_ov,b:
+
+    (gm_top + gm_bot) / G_m = 2 a (1/V_ov,p + 1/V_ov,b) / g
+
+The committed op-amp: g = 11, a = 1.25, V_ov 0.36 / 0.55 V: the current sources double the pairs' noise power
+(1 + 1.05), G_m = 176 uS, 16.0 nV/rtHz at 27 C, 18.5 at 125 C (hand), 21.6 measured at ss/125 C (x1.17: excess noise
+of the hv devices, the cascodes and the second stage). For 10 nV/rtHz measured at the worst condition the hand
+figure at 125 C must be <= 10 / 1.17 = 8.5 nV/rtHz, i.e. 4.7x less noise power than the committed op-amp.
+
+The current budget (2.2) allows I_tail = 13 I_ref = 26 uA (I_D1 = 13 uA), I_top = 14 I_ref = 28 uA (a = 1.08; the
+top sources must carry the whole N-pair tail when it is fully steered, plus a little cascode current). g = 18
+(IC = 1.08, moderate inversion: W/L = 67 N, 256 P) gives gm1 = 234 uS, G_m = 468 uS; V_ov,b = 0.60 V (the bottom
+mirror, 0.05 V more than committed; the folding node at 0.70 V still leaves the P pair in saturation at 0.8 V in);
+V_ov,p stays 0.36 V (the top sources' headroom against V_SG6 at 125 C is what limited the committed op-amp, NOTES.md
+item 7). Then gm_top = 156 uS, gm_bot = 93 uS: 1 + 0.53 in power, and
+
+    e_n = 8.5 nV/rtHz at 27 C, 9.8 nV/rtHz at 125 C (hand)
+
+which is 1.15x above the 8.5 nV/rtHz the measured excess asks for: **the white row is expected to fail by ~10-15 %
+at the hot corners** within the 158 uA of 2.2. What would close it: g = 20+ (weak inversion, W/L ~ 400 P; the
+P pair's drain capacitance on the folding nodes then costs phase margin), or I_tail 16 units (2.2: +10 uA x 1.25
+at 125 C, over the supply row), or a single-pair (not complementary) input stage whose top sources carry only the
+cascode current (a new topology for the generator, and the 0.8 V end of the ICMR row then needs the P pair alone).
+
+### 2.2 Current budget
+
+    I_DD = I_ref (2 + 1 + T + 2 T_top + I_2) + I_startup = 2 uA x (2 + 1 + 13 + 28 + 18) + 0.7 uA = 124.7 uA (27 C)
+
+The beta multiplier raises it ~25 % at 125 C (committed: 98.9 -> 123.8 uA): 156 uA against 158 uA. The output stage
+stays the committed one (I_2 = 18 units = 36 uA, the same M6): p2 = gm6 / C_L,eff is what the phase margin needs
+with f_u at the committed op-amp's 4.2 MHz target.
+
+### 2.3 1/f noise sets the gate areas
+
+Measured on the committed op-amp (tt, 27 C, 564 nV/rtHz at 10 Hz), by drawing each group with W and L doubled (4x
+the gate area, same W/L) and reading the power that went: top sources 44 %, P pair 31 %, bottom mirror 13 %, N pair
+12 %, tails 2 %, cascodes 0 %. Input-referred, a current source's 1/f power scales with (gm_cs / G_m)^2 / (W L), an
+input pair's with (gm_pair / G_m)^2 / (W L). For opamp-ln:
+
+| group | committed share | (gm/G_m)^2 vs committed | W L vs committed | opamp-ln share (of the committed total) |
+|---|---|---|---|---|
+| top sources | 44 % | (156/468 / 111/176)^2 = 0.28 | 1.0 (370 um^2) | 12 % |
+| P pair | 31 % | 1 | 3.0 (693 um^2) | 10 % |
+| N pair | 12 % | 1 | 1.5 (840 um^2) | 8 % |
+| bottom mirror | 13 % | (93/468 / 73/176)^2 = 0.23 | 1.0 (383 um^2) | 3 % |
+| tails | 2 % | | | 2 % |
+
+Sum 35 % of the committed power: 0.59 x 726 = 430 nV/rtHz at 10 Hz and ~36 nV/rtHz at 1 kHz at ss/125 C (hand),
+against 500 and 50. The areas are floors (size.py `flicker_wl`) beside the offset areas of spec-opamp.md 2.5; the
+offset budget then holds with margin (larger pairs, smaller gm_cs / G_m).
+
+### 2.4 Compensation, slew, area
+
+    C_c = G_m / (2 pi f_u),  f_u = 3 MHz x 1.1 x 1.4 / 1.1 = 4.2 MHz  ->  C_c = 17.7 pF (MIM 108.7 um square)
+    SR- = min(I_top / C_c, I_2 / (C_L + C_c)) = min(28 / 17.7, 36 / 22.7) = 1.58 V/us (27 C), x0.85 cold
+
+C_c is 2.7x the committed (G_m is); the MIM sits over the transistors (Metal5 / TopMetal1), so it costs area only
+where it overhangs them. R_z: ngspice scans it as for the committed op-amp (worst PM over the 15 conditions), then
+again on the extracted view.
