@@ -281,7 +281,10 @@ def build_datasheet(build: Path, sign: dict, out: Path, views_dir: Path | None =
         model = json.loads((Path(views_dir) / f"{V.CELL}_model.json").read_text())
     nom = {b: res.get(("extracted", b, *NOMINAL), {}) for b in ("ac_ol", "loop_tian", "tran_step", "noise")}
     mc = {f"{c}/{t}": res[("extracted", "mc_offset", c, t)] for c, t in dict.fromkeys([NOMINAL, res["conditions"]["offset"]])}
+    from .variants import of_cell
+    var = of_cell(V.CELL)
     text = V.render("opamp_datasheet.md.j2", version=__version__, sign=sign, spec=spec, rec=rec, plots=plots,
+                    cell=var.cell, variant=var.name, spec_file=var.spec, spec_doc=var.doc,
                     spec_table=spec_table(sign, spec), model=model, model_table=model_table(model) if model else None,
                     nom=nom, mc=mc, fmt=fmt, pins=V.PINS)
     (out / "datasheet.md").write_text(text)

@@ -4,7 +4,7 @@
 * second stage, Miller C_c (cap_cmim) with a triode-PMOS nulling resistor; self-biased
 * beta-multiplier reference (rppd resistor) with start-up. IHP SG13G2 hv devices, 3.3 V.
 * pins: inp inn out vdd vss (no bias pin: the reference is internal)
-* I_ref 2 uA; C_c 17.73 pF; gate area 6057 um^2 (+447 dummies), MIM 11822 um^2
+* I_ref 2 uA; C_c 19.51 pF; gate area 6057 um^2 (+447 dummies), MIM 13005 um^2
 .subckt opamp_ln inp inn out vdd vss
 * MB1: beta-multiplier diode (unit)
 XMB1 nb nb vss vss sg13_hv_nmos w=3.795u l=4u ng=1 m=1
@@ -67,7 +67,7 @@ XM6 out o1 vdd vdd sg13_hv_pmos w=33.32u l=1u ng=8 m=1
 * M7: output sink (16 units, L=2u)
 XM7 out nb vss vss sg13_hv_nmos w=30.4u l=2u ng=16 m=1
 * MRZ: nulling resistor (triode)
-XMRZ cz vss o1 vdd sg13_hv_pmos w=2.53u l=1u ng=1 m=1
+XMRZ cz vss o1 vdd sg13_hv_pmos w=2.58u l=1u ng=1 m=1
 * bias resistor of the beta multiplier (kit rppd, body on vss): 22 bodies in series, as drawn
 * (a serpentine); each body carries its two contacted heads (the model's rz), so the heads are counted
 XRB1 rs rb_1 vss rppd w=1u l=8.86u
@@ -93,10 +93,10 @@ XRB20 rb_19 rb_20 vss rppd w=1u l=8.86u
 XRB21 rb_20 rb_21 vss rppd w=1u l=8.86u
 XRB22 rb_21 vss vss rppd w=1u l=8.86u
 * Miller capacitor (kit MIM): bottom plate (Metal5, MINUS) on the low-impedance out, top plate on cz
-XCC1 cz out cap_cmim w=54.365u l=54.365u
-XCC2 cz out cap_cmim w=54.365u l=54.365u
-XCC3 cz out cap_cmim w=54.365u l=54.365u
-XCC4 cz out cap_cmim w=54.365u l=54.365u
+XCC1 cz out cap_cmim w=57.02u l=57.02u
+XCC2 cz out cap_cmim w=57.02u l=57.02u
+XCC3 cz out cap_cmim w=57.02u l=57.02u
+XCC4 cz out cap_cmim w=57.02u l=57.02u
 * isolated p-well of the N input pair and its dummies (kit isolbox: isosub, NWell, substrate);
 * p-well and isolation n-well both on tn, so the large junction is nBuLay-substrate at tn
 XISO tn tn vss isolbox l=110.36u w=29.27u

@@ -50,13 +50,15 @@ MARGIN = 1.10
 # opamp.spice byte for byte); "opamp-ln" is the low-noise variant of docs/spec-opamp-ln.md (section 3 there: why
 # these numbers). units: tail (each pair's tail), top (each top source), i2 (output stage) in I_ref; gmid1 of the
 # input pairs; vov = (V_ov of the PMOS current sources, of the NMOS units, of the bottom mirror); pair_wmax: the
-# input pairs' finger width cap; tail_ng: the tails' fingers (default: one per unit); flicker_wl: floors of the gate area W L per device [m^2] set by the 1/f rows
+# input pairs' finger width cap; tail_ng: the tails' fingers (default: one per unit); cc_post_layout: C_c over the
+# f_u target's (default CC_POST_LAYOUT; opamp-ln 1.1 x that: its first extracted view kept 63.4 deg, the wide P
+# pair's drains load the folding nodes; docs/spec-opamp-ln.md 2.4); flicker_wl: floors of the gate area W L per device [m^2] set by the 1/f rows
 # (docs/spec-opamp-ln.md 3.3), beside the offset areas of step 7; iso_drawn: the isolbox as layout.py draws it.
 PARAMS = {
     "opamp": dict(units=dict(tail=8, top=10, i2=18), gmid1=11.0, vov=(0.36, 0.20, 0.55), pair_wmax=10e-6,
                   flicker_wl={}, iso_drawn=(152.44, 18.685)),
     "opamp-ln": dict(units=dict(tail=13, top=14, i2=16), gmid1=18.0, vov=(0.36, 0.20, 0.60), pair_wmax=20e-6,
-                     tail_ng=7, flicker_wl=dict(n1=840e-12, p1=693e-12, top=370e-12, bot=383e-12),
+                     tail_ng=7, cc_post_layout=1.21, flicker_wl=dict(n1=840e-12, p1=693e-12, top=370e-12, bot=383e-12),
                      iso_drawn=(110.36, 29.27)),
 }
 P = PARAMS["opamp"]
@@ -216,7 +218,7 @@ def hand(kit: Kit, verbose=True):
     en_w27 = math.sqrt(16 * K_B * 300.15 / (3 * Gm) * (1 + (gm_top + gm_bot) / Gm))
     out.update(gm_top=gm_top, gm_bot=gm_bot, en_white_hand_27=en_w27, en_white_hand_125=en_w)
     # 4
-    fu = SPEC["ugb"] * MARGIN * 1.4 / CC_POST_LAYOUT
+    fu = SPEC["ugb"] * MARGIN * 1.4 / P.get("cc_post_layout", CC_POST_LAYOUT)
     cc = Gm / (2 * math.pi * fu)
     global N_CC
     from trio_ohm.kits.sg13g2_layout import MIM_MAX_AREA_UM2

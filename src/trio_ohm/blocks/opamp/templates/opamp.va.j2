@@ -27,7 +27,7 @@
 // The sign-off's worst figures over its 15 conditions (5 corners x -40/27/125 C, extracted view): A0 >=
 // {{ "%.1f" | format(guaranteed.a0_db) }} dB, UGB >= {{ "%.3g" | format(guaranteed.ugb) }} MHz, follower PM >= {{ "%.3g" | format(guaranteed.pm) }} deg, |offset mean| + 3 sigma <= {{ "%.3g" | format(guaranteed.vos3s) }} mV,
 // ICMR {{ "%.2g" | format(guaranteed.icmr_lo) }}-{{ "%.2g" | format(guaranteed.icmr_hi) }} V, swing {{ "%.2g" | format(guaranteed.swing_lo) }}-{{ "%.2g" | format(guaranteed.swing_hi) }} V, slew >= {{ "%.3g" | format([guaranteed.sr_rise, guaranteed.sr_fall] | min) }} V/us, I_DD <= {{ "%.4g" | format(guaranteed.idd) }} uA
-// (blocks/opamp/signoff.md). This model is the {{ m.corner }}, {{ m.temp }} C point; set the parameters for another.
+// (blocks/{{ m.cell | replace("_", "-") }}/signoff.md). This model is the {{ m.corner }}, {{ m.temp }} C point; set the parameters for another.
 {% endif %}
 `include "disciplines.vams"
 `include "constants.vams"
