@@ -8,6 +8,7 @@ hand-written notes (signoff_notes.md).
 """
 from __future__ import annotations
 
+import os
 import json
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,7 +17,7 @@ from ...errors import SimulationError
 from . import benches as B
 
 HERE = Path(__file__).resolve().parent
-JOBS = 3                     # ngspice processes of the passive corners at a time (the machine is shared)
+JOBS = int(os.environ.get("TRIO_OHM_OPAMP_JOBS", "3"))                    # ngspice processes of the passive corners at a time (shared machine: TRIO_OHM_OPAMP_JOBS)
 # files of the views the committed block keeps beyond the shared set (signoff.COPY): the example schematic, the
 # model's subckt wrapper and its fit record
 COPY = [("views/*_example.sch", "views"), ("views/*_va.spice", "views"), ("views/*_model.json", "views")]

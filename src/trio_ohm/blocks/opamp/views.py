@@ -12,6 +12,7 @@ to its control block; the decks stay in the work folder and run by hand there (`
 """
 from __future__ import annotations
 
+import os
 import argparse
 import json
 import math
@@ -30,7 +31,7 @@ HERE = Path(__file__).resolve().parent
 CELL = B.CELL
 PINS = list(B.PINS)
 NOMINAL = ("typ", 27)        # the kit's typical corner, 27 C: where the model is fitted and checked
-JOBS = 3                     # ngspice processes at a time (the machine is shared)
+JOBS = int(os.environ.get("TRIO_OHM_OPAMP_JOBS", "3"))                    # ngspice processes at a time (shared machine: TRIO_OHM_OPAMP_JOBS)
 TEMPLATES = spice.TEMPLATES.overlay(loader=ChoiceLoader([FileSystemLoader(str(HERE / "templates")),
                                                          spice.TEMPLATES.loader]))
 
