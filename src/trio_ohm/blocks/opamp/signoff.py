@@ -125,7 +125,8 @@ def markdown(rec: dict) -> list[str]:
                      f"({r['schematic']['at']}) | {_v(r['extracted']['worst'], r['unit'])} ({r['extracted']['at']}) | "
                      f"{r['extracted']['margin_pct']:+.0f} % |")
         L += [f"- failed: {f['view']} {f['bench']} at {f['condition']}: {f['error']}" for f in pc.get("failures", [])]
-    notes = HERE / "signoff_notes.md"
+    from .variants import get
+    notes = HERE / get(rec.get("variant")).notes
     if notes.is_file():
         L += ["", notes.read_text().rstrip()]
     return L

@@ -19,6 +19,7 @@ class Variant:
     sizing: str          # size.py's record, in this folder
     spec: str            # the spec file, in this folder
     doc: str             # the spec document, relative to the repository
+    notes: str = "signoff_notes.md"   # the hand-written notes its signoff.md ends with, in this folder
 
     @property
     def netlist_path(self) -> Path:
@@ -32,7 +33,7 @@ class Variant:
 VARIANTS = {
     "opamp": Variant("opamp", "opamp", "opamp.spice", "sizing.json", "spec.yaml", "docs/spec-opamp.md"),
     "opamp-ln": Variant("opamp-ln", "opamp_ln", "opamp_ln.spice", "sizing_ln.json", "spec-ln.yaml",
-                        "docs/spec-opamp-ln.md"),
+                        "docs/spec-opamp-ln.md", "signoff_notes_ln.md"),
 }
 DEFAULT = VARIANTS["opamp"]
 

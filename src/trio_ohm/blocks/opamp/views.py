@@ -87,7 +87,7 @@ def bench_deck(kit, bench: str, netlist: Path, view: str, deck_dir: Path, corner
                temp: float = NOMINAL[1], osdi: Path | None = None) -> str:
     """The block's bench deck for one condition on `netlist` (benches.deck_text, as the verify runner renders it),
     with the bench's curve lines and, for a Verilog-A view, `pre_osdi` of the compiled model."""
-    dut = B.Dut(view=view, netlist=Path(netlist).resolve())
+    dut = B.Dut(view=view, netlist=Path(netlist).resolve(), subckt=CELL)
     deck = B.deck_text(bench, dut, kit, corner, float(temp), deck_dir)
     extra = CURVES.get(bench, [])
     if extra:
