@@ -26,7 +26,7 @@ BAD = [
     (["--req", "-8k:24k"], "cannot read resistance '-8k'"),
     (["--req", "8 k:24k"], "cannot read resistance '8 k'"),
     (["--req", "8k:24kV"], "cannot read resistance '24kV'"),
-    (["--use", "gain"], "unknown variant 'gain'; known variants: gvcpr, ina, opamp, gain-set, filter-tune, micro-bias"),
+    (["--use", "gain"], "unknown variant 'gain'; known variants: gvcpr, ina, opamp, opamp-ln, gain-set, filter-tune, micro-bias"),
     (["--kit", "sky130"], "unknown kit 'sky130'; known kits: sg13g2"),
     (["--supply", "5"], "--supply 5 V: the sg13g2 hv devices take 1.8 V to 3.6 V"),
     (["--supply", "1.2"], "--supply 1.2 V"),

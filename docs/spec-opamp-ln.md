@@ -150,3 +150,111 @@ offset budget then holds with margin (larger pairs, smaller gm_cs / G_m).
 C_c is 2.7x the committed (G_m is); the MIM sits over the transistors (Metal5 / TopMetal1), so it costs area only
 where it overhangs them. R_z: ngspice scans it as for the committed op-amp (worst PM over the 15 conditions), then
 again on the extracted view.
+
+## 3. Sizing and layout (what changed against the committed op-amp)
+
+    .venv/bin/python src/trio_ohm/blocks/opamp/size.py --variant opamp-ln          # hand + ngspice (R_z scan), ~2 min
+    .venv/bin/trio-ohm build opamp-ln -o build/opamp-ln                               # layout, fill, DRC, LVS, extraction
+    .venv/bin/python src/trio_ohm/blocks/opamp/size.py --variant opamp-ln --pex build/opamp-ln/pex/opamp_ln_pex.spice
+    make blocks/opamp-ln                                                              # build + sign-off (long)
+
+| | committed opamp | opamp-ln |
+|---|---|---|
+| tails (each pair) | 8 I_ref = 16 uA | 13 I_ref = 26 uA (7 fingers: the tails match nothing) |
+| top sources (each) | 10 I_ref = 20 uA | 14 I_ref = 28 uA |
+| output stage I_2 | 18 I_ref = 36 uA | 16 I_ref = 32 uA (2.2: the supply row) |
+| input pairs | gm/I_D 11; N 73.6/7.62 um x 8, P 92.5/2.505 um x 10 | gm/I_D 18; N 237.4/3.54 um x 12, P 421.4/1.645 um x 22 (20 um fingers) |
+| bottom mirror V_ov | 0.55 V | 0.60 V |
+| C_c | 6.67 pF, one MIM 66.7 um | 19.5 pF, 2 x 2 MIMs of 57.0 um (the kit's MIM.g: <= 5625 um^2 per device) |
+| R_z (MRZ W, L = 1 um) | 1.69 um | 2.58 um (peak of PM(R_z) on the extracted view) |
+
+C_c is 1.21 x the f_u target's (size.py `cc_post_layout`; the committed op-amp uses 1.10): with 1.10 the first
+extracted view kept 63.4 deg worst over the 15 conditions, with 1.21 it keeps 65.2 deg (R_z scan on the extracted
+view, MRZ W 2.53 / 2.58 um at the peak). The larger P pair's drains load the folding nodes fbl/fbr.
+
+The generator needed three extensions, none of which changes the committed op-amp (its sizing, its netlist and its
+LVS reference are byte-identical; its GDS is geometrically identical by KLayout's LayoutDiff and differs only in the
+4 bytes of the GDS header's time stamps):
+
+1. ABBA rows take their unit count from the devices' ng (layout.seg_abba); the committed rows' counts were literals.
+2. C_c above the kit's largest MIM device (MIM.g, 5625 um^2, `sg13g2_layout.MIM_MAX_AREA_UM2`) becomes a full grid
+   of equal MIMs (size.py N_CC; netlist XCC1..XCCn), drawn under one Metal5 plate and one TopMetal1 plate
+   (layout `_draw_mim`, MIM_GAP 1.2 um): the first drawing with one 108.7 um MIM failed MIM.g.
+3. The fill thins its Activ tiles where drawn + fill would exceed AFil.g1 (55 %): the wide input pairs bring the
+   drawn Activ to 38.9 % and the fill took it to 59.3 % (layout.fill `_thin_activ`, before the GatPoly fill; a cell
+   under the limit, as every committed one, keeps its fill unchanged).
+
+Drawn: 161.9 x 141.4 um = 22,889 um^2, kit DRC (full deck) 0 items, LVS match, Magic extraction (C, fill reduced).
+
+## 4. Measured: `make blocks/opamp-ln` (both views, 15 conditions, MC 200 per condition)
+
+`blocks/opamp-ln/signoff.md` (every figure, both views) and `blocks/opamp-ln/datasheet/`. Worst over the 15
+conditions on the extracted view (the sign-off's verdict), beside the committed op-amp's (blocks/opamp):
+
+| row | opamp-ln limit | opamp-ln worst (at) | typ 27 C | verdict | committed opamp worst (at) |
+|---|---|---|---|---|---|
+| white noise | <= 10 nV/rtHz | 12.27 nV/rtHz (ss/125 C) | 10.01 | **FAIL** (-23 %) | 21.6 nV/rtHz (ss/125 C) |
+| noise at 10 Hz | <= 500 nV/rtHz | 410.3 nV/rtHz (ss/125 C) | 320.9 | PASS (+18 %) | 726 nV/rtHz (ss/125 C, schematic; no row) |
+| noise at 1 kHz | <= 50 nV/rtHz | 35.3 nV/rtHz (ss/125 C) | 27.9 | PASS (+29 %) | 60.5 nV/rtHz (ss/125 C) |
+| supply current | <= 158 uA | 152.3 uA (ss/125 C) | 120.5 | PASS (+4 %) | 123.8 uA (ss/125 C) |
+| UGB (open loop) | >= 3 MHz | 4.74 MHz (ff/-40 C) | 6.71 | PASS (+58 %) | 4.95 MHz (ff/-40 C) |
+| phase margin (follower) | >= 60 deg | 65.2 deg (ss/125 C) | 74.6 | PASS (+9 %) | 68.0 deg (ff/-40 C) |
+| offset abs(mean) + 3 sigma | <= 1.5 mV | 0.892 mV (ff/125 C) | 0.848 | PASS (+41 %) | 1.31 mV (ss/125 C) |
+| slew rate, falling | >= 1 V/us | 0.42 V/us (fs/-40 C) | 0.50 | **FAIL** (-58 %) | 2.55 V/us (ff/-40 C) |
+| slew rate, rising | >= 1 V/us | 1.91 V/us (ff/-40 C) | 2.48 | PASS (+91 %) | 5.37 V/us |
+| DC gain | >= 90 dB | 134.2 dB (ff/125 C) | 147.7 | PASS | 132.3 dB |
+| CMRR (min over MC) | >= 90 dB | 108.1 dB (ss/-40 C) | | PASS | 104.0 dB |
+| PSRR+ / PSRR- (min over MC) | >= 80 dB | 96.9 / 97.9 dB (ff/-40 C) | | PASS | 91.0 / 92.8 dB |
+| ICMR | 0.8-2.5 V | 0.5-3.1 V | | PASS | 0.4-3.2 V |
+| swing at 100 kOhm | 0.3-3.0 V | 0.2-3.2 V | | PASS | 0.2-3.2 V |
+| area | <= 26,000 um^2 | 22,889 um^2 | | PASS (+12 %) | 17,912 um^2 |
+
+Passive corners (information, as for the committed op-amp: rppd and MIM +-10 % at ff/-40, typ/27, ss/125 C,
+extracted): I_DD 179.4 uA (ss/125 C, res_bcs: the beta multiplier's ~1/R^2; committed 146.4 uA), phase margin
+57.5 deg (ss/125 C, res_bcs, cap_bcs; committed 60.9 deg), UGB >= 3.50 MHz, falling slew 0.34 V/us, white noise
+13.1 nV/rtHz. The rppd spread is the thinnest point of the supply row, as in the committed op-amp (a trimmed or
+temperature-compensated R_B would remove it).
+
+White noise per temperature (extracted, all five corners): 8.32-8.50 nV/rtHz at -40 C (pass), 9.92-10.10 nV/rtHz
+at 27 C (ff and sf pass, typ, ss and fs fail by <= 1 %), 12.07-12.27 nV/rtHz at 125 C (fail). Falling slew:
+0.42-0.44 V/us at -40 C, 0.49-0.51 at 27 C, 0.75-0.79 at 125 C, all 15 conditions fail.
+
+## 5. The two rows not met, why, and what each would cost
+
+**White noise (10 nV/rtHz; 12.3 measured at 125 C).** The hand analysis (2.1) said so before the measurement: within
+the 158 uA row the first stage can have G_m ~ 470-500 uS and the current sources add 1 + 0.5 in power; the hv
+devices' measured thermal noise is 1.17-1.27 x the 16 kT / 3 G_m figure, and kT itself is 1.33 x at 125 C. The
+supply row is at +4 % already (152.3 uA at ss/125 C). What the schematic showed in the design loop (ss/125 C,
+before C_c's last +10 %, which does not move the white floor):
+
+| change | white at ss/125 C | what it costs |
+|---|---|---|
+| as signed off | 12.2 nV/rtHz | - |
+| N pair W x2 (gm/I_D -> ~21) | 11.3 | N-pair row 2x taller: ~+2,500 um^2 |
+| P pair W x2 | 11.6 | +~2,500 um^2; the P pair's drains load fbl/fbr (phase margin) |
+| both pairs W x2 | 10.8 | ~+5,000 um^2 (over the area row); still 8 % over the limit |
+| G_m x 1.5 (tails 13 -> 20 units, top sources 14 -> 21) | ~10 (hand) | I_DD +42 uA at 27 C, ~205 uA at ss/125 C (row 158) |
+
+So 10 nV/rtHz at 125 C in this topology needs about 205 uA per op-amp: the INA's 500 uA row would then hold only if
+A3 and the VCR pair took <= 90 uA together. Met at -40 C everywhere and at 27 C on two of five corners.
+
+**Falling slew (1 V/us; 0.42-0.79 measured).** Three things add up on the bench's 1 V falling step (1 ns edge):
+(1) C_c is 19.5 pF (G_m / 2 pi f_u with G_m 2.7x the committed), so o1 first has to rise ~0.6 V at
+I_top / C_c = 1.44 V/us before M6 turns off (~0.4 us of dead time); (2) the class-A sink then discharges C_L + C_c
+at I_2 / (C_L + C_c) = 32 uA / 24.5 pF = 1.3 V/us, less the current that o1's continuing rise pulls through C_c:
+0.8-0.9 V/us measured between 80 % and 20 % (schematic, ff/-40 C); (3) the input step couples through the large
+input pairs' C_gs (the tails tp, tn jump 0.6 / 0.3 V in 5 ns) and dips out by 0.21 V within 1.4 ns, just past the
+80 % level (1.95 V), so the bench's t(80 %) is taken at the dip and the figure becomes 0.6 V / (t20 - 6.0 us) =
+0.42-0.44 V/us cold. Rising slew passes (1.91 V/us worst). What would meet 1 V/us: a class-AB output stage (the
+sink no longer limited to I_2) plus a smaller C_c, or a slew-boost of the first stage; I_2 alone would need ~2x
+(+32 uA at 27 C: over the supply row). The limit stays: its reason (1.5) does not depend on this design.
+
+## 6. What next
+
+1. The INA owner decides the noise / current split: either the op-amp's white row moves with a written reason (e.g.
+   the INA's R_eq at <= 18 kOhm leaves 12 nV/rtHz to each op-amp within the same 30 nV/rtHz, at 27 C and without
+   R_F's own noise), or the INA's supply row gives each input op-amp ~205 uA.
+2. Class-AB output (a floating-gate or translinear control of M6 / M7) with C_c split so that the slew no longer
+   scales with C_c; the generator's output row would need the extra devices.
+3. A single-pair input stage for the INA's mid-rail inputs (A1, A2 see the INA's inputs, 0.8-2.5 V): a P pair alone
+   reaches ~2.1 V at ss/-40 C (spec-opamp.md 2.1), so the ICMR row would have to move first.
