@@ -281,3 +281,15 @@ I_DD 98.77 uA. Model against the extracted netlist on the same benches: A0 +0.00
 open-loop PM -0.02 deg, follower PM -0.28 deg (71.88 / 72.16), follower loop UGB -0.01 %, I_DD +0.001 %; slew
 +1.1 % rising / -0.02 % falling (the tanh limit calibrated by slew_parameter), noise 0 % at 1 kHz, -2.4 % floor.
 Tolerances (views.TOLERANCES): A0 0.5 dB, UGBs 2 %, PMs 1 deg, I_DD 1 %.
+
+## Variant opamp-ln (issue 17: the INA's input op-amps)
+
+    .venv/bin/python src/trio_ohm/blocks/opamp/size.py --variant opamp-ln      # PARAMS["opamp-ln"]; opamp_ln.spice, sizing_ln.json
+    make blocks/opamp-ln                                                       # build + sign-off, blocks/opamp-ln/
+
+Same circuit and generator, sized for noise (variants.py names its cell, netlist, sizing, spec-ln.yaml and notes).
+Spec, hand analysis, measured figures and the two rows not met (white noise at 27/125 C, falling slew):
+docs/spec-opamp-ln.md. What the generator gained for it (the committed op-amp unchanged): ABBA unit counts from ng,
+C_c as a grid of MIMs when it exceeds the kit's MIM.g, Activ fill thinned under AFil.g1. Flicker shares of the
+committed op-amp, measured by scaling each group's W and L by 2 (tt, 27 C, 10 Hz): top sources 44 %, P pair 31 %,
+bottom mirror 13 %, N pair 12 %, tails 2 % (PMOS 1/f dominates in this kit).
