@@ -189,19 +189,19 @@ Drawn: 161.9 x 141.4 um = 22,889 um^2, kit DRC (full deck) 0 items, LVS match, M
 ## 4. Measured: `make blocks/opamp-ln` (both views, 15 conditions, MC 200 per condition)
 
 `blocks/opamp-ln/signoff.md` (every figure, both views) and `blocks/opamp-ln/datasheet/`. Worst over the 15
-conditions on the extracted view (the sign-off's verdict), beside the committed op-amp's (blocks/opamp):
+conditions on the extracted view (the sign-off's verdict), beside the committed op-amp's (blocks/opamp, extracted):
 
 | row | opamp-ln limit | opamp-ln worst (at) | typ 27 C | verdict | committed opamp worst (at) |
 |---|---|---|---|---|---|
 | white noise | <= 10 nV/rtHz | 12.27 nV/rtHz (ss/125 C) | 10.01 | **FAIL** (-23 %) | 21.6 nV/rtHz (ss/125 C) |
 | noise at 10 Hz | <= 500 nV/rtHz | 410.3 nV/rtHz (ss/125 C) | 320.9 | PASS (+18 %) | 726 nV/rtHz (ss/125 C, schematic; no row) |
 | noise at 1 kHz | <= 50 nV/rtHz | 35.3 nV/rtHz (ss/125 C) | 27.9 | PASS (+29 %) | 60.5 nV/rtHz (ss/125 C) |
-| supply current | <= 158 uA | 152.3 uA (ss/125 C) | 120.5 | PASS (+4 %) | 123.8 uA (ss/125 C) |
+| supply current | <= 158 uA | 152.3 uA (ss/125 C) | 120.5 | PASS (+4 %) | 124.3 uA (ss/125 C) |
 | UGB (open loop) | >= 3 MHz | 4.74 MHz (ff/-40 C) | 6.71 | PASS (+58 %) | 4.95 MHz (ff/-40 C) |
 | phase margin (follower) | >= 60 deg | 65.2 deg (ss/125 C) | 74.6 | PASS (+9 %) | 68.0 deg (ff/-40 C) |
 | offset abs(mean) + 3 sigma | <= 1.5 mV | 0.892 mV (ff/125 C) | 0.848 | PASS (+41 %) | 1.31 mV (ss/125 C) |
-| slew rate, falling | >= 1 V/us | 0.42 V/us (fs/-40 C) | 0.50 | **FAIL** (-58 %) | 2.55 V/us (ff/-40 C) |
-| slew rate, rising | >= 1 V/us | 1.91 V/us (ff/-40 C) | 2.48 | PASS (+91 %) | 5.37 V/us |
+| slew rate, falling | >= 1 V/us | 0.42 V/us (fs/-40 C) | 0.50 | **FAIL** (-58 %) | 2.63 V/us (ff/-40 C) |
+| slew rate, rising | >= 1 V/us | 1.91 V/us (ff/-40 C) | 2.48 | PASS (+91 %) | 4.73 V/us (ff/-40 C) |
 | DC gain | >= 90 dB | 134.2 dB (ff/125 C) | 147.7 | PASS | 132.3 dB |
 | CMRR (min over MC) | >= 90 dB | 108.1 dB (ss/-40 C) | | PASS | 104.0 dB |
 | PSRR+ / PSRR- (min over MC) | >= 80 dB | 96.9 / 97.9 dB (ff/-40 C) | | PASS | 91.0 / 92.8 dB |
