@@ -65,6 +65,7 @@ class Block:
     scripts: dict = field(default_factory=dict)   # stage -> the block's own script for stages not on the shared flow
     commands: str | None = None          # "module:name" of a list of click commands the block adds to trio-ohm
     build_options: tuple = ()            # the `trio-ohm build` options its build stage reads (the others are refused)
+    spec_files: dict = field(default_factory=dict)   # variant -> its own spec file (the others use spec_file)
 
     @property
     def folder(self) -> Path:
@@ -120,11 +121,13 @@ class Block:
         return importlib.import_module(f"{self.package}.{self.benches}")
 
     def spec(self, variant: str | None = None) -> dict:
-        """The block's spec file, checked: every row names its bench figure or says where it is measured. The rows
-        and benches scoped to variants (`variants:`) are kept only for one of theirs (none when variant is None)."""
-        if self.spec_file is None:
+        """The spec file of a variant (its own in spec_files, else the block's), checked: every row names its bench
+        figure or says where it is measured. Rows and benches scoped to variants (`variants:`) are kept only for one
+        of theirs (none when variant is None)."""
+        name = self.spec_files.get(variant, self.spec_file)
+        if name is None:
             raise UsageError(f"block '{self.name}' has no spec file")
-        return load_spec(self.folder / self.spec_file, variant)
+        return load_spec(self.folder / name, variant)
 
 
 # ---------------------------------------------------------------------------------------------- the spec file

@@ -399,7 +399,7 @@ def verify(build_dir: Path, kit, corners, temps=None, mc_runs: int = 40, seed: i
     from .blocks import of_build, variant_of
     block = of_build(build_dir, variant)
     B = block.bench_module()
-    spec = block.spec(variant_of(build_dir))
+    spec = block.spec(variant or variant_of(build_dir))
     temps = [float(t) for t in (temps if temps else spec["conditions"]["temperatures"])]
     corners = list(spec["conditions"]["verify_corners"] if corners is None else corners)
     check_args(corners, temps, mc_runs, seed, jobs, kit)

@@ -23,6 +23,7 @@ top sources ABBA (one row, drains shared by the two fingers of one device), the 
 """
 from __future__ import annotations
 
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -57,6 +58,7 @@ COL_GAP = 0.50                           # blocks to the first spine
 RPPD_PITCH = 1.90                        # rppd bodies side by side (Sal.b 0.42 between their SalBlocks)
 RPPD_W = 1.0
 MIM_ISLAND = 1.6                         # Metal5 island of the cz landing (TopVia1 + Via4)
+MIM_GAP = 1.2                            # between the MIMs of an array (MIM.b 0.6), under one Metal5 and one TopMetal1 plate
 # high-impedance / folding nodes and the compensation node: no Metal3 neighbour along their spines
 SENSITIVE = ("o1", "xl", "fbl", "fbr", "ftl", "ftr", "cz")
 # nets whose wiring the metal fill keeps away from (layout.fill quiet): floating fill next to a track couples it to
@@ -129,10 +131,13 @@ def seg_stack(N: dict, names: list, kind: str) -> Seg:
     return Seg(kind, wf, l, [d["nets"][1] for d in devs], strips, [n for n in names][::-1], name=names[0])
 
 
-def seg_abba(N: dict, a: str, b: str, kind: str, units: int) -> Seg:
-    """A and B (common source) as ABBA x units: drains on the even strips, shared by two fingers of one
-    device; the sources on the odd strips."""
+def seg_abba(N: dict, a: str, b: str, kind: str, units: int | None = None) -> Seg:
+    """A and B (common source) as ABBA x units (default: ng / 2 of A, every finger of both devices in the row):
+    drains on the even strips, shared by two fingers of one device; the sources on the odd strips."""
     da, db = N[a], N[b]
+    units = units or int(da["p"]["ng"]) // 2
+    if 2 * units != int(da["p"]["ng"]) or int(db["p"]["ng"]) != int(da["p"]["ng"]):
+        raise ValueError(f"{a}/{b}: ABBA x {units} needs ng = {2 * units} on both (ng {da['p']['ng']:g}, {db['p']['ng']:g})")
     wf, l = _fw(da)
     seq = "ABBA" * units
     gates = [(da if c == "A" else db)["nets"][1] for c in seq]
@@ -206,17 +211,17 @@ def floorplan(N: dict) -> list:
          Res(rbs[0]["nets"][0], rbs[-1]["nets"][1], [r["p"]["l"] for r in rbs])],
     ])
     B2 = Block("B2", "n", "iso", "tn", [
-        [dummy(N, "DN1", "n", used), seg_abba(N, "MN1", "MN2", "n", 4), dummy(N, "DN1", "n", used)],
+        [dummy(N, "DN1", "n", used), seg_abba(N, "MN1", "MN2", "n"), dummy(N, "DN1", "n", used)],
     ])
     B3 = Block("B3", "p", "nwell", "vdd", [
-        [dummy(N, "DP3", "p", used), seg_abba(N, "MP3", "MP4", "p", 5), dummy(N, "DP3", "p", used)],
+        [dummy(N, "DP3", "p", used), seg_abba(N, "MP3", "MP4", "p"), dummy(N, "DP3", "p", used)],
         [seg_simple(N, "MPT", "p"), seg_simple(N, "MPC3", "p"), seg_simple(N, "MPC4", "p"),
          seg_simple(N, "M6", "p"), seg_simple(N, "MRZ", "p"), seg_simple(N, "MB3", "p"),
          seg_simple(N, "MB4", "p"), seg_simple(N, "MB5", "p"), seg_simple(N, "MB8", "p"),
          seg_stack(N, ["MS1A", "MS1B", "MS1C", "MS1D"], "p")],
     ])
     B4 = Block("B4", "p", "nwell", "tp", [
-        [dummy(N, "DP1", "p", used), seg_abba(N, "MP1", "MP2", "p", 5), dummy(N, "DP1", "p", used)],
+        [dummy(N, "DP1", "p", used), seg_abba(N, "MP1", "MP2", "p"), dummy(N, "DP1", "p", used)],
     ])
     return [B4, B1, B2, B3]
 
@@ -247,10 +252,10 @@ class Chan:
 
 
 class OpampLayout:
-    def __init__(self, netlist: Path = HERE / "opamp.spice"):
+    def __init__(self, netlist: Path = HERE / "opamp.spice", cell: str = CELL):
         self.N = read_netlist(netlist)
         self.blocks = floorplan(self.N)
-        self.D = Drawer(CELL)
+        self.D = Drawer(cell)
         self.chans: list[Chan] = []
         self.spines: dict = {}
         self.spine_pts: dict = {}       # net -> extra y points a spine must reach (via stacks of the passives)
@@ -328,14 +333,23 @@ class OpampLayout:
         self.spines = self._place_spines(need)
         self._draw()
 
+    def _caps(self) -> list:
+        """C_c: one MIM (CC), or an array CC1..CCn of equal ones where C_c exceeds the kit's largest MIM device."""
+        return [self.N[k] for k in sorted((k for k in self.N if re.fullmatch(r"CC\d*", k)), key=lambda k: int(k[2:] or 0))]
+
     def _mim_geometry(self) -> dict:
-        cc = self.N["CC"]
-        side_w, side_l = cc["p"]["w"], cc["p"]["l"]
+        caps = self._caps()
+        side_w, side_l = caps[0]["p"]["w"], caps[0]["p"]["l"]
+        cols = math.ceil(math.sqrt(len(caps)))
+        rows = math.ceil(len(caps) / cols)
+        tw = side_w if cols == 1 else cols * side_w + (cols - 1) * MIM_GAP
+        tl = side_l if rows == 1 else rows * side_l + (rows - 1) * MIM_GAP
         e = P.MIM_M5_ENC
-        x0 = _g(self.xmax - side_w - e - COL_GAP / 2)
-        y0 = _g(max(self.ymax_blocks, 0) - side_l - e)
-        return {"x0": x0, "y0": y0, "w": side_w, "l": side_l, "ym": _g(y0 + side_l / 2),
-                "yi": _g(y0 - e - 1.0 - MIM_ISLAND / 2)}
+        x0 = _g(self.xmax - tw - e - COL_GAP / 2)
+        y0 = _g(max(self.ymax_blocks, 0) - tl - e)
+        return {"x0": x0, "y0": y0, "w": tw, "l": tl, "ym": _g(y0 + tl / 2),
+                "yi": _g(y0 - e - 1.0 - MIM_ISLAND / 2), "cols": cols, "rows": rows, "n": len(caps),
+                "side": (side_w, side_l)}
 
     def _place_spines(self, need: list) -> dict:
         """x of each spine. Ideal x: the one that adds the least Metal2 to the net's tracks (sum over its tracks of
@@ -351,7 +365,7 @@ class OpampLayout:
                     xs = [p.x for p in ch.pts if p.net == n]
                     spans.setdefault(n, []).append((min(xs), max(xs)))
                     yr.setdefault(n, []).append(ch.y(n))
-        CC = self.N["CC"]["nets"]
+        CC = self._caps()[0]["nets"]
         yr.setdefault(CC[1], []).append(mim["ym"])
         yr.setdefault(CC[0], []).append(mim["yi"])
         xlo = _g(min(b.outer[0] for b in self.blocks) + COL_GAP)
@@ -541,11 +555,21 @@ class OpampLayout:
         """cap_cmim in the upper right corner over the top blocks and the spines: Metal5 plate (MINUS) on out,
         TopMetal1 (PLUS) on cz, each taken down to its Metal3 spine by a via stack."""
         D = self.D
-        cc = self.N["CC"]
+        cc = self._caps()[0]
         plus, minus = cc["nets"][0], cc["nets"][1]
         g = self._mim_geometry()
         x0, y0, side_w, side_l = g["x0"], g["y0"], g["w"], g["l"]
-        mim = P.draw_mim(D, x0, y0, side_w, side_l)
+        if g["n"] == 1:
+            mim = P.draw_mim(D, x0, y0, side_w, side_l)
+        else:       # the array: each MIM with its Vmim, then one Metal5 plate and one TopMetal1 plate over them all
+            sw, sl = g["side"]
+            for k in range(g["n"]):
+                P.draw_mim(D, _g(x0 + (k % g["cols"]) * (sw + MIM_GAP)), _g(y0 + (k // g["cols"]) * (sl + MIM_GAP)), sw, sl)
+            e = P.MIM_M5_ENC
+            mim = {"bottom": (x0 - e, y0 - e, x0 + side_w + e, y0 + side_l + e),
+                   "top": (x0 + P.MIM_TM1_IN, y0 + P.MIM_TM1_IN, x0 + side_w - P.MIM_TM1_IN, y0 + side_l - P.MIM_TM1_IN)}
+            D.rect("metal5", *mim["bottom"])
+            D.rect("topmetal1", *mim["top"])
         self.mim = mim
         # MINUS (Metal5) to its spine: Via4 + Via3 under the plate
         xm = self.spines[minus]
@@ -605,13 +629,13 @@ class OpampLayout:
                 _g(max(ys1)))
 
 
-def lvs_reference(netlist: Path = HERE / "opamp.spice") -> str:
+def lvs_reference(netlist: Path = HERE / "opamp.spice", cell: str = CELL) -> str:
     """The schematic in the form the kit LVS reads: MOS as M (W total, ng), rppd as a 3-terminal R, the MIM as
     C, the isolbox as D with its tub on a net of its own (the kit LVS extracts the nBuLay terminal on no
     named net; the project does the same for the VCR's well, layout/lvs_netlist.py)."""
     N = read_netlist(netlist)
-    L = [f"* LVS reference of {CELL}, from {netlist.name} (trio_ohm.blocks.opamp.layout.lvs_reference)",
-         f".subckt {CELL} {' '.join(PINS)}"]
+    L = [f"* LVS reference of {cell}, from {netlist.name} (trio_ohm.blocks.opamp.layout.lvs_reference)",
+         f".subckt {cell} {' '.join(PINS)}"]
     rbs = [k for k in N if re.fullmatch(r"RB\d+", k)]
     if rbs:       # the serpentine's bodies in series: the kit LVS combines them into one rppd of the summed length
         ends = [N[rbs[0]]["nets"][0], N[rbs[-1]]["nets"][1], N[rbs[0]]["nets"][2]]
@@ -635,12 +659,14 @@ def lvs_reference(netlist: Path = HERE / "opamp.spice") -> str:
             L.append(f"D{name} {n[0]} {name.lower()}_tub {n[2]} isolbox l={p['l']:g}u w={p['w']:g}u")
         else:
             raise ValueError(f"{name}: no LVS form for {m}")
-    L.append(f".ends {CELL}")
+    L.append(f".ends {cell}")
     return "\n".join(L) + "\n"
 
 
-def draw(out_gds: Path, fill: bool = True) -> dict:
-    lay = OpampLayout()
+def draw(out_gds: Path, fill: bool = True, variant: str | None = None) -> dict:
+    from .variants import get
+    v = get(variant)
+    lay = OpampLayout(v.netlist_path, v.cell)
     lay.build()
     D = lay.D
     core = lay.core()

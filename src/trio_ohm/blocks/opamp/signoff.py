@@ -8,6 +8,7 @@ hand-written notes (signoff_notes.md).
 """
 from __future__ import annotations
 
+import os
 import json
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,7 +17,7 @@ from ...errors import SimulationError
 from . import benches as B
 
 HERE = Path(__file__).resolve().parent
-JOBS = 3                     # ngspice processes of the passive corners at a time (the machine is shared)
+JOBS = int(os.environ.get("TRIO_OHM_OPAMP_JOBS", "3"))                    # ngspice processes of the passive corners at a time (shared machine: TRIO_OHM_OPAMP_JOBS)
 # files of the views the committed block keeps beyond the shared set (signoff.COPY): the example schematic, the
 # model's subckt wrapper and its fit record
 COPY = [("views/*_example.sch", "views"), ("views/*_va.spice", "views"), ("views/*_model.json", "views")]
@@ -30,9 +31,9 @@ def layout_block(build: Path, block: dict) -> dict:
 def passive_corners(build: Path, kit, progress=None) -> dict:
     """spec.yaml's passive_corners on both views: per row the worst value over conditions x (res, cap) corners."""
     from . import BLOCK
-    spec = BLOCK.spec()
-    pc = spec["passive_corners"]
     build = Path(build).resolve()
+    spec = BLOCK.spec(json.loads((build / "build.json").read_text()).get("variant"))
+    pc = spec["passive_corners"]
     jobs = [(view, b, c, float(t), r, cc) for view in ("schematic", "extracted") for b in pc["benches"]
             for c, t in pc["conditions"] for r, cc in pc["combinations"]]
     duts = {v: B.Dut.from_build(build, v) for v in ("schematic", "extracted")}
@@ -71,11 +72,12 @@ def record(reps: dict, build: Path | None = None, kit=None) -> dict:
     rec = json.loads((build / "build.json").read_text())
     ex = rec.get("extraction", {})
     views = build / "views"
-    out = {"spec": "blocks/opamp/spec.yaml",
+    from .variants import get
+    out = {"spec": f"blocks/opamp/{get(rec.get('variant')).spec}",
            "extraction": {k: ex[k] for k in ("capacitors", "resistors", "resistance", "c_total") if k in ex},
            "information": {v: B.information(r["figures"]) for v, r in reps.items()},
            "passive_corners": passive_corners(build, kit or get_kit(rec.get("kit", "sg13g2")))}
-    model = views / f"{B.CELL}_model.json"
+    model = views / f"{rec.get('cell', B.CELL)}_model.json"
     xs = build / "views_work" / "xschem.json"
     if model.is_file():
         out["model_check"] = json.loads(model.read_text())["check"]
@@ -123,7 +125,8 @@ def markdown(rec: dict) -> list[str]:
                      f"({r['schematic']['at']}) | {_v(r['extracted']['worst'], r['unit'])} ({r['extracted']['at']}) | "
                      f"{r['extracted']['margin_pct']:+.0f} % |")
         L += [f"- failed: {f['view']} {f['bench']} at {f['condition']}: {f['error']}" for f in pc.get("failures", [])]
-    notes = HERE / "signoff_notes.md"
+    from .variants import get
+    notes = HERE / get(rec.get("variant")).notes
     if notes.is_file():
         L += ["", notes.read_text().rstrip()]
     return L

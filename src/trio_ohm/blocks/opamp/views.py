@@ -12,6 +12,7 @@ to its control block; the decks stay in the work folder and run by hand there (`
 """
 from __future__ import annotations
 
+import os
 import argparse
 import json
 import math
@@ -30,7 +31,7 @@ HERE = Path(__file__).resolve().parent
 CELL = B.CELL
 PINS = list(B.PINS)
 NOMINAL = ("typ", 27)        # the kit's typical corner, 27 C: where the model is fitted and checked
-JOBS = 3                     # ngspice processes at a time (the machine is shared)
+JOBS = int(os.environ.get("TRIO_OHM_OPAMP_JOBS", "3"))                    # ngspice processes at a time (shared machine: TRIO_OHM_OPAMP_JOBS)
 TEMPLATES = spice.TEMPLATES.overlay(loader=ChoiceLoader([FileSystemLoader(str(HERE / "templates")),
                                                          spice.TEMPLATES.loader]))
 
@@ -86,7 +87,7 @@ def bench_deck(kit, bench: str, netlist: Path, view: str, deck_dir: Path, corner
                temp: float = NOMINAL[1], osdi: Path | None = None) -> str:
     """The block's bench deck for one condition on `netlist` (benches.deck_text, as the verify runner renders it),
     with the bench's curve lines and, for a Verilog-A view, `pre_osdi` of the compiled model."""
-    dut = B.Dut(view=view, netlist=Path(netlist).resolve())
+    dut = B.Dut(view=view, netlist=Path(netlist).resolve(), subckt=CELL)
     deck = B.deck_text(bench, dut, kit, corner, float(temp), deck_dir)
     extra = CURVES.get(bench, [])
     if extra:
@@ -358,7 +359,7 @@ def make_views(build: Path, out: Path, work: Path, signoff: dict | None = None, 
     out.mkdir(parents=True, exist_ok=True)
     rec = json.loads((build / "build.json").read_text())
     pex = build / rec["views"]["extracted"]["cell_netlist"]
-    made = {"symbol": str(write_symbol(out)), "example": str(out / f"{CELL}_example.sch")}
+    made = {"symbol": str(write_symbol(out, f"{CELL}.spice")), "example": str(out / f"{CELL}_example.sch")}
     made["lef"] = write_lef(build / f"{CELL}.gds", out / f"{CELL}.lef")["lef"]
     progress(f"views: symbol {CELL}.sym, LEF {CELL}.lef")
     meas = measure(kit, pex, "extracted", work / "fit")
@@ -392,12 +393,24 @@ def signoff_of_results(build: Path) -> dict:
             "mc": {k.split("/", 1)[1]: b for k, b in ext["benches"].items() if k.startswith(B.MC_BENCH + "/")}}
 
 
+def use_variant(name: str | None) -> None:
+    """The views and the datasheet of one variant: its cell names the files and the model, its spec the limits
+    (module-wide: one views stage makes one variant's views)."""
+    global CELL
+    from . import datasheet
+    from .variants import get
+    v = get(name)
+    CELL = v.cell
+    datasheet.SPEC = HERE / v.spec
+
+
 def views_stage(build_dir: Path, progress=print, variant: str | None = None) -> dict:
     """The views stage of the shared flow (Block.views_stage): symbol, LEF, Verilog-A (+ its check) into
     BUILD/views, the datasheet into BUILD/datasheet, from the build and its verify results."""
     from .datasheet import build_datasheet
     build = Path(build_dir)
-    B.open_build(build, variant)
+    info, _ = B.open_build(build, variant)
+    use_variant(info.get("variant"))
     sign = signoff_of_results(build)
     made = make_views(build, build / "views", build / "views_work", signoff=sign, progress=progress)
     made["xschem"] = xschem_check(get_kit("sg13g2"), build / "views", build / "views_work" / "symbol",
