@@ -303,6 +303,32 @@ Run times: the 15 conditions x 2 gains, nominal benches (dc, noise, ac, thd, cmr
 at once; Monte Carlo 10 draws x 15 conditions x 2 gains about 55 min with 2 at once (11 s per draw at typ,
 up to 40 s where operating points need gmin and source stepping); chop.cir 3 draws 10 min.
 
+## 6b. The cell decision, measured: the low-noise blocks (2026-12-16, second session on this issue)
+
+The two blocks section 7 asked for were designed and signed off on their own specs: `blocks/gain-set-ln`,
+`blocks/gain-set-ln-pair` (PASS: a 4:2 replica mirror, longer M2/M3/MN and MP/M1; docs/spec.md rows 9-10) and
+`blocks/opamp-ln` (FAIL on white noise 12.3 nV/rtHz at ss/125 C against 10, and falling slew; docs/spec-opamp-ln.md).
+Put into this INA's gain-10 and gain-100 schematics by hand (the committed netlists with the pair and A1/A2
+swapped; `noise.cir` unchanged, typ 27 C, mid trim code, input-referred, V_C,min = the gain setting):
+
+| INA (typ 27 C, V_C,min) | 10 Hz | 1 kHz | 10 kHz ("white" of the bench) | 100 kHz |
+|---|---|---|---|---|
+| gain 10, committed pair and op-amps | 6.24 uV/rtHz | 547 nV | 179 nV | 89.4 nV |
+| gain 10, gain-set-ln pair | 4.22 uV | 377 nV | 128 nV | 70.1 nV |
+| gain 10, gain-set-ln pair + opamp-ln as A1, A2 | 4.17 uV | 373 nV | 126 nV | 67.1 nV |
+| gain 100, committed | 6.78 uV | 595 nV | 194 nV | 95.9 nV |
+| gain 100, gain-set-ln pair + opamp-ln as A1, A2 | 4.54 uV | 406 nV | 136 nV | 71.7 nV |
+
+What it says: the two R_G cells are the INA's noise. The low-noise cell takes a third off (-3.4 dB at 10 Hz, as
+its own rows say); the low-noise op-amps change the total by 1-4 %, because the cells' 1/f noise reaches past
+100 kHz (the "white" density at 10 kHz is still the cells' flicker). The rows (1 uV/rtHz at 10 Hz, 30 nV/rtHz
+white, 35 nV/rtHz chopped) stay 4x (10 Hz) and 2-4x (white) away with the best cell of this topology inside its
+own area and pole rows (docs/spec.md row 9: some 100x the gate area would be needed at 10 Hz). Chopping at
+10-50 kHz removes the 10 Hz row's problem but leaves the cells' density at the chopping frequency (about 70 nV at
+100 kHz, more below it): the chopped 35 nV row needs a chopping frequency well above 100 kHz or a lower R_G.
+The decision this leaves for the project owner: an R_G that is not this cell (or smaller R_eq with larger R_F
+loading the op-amps), or noise rows revised with a written reason; nothing in the INA's own circuit can lower it.
+
 ## 7. What is done, what is left
 
 Done (this milestone): the analysis above; the unchopped schematic of gain 10 and gain 100 from the committed
