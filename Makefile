@@ -101,7 +101,7 @@ blocks/opamp: setup
 	  2>&1 | tee -a $$W.log | sed 's|^|blocks/opamp:   |'
 
 # Issue 18: the GVCPR of seed 001 (round 2: its five-transistor core with its own rails, control and bias,
-# trio_gvcpr2), its own flow in src/trio_ohm/blocks/gvcpr: size (the core's hand analysis + ngspice) -> layout, kit
+# trio_gvcpr3), its own flow in src/trio_ohm/blocks/gvcpr: size (the core's hand analysis + ngspice) -> layout, kit
 # DRC (full deck), LVS, Magic extraction -> every bench on both views over the 15 conditions,
 # MC BLOCK_MC each (3 ngspice processes) -> blocks/gvcpr/; then docs/comparison.md and docs/unmet.md from the
 # committed sign-offs. Exit status: the sign-off's verdict.

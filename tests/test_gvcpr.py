@@ -12,7 +12,7 @@ import yaml
 
 from trio_ohm import unmet
 from trio_ohm.blocks.vcr import benches
-from trio_ohm.blocks.gvcpr import compare, layout2 as L2, rails as RL, run as R, size as S
+from trio_ohm.blocks.gvcpr import compare, layout as L2, rails as RL, run as R, size as S
 from trio_ohm.kits import get_kit
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -57,7 +57,7 @@ def test_sizing_measured_at_typ(tmp_path):
 
 
 def test_vcr_bench_runs_on_the_gvcpr(tmp_path):
-    """The VCR's dc and power benches on the signed-off cell (trio_gvcpr2: pins in vc sg vdd vss, no trim bits)
+    """The VCR's dc and power benches on the signed-off cell (rails.CELL: pins in vc sg vdd vss, no trim bits)
     reproduce the committed schematic sign-off at typ 27 C (tuning ratio and power within 0.5 %)."""
     net = tmp_path / f"{RL.CELL}.spice"
     net.write_text(RL.netlist(KIT))
@@ -70,7 +70,7 @@ def test_vcr_bench_runs_on_the_gvcpr(tmp_path):
 
 
 def test_block_holds_no_ideal_element():
-    """trio_gvcpr2 as committed and as generated: every element inside the cell is a kit hv MOS (no source,
+    """The cell (rails.CELL) as committed and as generated: every element inside the cell is a kit hv MOS (no source,
     switch, resistor or controlled source); its netlist is what rails.py generates."""
     text = (R.HERE / f"{RL.CELL}.spice").read_text()
     assert text == RL.netlist(KIT)
@@ -98,7 +98,7 @@ def test_rails_track_the_thresholds(tmp_path):
 
 
 def test_layout_draws_the_netlist():
-    """layout2.check_fingers: every device of the netlist drawn with its fingers and finger width; a device
+    """layout.check_fingers: every device of the netlist drawn with its fingers and finger width; a device
     whose width changes in the netlist and not in the drawing (M3, drawn in M2's diffusion) is refused."""
     L2.check_fingers()
     saved = RL.SIZES["M3"]
@@ -174,9 +174,9 @@ def test_fom_reproduces_the_paper():
 
 @pytest.mark.slow
 def test_layout_is_clean(tmp_path):
-    """The block's layout as built (trio_gvcpr2): kit DRC full deck 0 items, LVS match, extraction with the
+    """The block's layout as built (rails.CELL): kit DRC full deck 0 items, LVS match, extraction with the
     schematic's ports, area as committed."""
-    from trio_ohm.blocks.gvcpr import build2 as B2
+    from trio_ohm.blocks.gvcpr import build as B2
     rec = B2.build(tmp_path / "layout", progress=lambda *_: None)
     assert rec["drc"]["count"] == 0 and rec["lvs"]["match"]
     assert rec["area_um2"] == pytest.approx(SIGNOFF["layout"]["blocks"][0]["area_um2"], abs=0.1)

@@ -1,5 +1,5 @@
 """The GVCPR block (issue 18, docs/spec-gvcpr.md): seed 001's five-transistor grounded voltage-controlled positive
-resistor with the support circuitry that runs it from fixed rails (round 2: trio_gvcpr2, rails.py).
+resistor with the support circuitry that runs it from fixed rails (rounds 2-3, trio_gvcpr3 signed off: rails.py).
 On the shared flow: `trio-ohm build gvcpr -o DIR` (layout, DRC, LVS, extraction); its sizing, benches and
 sign-off are its own scripts (`make blocks/gvcpr`)."""
 from ...block import Block

@@ -1,5 +1,5 @@
 """The GVCPR on the shared flow: its build as the registry calls it (trio-ohm build gvcpr -o DIR): the cell signed
-off since round 2, trio_gvcpr2 (build2.py). Its sizing, benches and sign-off stay its own scripts."""
+off since round 3, rails.CELL (build.py). Its sizing, benches and sign-off stay its own scripts."""
 from __future__ import annotations
 
 import json
@@ -10,9 +10,9 @@ from ...files import write_atomic
 
 
 def build(kit, variant: str, out: Path, options: dict, progress) -> Built:
-    """Layout, fill, the kit's full DRC and LVS, Magic extraction (build2.py); it reads no build option (the CLI
+    """Layout, fill, the kit's full DRC and LVS, Magic extraction (build.py); it reads no build option (the CLI
     refuses one given: BLOCK.build_options is empty)."""
-    from .build2 import build as build_gvcpr
+    from .build import build as build_gvcpr
     rec = build_gvcpr(out, progress=progress)
     build_json = Path(out) / "build.json"
     write_atomic(build_json, json.dumps(dict(json.loads(build_json.read_text()), variant=variant), indent=1) + "\n")

@@ -61,22 +61,6 @@ def gate_area(netlist: Path) -> float:
     return total
 
 
-def tracking(folder: Path) -> dict | None:
-    """Worst (value, condition) per row of the informative tracking-supply study, when it is committed."""
-    f = folder / "tracking.json"
-    if not f.exists():
-        return None
-    from . import run as R
-    conds = json.loads(f.read_text())["conditions"]
-    out = {}
-    for n, row in R.SPEC["rows"].items():
-        vals = {c: x[n] for c, x in conds.items() if n in x}
-        if vals:
-            w = (min if row.get("min") is not None else max)(vals, key=vals.get)
-            out[n] = (vals[w], w)
-    return out
-
-
 def passing_conditions(rec: dict) -> list[str]:
     """Conditions at which every per-condition row of the extracted view is within its limit."""
     rows = [e for e in rec["rows"]["extracted"] if e["row"] != "area"]
@@ -117,7 +101,7 @@ def measured(blocks: Path) -> dict:
                         "pole": r["pole_at_rmax"], "thd": r["thd"], "off_tot": r["offset_total"],
                         "pair": r["pair_mismatch_sigma"], "area": r["area"]["worst"], "gate": rec["gate_area_um2"],
                         "supply": rec["supplies"]["vdd"] - rec["supplies"]["vss"], "pass": rec["pass"],
-                        "power_worst_at": r["power"]["worst_condition"], "tracking": tracking(blocks / "gvcpr"),
+                        "power_worst_at": r["power"]["worst_condition"],
                         "all_pass": passing_conditions(rec), "rows": rec["rows"]["extracted"]}
     return out
 
@@ -203,7 +187,6 @@ def markdown(m: dict) -> str:
         lines.append(f"- {label}: **{b}**")
     lines += ["", "## Plainly", ""]
     if g:
-        t = g.get("tracking")
         others = [n for n in names if n != "gvcpr"]
         least_typ = min(names, key=lambda n: m[n]["power_t"])
         foms = {n: fom(m[n]["r_max"], m[n]["r_min"], m[n]["supply"], m[n]["gate"]) for n in names}
@@ -218,20 +201,18 @@ def markdown(m: dict) -> str:
             + f"Its eq. 16 FoM ranks {rank} of {len(names)}: eq. 16 counts the tuning range in ohms, and the GVCPR's "
             f"range sits at a few kilohms against the VCRs' tens of kilohms, on the same {g['supply']:.3g} V supply "
             f"and {g['gate'] / min(m[n]['gate'] for n in others):.1f} times the gate area.",
-            f"- Round 2 (docs/spec-gvcpr.md): the paper's five transistors with their support circuitry in the block "
+            f"- Round 3 (docs/spec-gvcpr.md): the paper's five transistors with their support circuitry in the block "
             f"(rails vn, vp from replicas of M3 and M1, M2's overdrive set by V_C through a replica of M2, a "
             f"beta-multiplier bias), from the fixed 3.3 V rail. Sign-off {'PASS' if g['pass'] else 'FAIL'}: it holds "
             f"{', '.join(passes) if passes else 'no row'} over the 15 conditions"
             + (("; it fails " + "; ".join(f"{SHORT.get(e['row'], e['row'])} ({_eng(e['worst'], _unit(e))} at "
                                          f"{e.get('worst_condition') or 'layout'})" for e in fails)
                 + " (docs/unmet.md)") if fails else "") + "."]
-        if t:
-            lines.append(
-                f"- Round 1 (the five transistors alone on fixed supplies) failed THD, power, offset and pair "
-                f"mismatch; its informative study with ideal supplies that track the thresholds (blocks/gvcpr/"
-                f"tracking.md) still failed, worst THD {_eng(t['thd'][0], '%')} at {t['thd'][1]}, tuning ratio "
-                f"{t['tuning_ratio'][0]:.3g} at {t['tuning_ratio'][1]}: the fixed V_C range met a V_TN2 + sg that "
-                f"moves about 0.6 V over the conditions. That is why round 2 sets M2's overdrive, not its gate voltage.")
+        lines.append(
+            "- Round 1 (the five transistors alone on fixed supplies) failed THD, power, offset and pair mismatch; "
+            "its informative study with ideal supplies that track the thresholds (docs/spec-gvcpr.md, Round 1) still "
+            "failed: the fixed V_C range met a V_TN2 + sg that moves about 0.6 V over the conditions. That is why "
+            "rounds 2-3 set M2's overdrive, not its gate voltage.")
         lines += [
             ("- The VCR blocks pass every row over the 15 conditions on one fixed 3.3 V supply: for an instrumentation "
              "front end that must hold THD, offset and pair matching from -40 to 125 C, the three-transistor cell is the "

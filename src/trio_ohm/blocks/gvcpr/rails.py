@@ -1,12 +1,12 @@
-"""GVCPR round 2 (issue 18): the paper's five-transistor core with its support circuitry drawn in the block, so
+"""GVCPR rounds 2-3 (issue 18): the paper's five-transistor core with its support circuitry drawn in the block, so
 that it runs from the project's fixed rails (vdd = 3.3 V, vss = 0 V) and a fixed signal ground sg, over the 15
-conditions: the cell signed off since round 2 (layout2.py, build2.py, signoff.py -> blocks/gvcpr/).
+conditions: the cell signed off (round 3: trio_gvcpr3; layout.py, build.py, signoff.py -> blocks/gvcpr/).
 
-    .venv/bin/python -m trio_ohm.blocks.gvcpr.rails [--mc 200] [-j 3]      (schematic only: trio_gvcpr2.spice,
+    .venv/bin/python -m trio_ohm.blocks.gvcpr.rails [--mc 200] [-j 3]      (schematic only: trio_gvcpr3.spice,
                                                                             blocks/gvcpr/round2.*; the sign-off is
                                                                             make blocks/gvcpr)
 
-Cell trio_gvcpr2, pins in vc sg vdd vss (the benches' Dut, as round 1), vdd = 3.3 V, vss = 0, sg = SG (a fixed
+Cell trio_gvcpr3, pins in vc sg vdd vss (the benches' Dut, as round 1), vdd = 3.3 V, vss = 0, sg = SG (a fixed
 signal ground the user provides, as for any grounded resistor). Devices (model, W total / L um, fingers): SIZES.
 
     core (the paper's Fig. 2, one triode device, one matching condition):
@@ -43,6 +43,18 @@ Hand analysis (round 1's G1-G10 in size.py hold for the core; these are the supp
   G16 pair mismatch: MR's V_T adds to M2's in V_ov2: sigma(dR/R) ~ sqrt(2) A_VT sqrt(1/(W2 L2) + 1/(W_R L_R)) /
       V_ov2,min (+ A_beta), plus the rails' replicas through the quiescent currents (second order).
   G17 power: vdd (I_ref x 2 + I_N + I_R + I_P + I_1(0)) + sg (I_3(0) + I_4(0)); K = M4/M5 reduces I_1(0) by K.
+  Round 3 (trio_gvcpr3; measured, docs/spec-gvcpr.md "Round 3"):
+  G18 I_R = 3 I_ref (PO2 1.8/6, was 8 I_ref): g2 = V_C + V_GS,MR(I_R) sits ~nU_T ln(8/3) ~ 35 mV lower, so V_ov2 at
+      V_C,min is smaller and R_max higher (typ 27 C 2.02 -> 2.22 kohm), the tuning ratio higher (worst 3.91 -> 4.32)
+      and the extracted THD at R_max lower (typ 27 C 0.94 -> 0.63 %, worst 1.31 -> 0.92 %), against round 2's
+      reading that a stiff g2 (1/g_m,MR) was needed against M2's C_gd: measured, the slower g2 costs less than
+      the overdrive gains; the offset grows with R_max (worst ~18 mV of 20).
+  G19 I_P = 5 I_ref (NO1 2.0/8, was 6): I_1(0) and I_P from vdd 1/6 lower (-1.3 uW typ 27 C); M1 nearer its
+      threshold, THD +0.1 % at 125 C (within G18's gain).
+  G20 the FVF loops' high-impedance nodes e, d and the mirror node y are slowed by their wiring capacitance:
+      the extracted THD was 1.33 % against the schematic's 0.39 % at typ 27 C, and removing every extracted
+      capacitor restored 0.40 % (e alone: 0.83 %, d 1.09 %, y 1.14 %, f 1.22 %). The layout puts their spines
+      first, right-aligns the rows on the spines, folds NF (2 fingers), NO1, PO1, PO2 (1 finger) and NB, M1 (8, 4).
 """
 from __future__ import annotations
 
@@ -58,7 +70,7 @@ from . import run as R
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[3]
-CELL = "trio_gvcpr2"
+CELL = "trio_gvcpr3"
 PAIR = f"{CELL}_pair"
 PINS = ["in", "vc", "sg", "vdd", "vss"]
 VDD = 3.3
@@ -74,25 +86,25 @@ SIZES = {
     "M3": ("in in vn vss", "n", 58.88, 3.1, 4),
     "M4": ("in y vn vss", "n", 29.44, 3.1, 4),
     "M5": ("y y vn vss", "n", 7.36, 3.1, 1),
-    "M1": ("y in vp vdd", "p", 17.2, 1.0, 2),
+    "M1": ("y in vp vdd", "p", 17.2, 1.0, 4),
     "MR": ("g2 g2 vc vss", "n", 58.88, 3.1, 4),
-    "NF": ("d sg vn vss", "n", 27.0, 3.1, 6),
+    "NF": ("d sg vn vss", "n", 27.0, 3.1, 2),
     "NS": ("vn d vss vss", "n", 4.0, 1.0, 1),
     "PF": ("e sg vp vdd", "p", 31.8, 1.0, 6),
     "PS": ("vp f vdd vdd", "p", 2.0, 3.0, 1),
     "PL": ("vss e f vdd", "p", 1.0, 3.0, 1),
     "NA": ("nb nb vss vss", "n", 4.0, 2.0, 1),
-    "NB": ("pb nb r vss", "n", 32.0, 2.0, 4),
+    "NB": ("pb nb r vss", "n", 32.0, 2.0, 8),
     "RR": ("r vdd vss vss", "n", 0.3, 27.0, 1),
     "S1": ("pb sg nb vss", "n", 0.45, 5.0, 1),
     "PA": ("nb pb vdd vdd", "p", 0.6, 6.0, 1),
     "PB": ("pb pb vdd vdd", "p", 0.6, 6.0, 1),
-    "PO1": ("d pb vdd vdd", "p", 3.6, 6.0, 2),
-    "PO2": ("g2 pb vdd vdd", "p", 4.8, 6.0, 2),
+    "PO1": ("d pb vdd vdd", "p", 3.6, 6.0, 1),
+    "PO2": ("g2 pb vdd vdd", "p", 1.8, 6.0, 1),
     "PO3": ("nd pb vdd vdd", "p", 0.6, 6.0, 1),
     "PO4": ("f pb vdd vdd", "p", 0.6, 6.0, 1),
     "ND": ("nd nd vss vss", "n", 0.4, 8.0, 1),
-    "NO1": ("e nd vss vss", "n", 2.4, 8.0, 2),
+    "NO1": ("e nd vss vss", "n", 2.0, 8.0, 1),
 }
 CORE = ("M2", "M3", "M4", "M5", "M1")
 
@@ -261,7 +273,7 @@ def main(argv=None):
     ap.add_argument("--work", default="build/gvcpr/rails")
     ap.add_argument("-o", "--out", default=str(ROOT / "blocks" / "gvcpr"))
     ap.add_argument("--md-only", action="store_true", help="rewrite round2.md from the committed round2.json")
-    ap.add_argument("--netlist-only", action="store_true", help="write trio_gvcpr2.spice and stop")
+    ap.add_argument("--netlist-only", action="store_true", help="write the cell's netlist (CELL.spice) and stop")
     a = ap.parse_args(argv)
     out = Path(a.out)
     if a.netlist_only:

@@ -81,7 +81,7 @@ def run_view(sz: dict, view: str, netlist: Path, root: Path, corners, temps, mc:
 
 def run_view_dut(dut: benches.Dut, view: str, root: Path, corners, temps, mc: int, seed: int, workers: int,
                  progress: bool = True) -> dict:
-    """run_view on a given Dut (a cell other than trio_gvcpr: rails.py's trio_gvcpr2)."""
+    """run_view on a given Dut (a cell other than trio_gvcpr: rails.py's rails.CELL)."""
     kit = get_kit("sg13g2")
     root = Path(root).resolve()
     netlist = dut.netlist

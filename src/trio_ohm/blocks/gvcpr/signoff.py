@@ -5,7 +5,7 @@ top-level `pass`, netlists, sizing, datasheet PNGs).
     .venv/bin/python -m trio_ohm.blocks.gvcpr.signoff -o blocks/gvcpr [--mc 200] [-j 3]    (make blocks/gvcpr)
 
 The verdict is the extracted view's: every row must pass over the 15 conditions and the layout must be clean.
-Round 2: the cell signed off is trio_gvcpr2 (rails.py, layout2.py, build2.py): the paper's five-transistor core
+Round 3: the cell signed off is rails.CELL, trio_gvcpr3 (rails.py, layout.py, build.py): the paper's five-transistor core
 (sized by size.py, G1-G10) with the support circuitry that lets it run from fixed rails over the 15 conditions.
 """
 from __future__ import annotations
@@ -20,8 +20,8 @@ from pathlib import Path
 
 from ...files import stage_folder, swap_folder, write_atomic
 from ...kits import get_kit
-from . import build2 as B2
-from . import layout2 as L2
+from . import build as B2
+from . import layout as L2
 from . import rails as RL
 from . import run as R
 
@@ -111,14 +111,14 @@ def plots(res: dict, lay: dict, out: Path) -> list[str]:
 
 def signoff(out: Path, mc: int = 200, seed: int = 11, jobs: int = 3, work: Path = Path("build/gvcpr"),
             progress=print) -> dict:
-    """Round 2 (issue 18): the block is trio_gvcpr2 (rails.py), the paper's core with its support circuitry."""
+    """Round 3 (issue 18): the block is rails.CELL (trio_gvcpr3), the paper's core with its support circuitry."""
     t0 = time.time()
     kit = get_kit("sg13g2")
     work = Path(work).resolve()
     write_atomic(HERE / f"{RL.CELL}.spice", RL.netlist(kit))
     sz = RL.sizing_record()
     progress("gvcpr signoff: [1/3] layout, kit DRC (full deck), LVS, extraction")
-    lay = B2.build(work / "layout2", progress=progress)
+    lay = B2.build(work / "layout", progress=progress)
     clean = lay["drc"]["count"] == 0 and lay["lvs"]["match"]
     corners = list(kit.corners)
     temps = [float(t) for t in R.SPEC["conditions"]["temperatures"]]
@@ -128,7 +128,7 @@ def signoff(out: Path, mc: int = 200, seed: int = 11, jobs: int = 3, work: Path 
         if view == "schematic":
             net = HERE / f"{RL.CELL}.spice"
         else:
-            net = R.pair_file(work / "layout2" / "pex" / f"{RL.CELL}.spice", work / view / f"{RL.CELL}_with_pair.spice",
+            net = R.pair_file(work / "layout" / "pex" / f"{RL.CELL}.spice", work / view / f"{RL.CELL}_with_pair.spice",
                               RL.CELL, RL.PAIR)
         dut = replace(R.make_dut(sz, view, net), subckt=RL.CELL, pair_subckt=RL.PAIR)
         r = R.run_view_dut(dut, view, work / view, corners, temps, mc, seed, jobs, progress=False)
@@ -166,8 +166,8 @@ def signoff(out: Path, mc: int = 200, seed: int = 11, jobs: int = 3, work: Path 
                        "total": round(time.time() - t0, 1)}}
     rec["files"] = sorted(["signoff.md", "signoff.json", "sizing.json", "sizing.md", f"netlist/{RL.CELL}.spice",
                            f"netlist/{RL.CELL}_lvs.spice"] + files)
-    keep = [f for f in ("tracking.json", "tracking.md", "round2.json", "round2.md") if (Path(out) / f).exists()]
-    for f in keep:              # the informative study (tracking.py) has its own command: carried over as it is
+    keep = [f for f in ("round2.json", "round2.md") if (Path(out) / f).exists()]
+    for f in keep:              # rails.py's schematic study has its own command: carried over as it is
         shutil.copyfile(Path(out) / f, stage / f)
     rec["files"] = sorted(rec["files"] + keep)
     write_atomic(stage / "signoff.json", json.dumps(rec, indent=1, default=float) + "\n")
@@ -190,7 +190,7 @@ def markdown(rec: dict) -> str:
              f"{rec['plan']['seed'] + rec['plan']['mc'] - 1}) at every condition",
              f"- Bench sources (docs/spec-gvcpr.md): the rails vdd {rec['supplies']['vdd']} V and vss 0 V, the user's signal "
              f"ground sg {rec['supplies']['sg']} V, V_C {rec['vc']['min']} .. {rec['vc']['max']} V; the cell makes its own "
-             f"rails vn, vp, M2's gate g2 and its bias (round 2: the support circuitry is part of the block, counted in "
+             f"rails vn, vp, M2's gate g2 and its bias (rounds 2-3: the support circuitry is part of the block, counted in "
              f"power and area)",
              f"- Layout: DRC {lay['drc']} items (full kit deck, density included), LVS "
              f"{'match' if lay['lvs'] else 'MISMATCH'}, {lay['area_um2']:.0f} um^2 with its fill; gate area "
@@ -210,7 +210,7 @@ def markdown(rec: dict) -> str:
         lines.append(f"| {e['spec_row']} | {e['figure']} | {_limit(e)} | {_fmt(e['worst'], e['unit'])} | "
                      f"{e['worst_condition']} | {m} | {_fmt(e.get('typ'), e['unit'])} | {_fmt(s.get('worst'), s['unit'])} | "
                      f"{e['status']} |")
-    lines += ["", "Rows that fail stay failing (docs/unmet.md); why: docs/spec-gvcpr.md, \"Round 2\".", "",
+    lines += ["", "Rows that fail stay failing (docs/unmet.md); why: docs/spec-gvcpr.md, \"Round 3\".", "",
               "## Per condition (extracted)", "",
               "| condition | R_min .. R_max | ratio | THD % | power | offset mean / 3 sigma | pair sigma % | C_p at R_max | pole |",
               "|---|---|---|---|---|---|---|---|---|"]

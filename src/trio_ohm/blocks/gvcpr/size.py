@@ -48,7 +48,7 @@ Round 2 (issue 18; the support circuitry's own analysis, G11-G17, is in rails.py
        level shift on a replica MR of M2: g2 = V_C + V_GS,MR(I_R), so
        V_ov2 = (V_C - sg) + [V_T(V_SB = V_C) - V_T(V_SB = sg)] + (V_GS,MR - V_T,MR): V_T0's movement cancels; the
        ratio is that of V_C - sg (x the body-effect slope), less mobility reduction. Chosen (rails.py).
-  The core's devices in trio_gvcpr2: M2, M3, M4 as sized here (M4 in 4 fingers), M5 and M1 at 1/4 (K = 4) with
+  The core's devices in trio_gvcpr2/3: M2, M3, M4 as sized here (M4 in 4 fingers), M5 and M1 at 1/4 (K = 4) with
   M1 at L = 1 um and its width re-balanced for the body effect of its source on vp (G5 measured, rails.py).
 """
 from __future__ import annotations
