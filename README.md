@@ -24,7 +24,7 @@ Monte Carlo draws per condition, kit DRC full deck 0, LVS match; what fails is l
 |---|---|---|
 | VCR grounded resistor (docs/spec.md) | gain-set, filter-tune, micro-bias, each single and -pair | PASS, every row |
 | two-stage op-amp (docs/spec-opamp.md) | opamp | PASS, every row (17,912 um^2) |
-| seed 001's five-transistor GVCPR (docs/spec-gvcpr.md; docs/comparison.md) | gvcpr | FAIL: power, THD, pair mismatch, area |
+| seed 001's five-transistor GVCPR (docs/spec-gvcpr.md; docs/comparison.md) | gvcpr | FAIL: power, pair mismatch, area |
 
 In progress, not yet a committed block: the three-op-amp instrumentation amplifier (`src/trio_ohm/blocks/ina/`,
 docs/spec-ina.md): the analysis and both gain settings' schematics measured over the 15 conditions
@@ -70,7 +70,7 @@ flow (`trio-ohm build opamp`, `verify`, `views`, `signoff`); only its sizing (`s
     trio-ohm signoff build/gs -o blocks/gain-set-pair  # both views, 5 corners x 3 temperatures, MC 200 each: signoff.md
     trio-ohm verify build/gs --scheduler local       # the same on a Dask LocalCluster (or --scheduler tcp://host:8786)
     trio-ohm unmet [--check | --release]             # docs/unmet.md from blocks/*/signoff.json (one row per failing block x row)
-    make blocks/gvcpr                                # the GVCPR of seed 001: its 5-T core with its own rails, control and bias (docs/spec-gvcpr.md), about 42 min
+    make blocks/gvcpr                                # the GVCPR of seed 001: its 5-T core with its own rails, control and bias (docs/spec-gvcpr.md), about 33 min
     make comparison                                  # docs/comparison.md: VCR blocks vs GVCPR vs both papers, from blocks/*/signoff.json
 
 `build` draws the layout by default (`--no-layout` stops at the netlists) with laygo2 on the derived SG13G2

@@ -333,12 +333,12 @@ and the hand-written `signoff_notes.md`); `COPY` adds the example schematic, `op
 ## Third block type: the GVCPR (`src/trio_ohm/blocks/gvcpr/`, issue 18)
 Seed 001's grounded voltage-controlled positive resistor, signed off against its own spec (`docs/spec-gvcpr.md`,
 data `src/trio_ohm/blocks/gvcpr/spec.yaml`). On the registry as the op-amp is: `__init__.py` (BLOCK, build stage
-only) and `block.py` (`trio-ohm build gvcpr -o DIR`: build2.py, the variant added to its build.json); sizing,
-benches and sign-off are its own scripts (`make blocks/gvcpr`). Round 2 signs off `trio_gvcpr2`: the paper's five
+only) and `block.py` (`trio-ohm build gvcpr -o DIR`: build.py, the variant added to its build.json); sizing,
+benches and sign-off are its own scripts (`make blocks/gvcpr`). Round 3 signs off `trio_gvcpr3`: the paper's five
 transistors with the support circuitry that runs them from fixed rails (`rails.py`: netlist, hand analysis
-G11-G17, operating points; `layout2.py`, `build2.py`). Round 1's files stay for the core's sizing and history:
-`size.py` (G1-G10, `sizing.md`, `trio_gvcpr.spice`), `layout.py` / `build.py` (the five transistors alone),
-`tracking.py` (informative). `run.py` runs the VCR's benches (`blocks/vcr/benches.py` through `verify.plan` /
+G11-G20, operating points; `layout.py`, `build.py`: the one layout/build path). `size.py` stays for the core's
+sizing (G1-G10, `sizing.md`, round 1's `trio_gvcpr.spice`); round 1's layout, build and tracking study are
+history in docs/spec-gvcpr.md. `run.py` runs the VCR's benches (`blocks/vcr/benches.py` through `verify.plan` /
 `verify.run_all` with the VCR's spec as the bench table) on a `benches.Dut` with no trim bits, plus its power deck
 (`templates/benches/gvcpr_power.cir.j2`); `signoff.py` writes `blocks/gvcpr/`; `compare.py` `docs/comparison.md`.
 Pins `in vc sg vdd vss` in the VCR's order: vdd = 3.3 V and vss = 0 are the project's rails, sg the user's signal

@@ -3,8 +3,8 @@
 The spec `blocks/gvcpr` is signed off against. The machine-readable form is
 `src/trio_ohm/blocks/gvcpr/spec.yaml`; the hand analysis of the core (eqs. G1-G10) is in
 `src/trio_ohm/blocks/gvcpr/size.py` and its numbers in `src/trio_ohm/blocks/gvcpr/sizing.md`; that of the support
-circuitry round 2 added (G11-G17) in `src/trio_ohm/blocks/gvcpr/rails.py`, the cell signed off since round 2
-(`trio_gvcpr2`). Each row starts from the paper's figure (Table I and
+circuitry rounds 2-3 added (G11-G20) in `src/trio_ohm/blocks/gvcpr/rails.py`, the cell signed off since round 3
+(`trio_gvcpr3`; round 2's `trio_gvcpr2` is the same circuit at other currents and another drawing). Each row starts from the paper's figure (Table I and
 Section III of seed 001), confirmed or revised by the hand analysis on this kit's characterized hv devices
 (`kits/sg13g2_devices.json`), with its reason. **From here on a limit changes only with a new engineering reason
 written beside its row.** A row the block does not meet stays failing and is listed in `docs/unmet.md`.
@@ -17,7 +17,74 @@ The negative supply sits V_TN below sg and the positive one |V_TP| above it, so 
 v = 0 and their square-law currents cancel M2's -k v^2 / 2 on both sides: R_eq = 1 / (k (V_C - V_TN2)) (eq. 8),
 with one matching condition k_P1 = k_N2 = k_N3 = k_N4 = k_N5.
 
-## Round 2: what was added to the paper's cell and why (the cell signed off: `trio_gvcpr2`)
+## Round 3: the same circuit at lower I_R and I_P, drawn for the loops' nodes (the cell signed off: `trio_gvcpr3`)
+Round 2 failed four rows post-layout: power 29.8 uW, THD 1.87 % (schematic 0.52 %), pair mismatch 1.10 %, area
+6878 um^2. Round 3 measured where each figure comes from before changing anything; the circuit (devices, nets) is
+round 2's, the currents I_R and I_P and the drawing are new. Conditions below: ngspice, the block's benches, "MC n"
+the pair Monte Carlo draws (seeds 11..), R_max = V_C,min; "extracted" is Magic's netlist of the drawn cell.
+
+**The extracted THD is node loading, not coupling** (round 2's layout, extracted, typ 27 C, THD 1.33 %; the
+extracted capacitors removed by net): all of them 0.40 % (the schematic's 0.39 %); only the couplings between two
+signal nets 1.07 %; every capacitor of e 0.83 %, of d 1.09 %, of y 1.14 %, of f 1.22 %, of vp 1.29 %, of vn, nd,
+nb, pb or in 1.31-1.33 %. e and d are the FVF loops' high-impedance nodes, y the M5/M4 mirror node; their wiring
+(e ~36 fF, d ~55 fF, y ~85 fF, mostly to vdd/vss and the shield tracks) slows the loops at 1-2 MHz (G20). The
+drawing therefore shortens those nets (extracted THD typ 27 C / ss 125 C, area):
+
+| layout step | THD typ 27 C | THD ss/125C | area |
+|---|---|---|---|
+| round 2 as signed off | 1.33 % | 1.87 % | 6878 um^2 |
+| rows right-aligned on the spine column; spines e, d, y, f nearest the rows; MR left of the matched row (M4/M5, NF/NS nearest the spines); M1 in 4 fingers, NB in 8 | 1.07 % | 1.50 % | 6111 um^2 |
+| (tried, not kept) the shields beside y removed, y beside in: y-in 27 fF | 1.14 % | 1.59 % | 5950 um^2 |
+| (tried, not kept) y the outermost track beside vc | 1.11 % | 1.55 % | 6003 um^2 |
+| NF in 2 fingers (13.5 um, the core row's height), NO1, PO1, PO2 in 1 finger | 0.94 % | 1.31 % | 5443 um^2 |
+
+**The currents, measured on that drawing** (extracted, MC 10; THD typ 27 C / ss 125 C / sf 125 C, power at
+ff/-40 C, the worst): I_P = 5 I_ref (NO1 2.0/8): 1.00 / 1.50 / 1.39 %, 27.3 uW. I_R = 6 I_ref: 0.88 / 1.20 / 1.21 %,
+29.1 uW. I_R = 4: 0.81 / 1.00 / 1.09 %, 28.1 uW. I_R = 4, I_P = 5: 0.75 / 1.13 / 1.07 %, 25.4 uW. **I_R = 3, I_P = 5:
+0.63 / 0.90 / 0.92 %, 24.9 uW (chosen)**. I_R = 2, I_P = 5: 0.73 / 0.79 / 1.03 %, 24.4 uW. I_R = 3, I_P = 5,
+I_N = 5: 0.60 / 1.01 / 0.92 %, 23.7 uW. I_R = 3, I_P = 4.5: ss/125C 1.01 %, 23.5 uW. Round 2 had raised I_R to 8
+I_ref to keep g2 stiff against M2's C_gd; measured on the extracted cell the lower I_R wins: g2 = V_C + V_GS,MR
+sits ~n U_T ln(8/3) lower, V_ov2 at V_C,min is smaller and R_max higher (typ 27 C 2.04 -> 2.22 kohm), and the
+THD at R_max falls (G18); the tuning ratio rises (worst 3.93 -> 4.32) and the offset with R_max (worst ~18 mV,
+row 5's margin ~10 %). The chosen set over the 15 conditions (extracted, MC 60): THD worst 0.92 % (sf/125C), power
+24.9 uW (ff/-40C), pair 0.84-0.91 % (MC 60; the sign-off's MC 200 reads 0.90-1.02 %), offset <= 18.0 mV
+(ff/125C), ratio >= 4.32, pole >= 89 MHz.
+
+**Power <= 10 uW, measured against the other rows** (schematic, MC 50; typ 27 C / ff -40 C / ss 125 C):
+- the core and its replicas at 1/3 the beta (W/3 at the same L; I_N, I_P, I_R / 3): 9.65 / 12.7 / 7.8 uW, THD
+  0.67 / 0.75 / 0.63 %, but pair 1.44 / 1.57 / 1.33 %: at a fixed L the mismatch grows as sqrt(R);
+- the same with the core's L x sqrt(3) (5.4 um, gate area kept; M1, PF at 1.5 um): 9.5 / 12.5 / 7.6 uW, pair
+  1.04 / 1.15 / 0.95 %, but THD 2.85 / 2.94 / 3.39 % (3.67 % at sf/125C), and 3.1 % with I_R restored to 8 I_ref:
+  the correction devices' f_T at their threshold density falls as 1/L^2 and the correction lags at 1 MHz (G9's
+  L from the pair row is also the speed limit). The remaining 3 uW at ff/-40C are the bias (4 branches of I_ref
+  from 3.3 V), unscaled.
+So the power row conflicts with the pair row (at the L that 1 MHz allows) and, through I_N, I_P and I_R, with the
+extracted THD; this round takes power only where THD allows (29.8 -> ~25 uW).
+
+**Pair mismatch 0.5 %, measured by contributor** (round 2's cell, schematic, typ 27 C, R_max, MC 100, the kit's
+mismatch switched off (mm_ok = 0) on every device but the named ones; all on: 0.97 %): M5 0.35 %, M1 0.31 %, M2
+0.31 %, M4 0.15 %, M3 0.10 %, MR 0.19 %; bias NA, NB, RR, S1 0.46 %; PA, PB 0.30 %; PO1..PO4 0.19 %; NF, NS
+0.16 %; PF, PS, PL, ND, NO1 0.47 %; the core M1..M5 together 0.65 %, the support (all but the core and MR) 0.84 %.
+Ten contributors of 0.1-0.5 % each: the correction currents at v = 0 (g_m3 and K g_m1, ~20 % of 1/R_eq each) move
+exponentially with every V_T between a replica and its core device and with the bias (weak inversion: dI/I =
+dV_T / n U_T). Measured changes (schematic, typ 27 C / ss 125 C / ff -40 C, MC 100): the bias and mirrors at the
+same W/L with L x 2 (NA, NB 4 um, PMOS mirrors 12 um, ND, NO1 16 um; ~+330 um^2 of gate, the P and B rows ~45 um
+wider): 0.90 / 0.84 % (THD 0.41 / 0.45 %); the same devices W x 4 at the same L (free in the rows' height):
+0.96 / 0.90 / 1.05 % (in weak inversion g_m/I rises as sigma V_T falls); M1, PF at L 1.5 um (area x 2.25):
+1.04 / 0.97 / 1.13 %; NO1 mirrored from NA directly (ND, PO3 removed) at I_P = 4.5 I_ref with the long-L bias:
+0.64 / 0.60 / 0.69 %, but THD 0.98 / 1.31 / 0.77 % on the schematic (a cascode on NO1's drain: 1.06 / 1.38 %, not the
+e -> nb coupling; not understood, not adopted). Halving the pair figure needs every contributor's area x 4: about
+3500 um^2 of gate against the cell's 864 um^2, more than the area row by itself (rows 6 and 7 conflict at this
+topology). A pair of cells sharing one support set would leave the core and MR: 0.67 % at typ 27 C (0.65 % and
+0.19 %), still above 0.5 % at round 2's core sizes, and its pair would be a second drawn cell (not done). The chosen currents
+move the pair figure 1.10 -> 1.02 % (signed off, MC 200; lower I_R and I_P: MR and M1 at other densities).
+
+**Area**: 864 um^2 of gate in 5443 um^2 (16 %): three rows, each with a gate and an S/D channel (one Metal2 track per
+net and row, 6-12 per channel) and a ring, and 16 Metal3 spines; the long-L bias devices (RR 27 um, the 6-8 um
+mirrors) set the rows' widths. 3000 um^2 would need about twice this density: a floorplan with shared channels
+and the bias folded under the core, not tried in this round.
+
+## Round 2: what was added to the paper's cell and why (`trio_gvcpr2`, superseded by round 3's currents and drawing)
 Round 1 signed off the five transistors alone, on bench sources at the typ 27 C thresholds: it passed only at typ
 and fs 27 C (THD 7.76 %, offset 124 mV, power 124.7 uW, pair 1.11 % at the worst conditions; history below). Round
 2 keeps the paper's core recognisable (M1..M5: one device in triode, the others at their thresholds, one matching
@@ -88,7 +155,7 @@ Where the hv devices' thresholds make these supplies awkward, and what was chose
    paper does (its supplies are the thresholds of its nominal model) and as a front end with fixed references
    gets. Supplies that track the thresholds (a replica V_GS per rail) would be a second circuit with its own power
    and area, which neither the paper nor this block counts; it is not drawn and not signed off. Measured anyway as
-   an informative study (`blocks/gvcpr/tracking.md`, extracted view, ideal tracking sources): it does not rescue
+   an informative study (round 1's tracking.py, removed in round 3; extracted view, ideal tracking sources): it does not rescue
    the cell either, because the fixed V_C range then meets an sg + V_TN2 that moves by about 0.6 V over the
    conditions (THD 7.2 % at ss/-40 C, where M2 is left with about 0.1 V of overdrive at V_C,min; tuning ratio 2.66
    at ff/125 C).
@@ -179,6 +246,27 @@ mismatch), spread over NA, M1, ND, M5, M2, PB, PF, MR (0.14-0.28 % each).
 The paper gives 47.32 um^2 as the sum of W L, not a layout; the project's cell limit is 3000 um^2 drawn with its
 density fill. The gate area (526 um^2) is reported beside it and is what eq. 16's FoM uses. **Round 2**: the
 support circuitry is drawn in the cell and counted (three rows, rings and spines as round 1's floorplan).
+
+## Signed off, round 3 (2026-12-16, `make blocks/gvcpr`: `trio_gvcpr3`, 15 conditions, MC 200; FAIL)
+Layout: kit DRC full deck 0 items, LVS match, 5443 um^2 with its fill (864.45 um^2 of gate); source 0bdfd53; run
+time 1982 s (schematic 949 s, extracted 1012 s, 3 ngspice processes, the machine shared).
+
+| # | row | limit | worst (extracted) | at | typ 27 C | schematic worst | status | round 2 (extracted worst) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | tuning ratio | >= 3.5 | 4.32 | ss/125C | 4.48 | 4.32 | PASS | 3.91 |
+| 2 | power | <= 10 uW | 24.9 uW | ff/-40C | 18.8 uW | 24.9 uW | FAIL | 29.8 uW |
+| 3 | pole at R_max | >= 20 MHz | 89.4 MHz | ss/125C | 136 MHz | 58.3 MHz | PASS | 94.0 MHz |
+| 4 | THD 100 mV, 1 MHz | <= 1 % | 0.919 % | sf/125C | 0.634 % | 0.527 % | PASS | 1.87 % |
+| 5 | offset abs(mean) + 3 sigma | <= 20 mV | 18.1 mV | ff/125C | 13.0 mV | 17.9 mV | PASS | 17.6 mV |
+| 6 | pair mismatch sigma | <= 0.5 % | 1.02 % | ff/-40C | 0.946 % | 1.18 % | FAIL | 1.10 % |
+| 7 | area | <= 3000 um^2 | 5443 um^2 | layout | - | - | FAIL | 6878 um^2 |
+
+Against round 2: THD 1.87 -> 0.92 % (now passing, 8 % margin), power 29.8 -> 24.9 uW, pair mismatch 1.10 -> 1.02 %,
+area 6878 -> 5443 um^2; the tuning ratio gains margin (3.91 -> 4.32), the pole (94 -> 89 MHz) and the offset
+(17.6 -> 18.1 mV, margin 12 -> 9 %) give a little of theirs. Still failing, with the measured reason (Round 3
+section above): power (the support from 3.3 V: I_N, I_P, I_R and the bias; scaling the core down trades it
+against pair mismatch, a longer L against THD), pair mismatch (ten contributors of 0.1-0.5 % each, every one
+needing ~4x its area), area (the channel-and-spine floorplan at 16 % gate density).
 
 ## Signed off, round 2 (2026-12-16, `make blocks/gvcpr`: `trio_gvcpr2`, 15 conditions, MC 200; FAIL)
 Layout: kit DRC full deck 0 items, LVS match, 6878 um^2 with its fill (885.65 um^2 of gate, 405 um^2 of it the core);
