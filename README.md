@@ -24,6 +24,7 @@ Monte Carlo draws per condition, kit DRC full deck 0, LVS match; what fails is l
 |---|---|---|
 | VCR grounded resistor (docs/spec.md) | gain-set, filter-tune, micro-bias, gain-set-ln (low noise; its own rows 9-10), each single and -pair | PASS, every row |
 | two-stage op-amp (docs/spec-opamp.md) | opamp | PASS, every row (17,912 um^2) |
+| low-noise op-amp variant (docs/spec-opamp-ln.md) | opamp-ln | FAIL: white noise (12.3 nV/rtHz, <= 10), falling slew (0.42 V/us, >= 1) |
 | seed 001's five-transistor GVCPR (docs/spec-gvcpr.md; docs/comparison.md) | gvcpr | FAIL: power, pair mismatch, area |
 
 In progress, not yet a committed block: the three-op-amp instrumentation amplifier (`src/trio_ohm/blocks/ina/`,
@@ -85,12 +86,13 @@ build has a layout, on the extracted netlist (`--view schematic|extracted|both`,
 the shift the layout causes (the post-layout verdict; the pole row takes C_p from the extracted netlist, the
 area row the drawn cell).
 
-`make demo` runs these four on gain-set: 2 min 44 s with an empty simulation cache and 63 s warm on 8 cores
-(measured 2026-12-16, the machine shared, load 4-6; docs/verification.md "Demo run time"). Every bench deck stays in
+`make demo` runs these four on gain-set: 80 s with an empty simulation cache and 41 s warm on 8 cores
+(measured 2026-12-17 in a fresh clone after `make setup`, the machine otherwise idle; docs/verification.md "Demo
+run time"). Every bench deck stays in
 `build/gs/benches/<view>/<corner>_<temp>/` and runs by hand there with `ngspice -b <bench>.cir`; see
 docs/verification.md for what each bench measures.
 
-`trio-ohm size` answers in 20-50 s on 8 cores (cold; seconds from the simulation cache): hand analysis of the
+`trio-ohm size` answers in about 10 s on 8 cores (cold, measured 9.4 s for gain-set on an idle machine; seconds from the simulation cache): hand analysis of the
 body-referenced square law (eqs. H1-H4, 7', 5' in `blocks/vcr/sizing.py`) on the characterized figures, then ngspice on the
 kit's models over all 15 spec conditions (5 corners x -40/27/125 C): the W2/W3 ratio and the fixed V_C range
 [V_C,min, V_DD] with the widest worst-case ratio at the THD goal, L of M2/M3 from a Monte Carlo of two whole

@@ -189,29 +189,56 @@ wall time, the time of each stage (size, draw, fill, DRC, LVS, extraction, bench
 are split by drawing the cell once more without fill), the CPU-seconds of the benches with a 2-core estimate, and
 the parallel speed-up of the benches (the same reduced verify with --jobs 1 and with every core).
 
-**Measured 2026-12-16 20:10 UTC** on this tree (gain-set single, the current sizing and layout, all 8 cores, `--jobs 8`,
-the machine otherwise idle: load under 1 before the run, simulation cache off):
+**Measured 2026-12-17 00:01 UTC** on this tree (gain-set single, all 8 cores, `--jobs 8`, the machine otherwise
+idle, simulation cache off): **254.9 s wall (4.2 min), PASS**; the sign-off command 227.7 s wall, 1,770 CPU-s,
+parallel efficiency CPU-s / (wall x cores) = **0.97**. Issue 15's goals (<= 300 s, >= 0.85) are met.
 
 | stage | s | % of wall |
 |---|---|---|
-| size | 20.0 | 5.4 |
-| draw (fill below the timing noise) | 2.2 | 0.6 |
-| DRC and LVS of the cell (at once) | 21.8 | 5.8 |
-| extraction | 2.5 | 0.7 |
-| build other (netlists, PNG, start-up) | 1.1 | 0.3 |
-| benches schematic / extracted (run at once, each over 15 conditions, 8 benches, MC 200) | 316.6 / 292.0 | 84.9 / 78.3 |
-| views | 5.7 | 1.5 |
-| signoff other (report, copies) | 1.8 | 0.5 |
-| **wall** | **373.0 (6.2 min)** | |
+| size | 9.4 | 3.7 |
+| draw (fill below the timing noise) | 1.9 | 0.8 |
+| DRC and LVS of the cell (at once) | 14.4 | 5.6 |
+| extraction | 0.7 | 0.3 |
+| build other (netlists, PNG, start-up) | 0.6 | 0.2 |
+| benches schematic / extracted (run at once, 15 conditions, MC 200) | 222.2 / 200.4 | 87.2 / 78.6 |
+| views | 3.9 | 1.5 |
+| signoff other (report, copies) | 1.4 | 0.6 |
+| **wall** | **254.9** | |
 
-The sign-off command (both views' benches and the views): 324.3 s wall, 2,364 CPU-s by getrusage of its processes,
-parallel efficiency CPU-s / (wall x cores) = **0.91**; longest single simulation 213 s (a 25-draw Monte Carlo chunk
-at the trim temperature, each draw also measured at -40 and 125 C); reduced verify speed-up 3.5x on 8 cores.
-Issue 15's goal of 300 s for the whole run is not met: at 2,364 CPU-s even a perfect packing needs 296 s for the
-sign-off alone. About 80 % of the CPU is the Monte Carlo, and a third of each draw is `setseed; reset` (the kit's
-model library parsed again to redraw the mismatch parameters: 87 ms of about 250 ms per draw, measured on the
-pair's mc deck at typ 27 C). Amortising it (several copies of the pair drawn per reset) is the lever left; it changes
-which draw a seed gives, so every committed block would be signed off again with it.
+Longest single simulation 176 s (wall, while 16 processes share 8 cores); reduced verify speed-up 3.0x on 8 cores.
+The same bench on the tree before this round, on the same idle machine that evening: 306.2 s wall, 2,147 CPU-s,
+efficiency 0.97 (and 373 s / 2,364 CPU-s earlier the same day with the machine less quiet). What changed:
+
+* **thd_sweep runs where it is read** (spec.yaml `only_at: nominal`): it draws the datasheet's THD-vs-amplitude and
+  -frequency curves, which views/datasheet.py reads at typ 27 C only; at the other 14 conditions x 2 views it was
+  8.2 s each (10 transients of 14 periods), 13 % of the sign-off's CPU, read by nothing. The spec rows' THD (the
+  tran bench) still runs at all 15 conditions. No signed-off figure moves (the committed sign-offs stand).
+* **The sizer's Monte Carlo in one chunk per core** (spice.mc_chunks, shared with verify: same draws per seed):
+  13.0 -> 9.4 s; the sizing is byte-identical (sizing.json and sizing.md compared).
+* **The Verilog-A fit's sweeps at once** (mid code and each trim bit toggled, then its AC and noise decks): views
+  5.7 -> 3.9 s; the model file is byte-identical.
+
+Where the rest goes, measured on single decks (one core, the pair's mc deck, extracted, typ 27 C): a Monte Carlo
+draw is about 220-280 ms: `setseed; reset` 55-65 ms, 15-19 operating points of about 6 ms (21 Newton iterations
+from the junction guess, the PSP load dominating) and 4 one-point AC analyses. Two levers that were tried and
+measured, and why they do not help:
+* **Several pair copies per reset** (the lever the last round named): 10 copies of the pair in one deck make a
+  reset cost 710 ms, 71 ms per copy, against 65 ms for one. The reset's cost is per device instance, not a fixed
+  parse of the model library: the kit's hv device subcircuit includes `sg13g2_moshv_parm.lib` inside itself
+  (sg13g2_moshv_mod_mismatch.lib), so every instance re-evaluates the parameter file with its `agauss` draws.
+  Nothing to amortise; the draws stay one per reset.
+* **16 processes on 8 cores** (each view's pool has --jobs workers and the two views run at once): 4 copies of the
+  mc deck on 2 cores took 9.0 s wall / 17.5 CPU-s at once, 9.8 s / 18.7 CPU-s two at a time: oversubscription costs
+  nothing measurable, so one shared pool would not lower the CPU-s.
+* The kit's DRC split into tables (`run_drc.py --mp 2`): 57.5 s wall / 102 CPU-s against 21.4 s / 19.8 CPU-s in one
+  process (each table reloads the layout): kept single.
+
+Why the schematic benches once cost twice the extracted ones (issue 15): they do not per simulation. Measured at
+typ 27 C on the same build, a few processes at a time: the pair's mc deck 0.26 s per draw schematic, 0.28 s
+extracted; the other benches alike within 30 %, the extracted ones the slower (dc 0.91 / 1.08 s, tran 1.75 /
+1.96 s, thd_sweep 8.2 / 8.3 s). The 480 s / 240 s of the first measurement below were the two views run one after
+the other on a machine shared with another engineer's simulations (load 10-20); run at once, as now, their wall
+times are 222 / 200 s (each view's wall includes the time the other's processes hold the cores).
 
 The earlier measurement, before the chunked Monte Carlo and the concurrent checks and views:
 
@@ -278,15 +305,12 @@ an empty cache, (b) 8 s, (c) 5 s.
 
 
 ## Demo run time (issue 15)
-`make demo` in a fresh clone after `make setup`, 8 cores, 2026-12-16, the machine shared with one other job (load
-4-6): **2 min 44 s** with an empty simulation cache (`TRIO_OHM_CACHE` a new folder), **63 s** warm (the same
-command again). Before this round: 4 min 30 s cold, 1 min 48 s warm. What changed: the cell's and the pair's kit DRC
-and LVS run at once (four processes; about 31-39 s instead of 2 x (22 + 5) s); verify runs the schematic and the
-extracted views at once (each view's tail of a few long Monte Carlo runs is filled by the other's simulations:
-70 s and 63 s side by side, about 70 s of wall, was 75 + 61 s one after the other); drawing the pair takes 9 s, not
-19-24 s (the tap-height search draws its trials with klayout.db and only the chosen one with laygo2; the laygo2
-tech YAML is parsed once, not 265 times; the DAC width search runs once per sizing). Warm, the time is the layout
-stage (drawing, DRC, LVS and extraction are not cached: about 45 s), sizing and views from the cache.
+`make demo` in a fresh clone after `make setup`, 8 cores, the machine otherwise idle (2026-12-17 00:07 UTC):
+**80 s** with an empty simulation cache (`TRIO_OHM_CACHE` a new folder), **41 s** warm (the same command again);
+the goals are 3 min and 90 s. Before this round, measured 2026-12-16 with the machine shared (load 4-6): 2 min 44 s
+cold, 63 s warm; before the round that made DRC/LVS and the views concurrent: 4 min 30 s cold, 1 min 48 s warm.
+Warm, the time is the layout stage (drawing, DRC, LVS and extraction are not cached), sizing and views from the
+cache. The demo's verify (typ, fs, sf at 27 C) runs thd_sweep at typ 27 C only, as the sign-off does.
 
 ## CACE, trio-ohm and plain ngspice side by side (issue 15, bench/cace_compare.py)
 
