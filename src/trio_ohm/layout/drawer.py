@@ -64,14 +64,6 @@ def _g(v: float) -> float:
     return round(round(v / _grid()) * _grid(), 4)
 
 
-def _g_mid(a: float, b: float) -> float:
-    """The grid point at, or half a step above, the midpoint of a and b (each on the grid up to rounding noise).
-    Integer arithmetic: a midpoint that falls on half a grid step is never left to the noise of a and b, so every
-    backend that computes a and b its own way draws the same point."""
-    n = round(a / _grid()) + round(b / _grid())
-    return round(((n + 1) // 2) * _grid(), 4)
-
-
 class Drawer:
     """klayout.db drawing: rects and texts on kit layers, SG13_dev PCells with their geometry read back. The kit
     (default: trio_ohm.kits.DEFAULT) travels with the drawer: D.T is its layout facts, which fill reads."""

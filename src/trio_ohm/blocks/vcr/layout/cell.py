@@ -24,7 +24,7 @@ from ....kits import get_kit
 from ....layout.lanes import Channel
 from .plan import Plan, Row, Tap, finger_wl, is_nmos, iso_margins, make_plan, well_gap, well_hole
 
-from ....layout.drawer import Drawer, _db, _g, _g_mid, load_pcells  # noqa: F401  (the shared drawer)
+from ....layout.drawer import Drawer, _db, _g, load_pcells  # noqa: F401  (the shared drawer)
 
 T = get_kit().layout            # the kit's layout facts (layers, rules, PCells)
 
@@ -320,7 +320,7 @@ class CellBuilder:
                 grp.lane = True
                 ks = list(range(grp.k0, grp.k1 + 1))
                 k = ks[(len(ks) - 1) // 2] if not rp.row.name.startswith("W") else ks[-1]
-                grp.pad_x = _g_mid(*grp.pp.gate_x(k))
+                grp.pad_x = _g(sum(grp.pp.gate_x(k)) / 2)
             elif not grp.dummy and (grp.net in untied or not is_in(grp.net)):
                 grp.lane = True
                 grp.pad_x = grp.pp.strip_x(grp.ties[len(grp.ties) // 2])
