@@ -265,6 +265,21 @@ simulations): --jobs 1 32.3 s, --jobs 8 8.9 s, 3.6x (bounded by its longest simu
 simulations per view, so CPU-s / wall = 4,249 / 721 = 5.9 cores busy on average). An earlier run on the 8,890 um^2
 layout, 6 cores: 13.4 min wall, 3,838 CPU-s, speed-up 2.6x on 6 cores.
 
+## Known layout issue: two drawings of one cell that differ (found 2026-12-17, open)
+* `tests/test_layout_matrix.py[filter-tune-trim-spec-single]` (slow, `make test-all`) fails: laygo2 and klayout.db
+  draw one gate pad of filter-tune's cell 5 nm apart (XOR 11). The pad sits on the gate's midpoint, which for a gate
+  of an odd number of grid steps falls on half a grid step; `_g` then rounds a float whose last bits differ between
+  the two backends' geometry. Snapping the midpoint by integer arithmetic (tried: floor or ceiling of the half
+  step) makes the backends XOR-equal for all 4 variants x single/pair x 4/spec bits, but moves filter-tune's and
+  micro-bias's pads by 5 nm against the committed drawings and changed filter-tune-pair's tap height (4,506 ->
+  4,676 um^2) in a way that depended on what else the process had drawn before: reverted, not committed.
+* Found with it: **a pair drawn first in a fresh process is not the pair drawn after a single cell.**
+  `draw_cell(filter-tune, pair)` alone gives 4,676.27 um^2; after any single cell (filter-tune's or gain-set's)
+  in the same process, 4,506.27 um^2 (micro-bias's and gain-set's pairs do not move). `trio-ohm build --pairs 2`
+  draws the single cell first, so every committed block is the 4,506 drawing and reproduces; the sign-off that
+  looked stale last round (4,676 vs 4,506) was this. Some process-wide state (the PCell library's first
+  instantiation, the placement search) reaches the tap-height search; not yet found.
+
 ## Layout check and planted faults (issue 13)
 
     trio-ohm check-layout build/gs                  # the pair of a --pairs 2 build: table, exit 1 on a broken limit
