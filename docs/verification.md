@@ -277,7 +277,7 @@ layout, 6 cores: 13.4 min wall, 3,838 CPU-s, speed-up 2.6x on 6 cores.
   `draw_cell(filter-tune, pair)` alone gives 4,676.27 um^2; after any single cell (filter-tune's or gain-set's)
   in the same process, 4,506.27 um^2 (micro-bias's and gain-set's pairs do not move). `trio-ohm build --pairs 2`
   draws the single cell first, so every committed block is the 4,506 drawing and reproduces; the sign-off that
-  looked stale last round (4,676 vs 4,506) was this. Some process-wide state (the PCell library's first
+  looked stale last round (4,676 vs 4,506) was probably this. Some process-wide state (the PCell library's first
   instantiation, the placement search) reaches the tap-height search; not yet found.
 
 ## Layout check and planted faults (issue 13)
