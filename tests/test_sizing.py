@@ -4,6 +4,7 @@ import json
 import pytest
 from click.testing import CliRunner
 
+from trio_ohm import blocks
 from trio_ohm.blocks.vcr import sizing
 from trio_ohm.cli import main
 from trio_ohm.errors import UsageError
@@ -11,6 +12,14 @@ from trio_ohm.kits import get_kit
 from trio_ohm.blocks.vcr.variants import VARIANTS
 
 SPEC = sizing.load_spec()
+# every name the registry builds, in its order (a new block folder needs no edit here)
+KNOWN = ", ".join(n for b in blocks.all_blocks() for n in b.names())
+
+
+def test_the_registry_names_every_vcr_variant_and_the_other_blocks():
+    names = KNOWN.split(", ")
+    assert set(VARIANTS) <= set(names) and {"opamp", "gvcpr", "ina"} <= set(names)
+    assert len(names) == len(set(names))
 
 
 @pytest.mark.parametrize("text,ohms", [("8k", 8e3), ("8K", 8e3), ("8e3", 8e3), ("8000", 8e3), ("8kohm", 8e3),
@@ -26,7 +35,7 @@ BAD = [
     (["--req", "-8k:24k"], "cannot read resistance '-8k'"),
     (["--req", "8 k:24k"], "cannot read resistance '8 k'"),
     (["--req", "8k:24kV"], "cannot read resistance '24kV'"),
-    (["--use", "gain"], "unknown variant 'gain'; known variants: gvcpr, ina, opamp, opamp-ln, gain-set, filter-tune, micro-bias, gain-set-ln"),
+    (["--use", "gain"], f"unknown variant 'gain'; known variants: {KNOWN}"),
     (["--kit", "sky130"], "unknown kit 'sky130'; known kits: sg13g2"),
     (["--supply", "5"], "--supply 5 V: the sg13g2 hv devices take 1.8 V to 3.6 V"),
     (["--supply", "1.2"], "--supply 1.2 V"),

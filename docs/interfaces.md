@@ -61,7 +61,7 @@ A new block (the GVCPR, the instrumentation amplifier) is one new folder `src/tr
   spec_file="spec.yaml", commands="mod:LIST")`; any stage it does not offer stays None (the CLI then names the
   script in `scripts`);
 - `spec.yaml`: `conditions` (temperatures, corners by the kit's corner names, mc_runs, what its benches read),
-  `benches` (name: cost, first / passes, monte_carlo, drift_temps_at) and `rows` (figure, unit, min / max, bench,
+  `benches` (name: cost, first / passes, monte_carlo, drift_temps_at, only_at, variants) and `rows` (figure, unit, min / max, bench,
   reads, aggregate, note, without, measured_by, sigma): `trio_ohm.block.load_spec` checks it;
 - its stages: `size(kit_name, variant, options, output) -> Sized`, `build(kit, variant, out, options, progress) ->
   Built` (drawn with `trio_ohm.layout.drawer.Drawer` and `trio_ohm.layout.primitives`, filled by
