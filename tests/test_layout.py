@@ -4,6 +4,7 @@ of test_planted.py)."""
 from __future__ import annotations
 
 import json
+import os
 from pathlib import Path
 
 import pytest
@@ -240,3 +241,31 @@ def test_other_trim_widths_drc_lvs_clean(tmp_path, bits):
     info, drc, lvs = draw_and_check(small(bits), tmp_path)
     assert drc["count"] == 0, drc["items_by_rule"]
     assert lvs["match"], lvs["log"]
+
+
+_DRAW_PAIR = """
+import json, sys
+from trio_ohm.kits import get_kit
+from trio_ohm.blocks.vcr.layout.backends import draw_cell
+from trio_ohm.blocks.vcr.netlist import load_sizing
+s = load_sizing(get_kit("sg13g2"), "filter-tune", None, None)
+print(json.dumps(draw_cell(s, sys.argv[1], pair=True)["area_um2"]))
+"""
+
+
+@needs_kit
+def test_the_pair_drawing_does_not_depend_on_the_hash_seed(tmp_path):
+    """filter-tune's pair drew 4,506 or 4,676 um^2 by Python's string-hash order (a routing channel's split net
+    chosen among tied nets by a set's order; PYTHONHASHSEED 2 and 7 gave the taller one). Drawn under those seeds it
+    must be the committed block's drawing."""
+    import subprocess
+    import sys
+    from concurrent.futures import ThreadPoolExecutor
+    want = {b["cell"]: b["area_um2"] for b in json.loads(
+        (Path(__file__).resolve().parents[1] / "blocks/filter-tune-pair/signoff.json").read_text())["layout"]["blocks"]}
+    env = lambda seed: dict(os.environ, PYTHONHASHSEED=str(seed))
+    run = lambda seed: subprocess.run([sys.executable, "-c", _DRAW_PAIR, str(tmp_path / f"p{seed}.gds")], env=env(seed),
+                                      capture_output=True, text=True, check=True).stdout.split()[-1]
+    with ThreadPoolExecutor(2) as pool:
+        areas = [float(a) for a in pool.map(run, (2, 7))]
+    assert areas == [want["trio_filter_tune_pair"]] * 2, areas

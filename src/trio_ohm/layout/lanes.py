@@ -110,7 +110,7 @@ class Channel:
                     and any(len(s.sides) == 2 for s in self.segments_of(n))]
             if not cand:
                 raise RuntimeError(f"channel {self.name}: stubs too close to foreign vias: {bad[:4]}")
-            self.split.add(max(set(cand), key=cand.count))
+            self.split.add(max(sorted(set(cand), reverse=True), key=cand.count))   # ties: the last by name, not hash order
             self.build_segments()
 
     def _assign_once(self) -> None:

@@ -271,14 +271,18 @@ layout, 6 cores: 13.4 min wall, 3,838 CPU-s, speed-up 2.6x on 6 cores.
   of an odd number of grid steps falls on half a grid step; `_g` then rounds a float whose last bits differ between
   the two backends' geometry. Snapping the midpoint by integer arithmetic (tried: floor or ceiling of the half
   step) makes the backends XOR-equal for all 4 variants x single/pair x 4/spec bits, but moves filter-tune's and
-  micro-bias's pads by 5 nm against the committed drawings and changed filter-tune-pair's tap height (4,506 ->
-  4,676 um^2) in a way that depended on what else the process had drawn before: reverted, not committed.
-* Found with it: **a pair drawn first in a fresh process is not the pair drawn after a single cell.**
-  `draw_cell(filter-tune, pair)` alone gives 4,676.27 um^2; after any single cell (filter-tune's or gain-set's)
-  in the same process, 4,506.27 um^2 (micro-bias's and gain-set's pairs do not move). `trio-ohm build --pairs 2`
-  draws the single cell first, so every committed block is the 4,506 drawing and reproduces; the sign-off that
-  looked stale last round (4,676 vs 4,506) was probably this. Some process-wide state (the PCell library's first
-  instantiation, the placement search) reaches the tap-height search; not yet found.
+  micro-bias's pads by 5 nm against the committed drawings (no rounding rule reproduces the ties as laygo2 drew
+  them): reverted, not committed; the committed blocks are laygo2's drawings. micro-bias's 4-bit pair shows the
+  same tie (XOR 18).
+* Found with it, and fixed: **the same pair drew differently from one run to the next.** `draw_cell(filter-tune,
+  pair)` gave 4,506.27 um^2 or 4,676.27 um^2 (tap strips 2 um taller) depending on Python's string-hash seed
+  (PYTHONHASHSEED 2 and 7 of 1-8 gave 4,676): when a routing channel had stubs too close to a foreign via, the net
+  to split was the most frequent of the conflicting nets, ties broken by a set's iteration order
+  (`layout/lanes.py`). Ties now go to the last net by name. Drawn with PYTHONHASHSEED=2, all 32 drawings (4 variants
+  x single/pair x 4/spec bits x both backends) are XOR-identical to the same drawings made before the fix in a run
+  whose hash order gave the committed areas (filter-tune-pair 4,506.27 um^2): the committed blocks are the drawing
+  every run now gives. This was probably the "stale" filter-tune-pair sign-off of the
+  last round (4,676 vs 4,506 um^2).
 
 ## Layout check and planted faults (issue 13)
 
