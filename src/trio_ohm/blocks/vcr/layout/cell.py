@@ -139,6 +139,21 @@ class WellP:
         return (self.x + b[0], self.y + b[1], self.x + b[2], self.y + b[3])
 
 
+def _canonical(g: dict) -> dict:
+    """A device's geometry [um] rounded to 1e-6 um (below the 1 nm database unit): the PCell read-back and laygo2's
+    template model give the same numbers with different last bits, and a midpoint on half a grid step (a gate of an
+    odd number of 5 nm steps) was then snapped one way by one backend and the other way by the other."""
+    out = {}
+    for k, v in g.items():
+        if isinstance(v, (list, tuple)) and v and isinstance(v[0], (list, tuple)):
+            out[k] = type(v)(tuple(round(x, 6) for x in t) for t in v)
+        elif isinstance(v, (list, tuple)):
+            out[k] = type(v)(round(x, 6) for x in v)
+        else:
+            out[k] = v
+    return out
+
+
 class CellBuilder:
     def __init__(self, sizing: dict, pair: bool, tap_h: float | None = None):
         self.tap_h = tap_h or T.R["tap_h"]     # tap strips: taller ones carry the Activ / Metal density
@@ -168,6 +183,7 @@ class CellBuilder:
         wf, l = finger_wl(self.sz, piece.dev)
         params = T.pcell_params(wf * piece.nf, l, piece.nf)
         handle, g = self.D.pcell(kind, params)
+        g = _canonical(g)
         return PP(piece, kind, handle, g, _g(x_act0 - g["act"][0]), round(wf * 1e6, 4), round(l * 1e6, 4))
 
     def _row(self, row: Row, x0: float) -> RP:

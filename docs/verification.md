@@ -265,24 +265,29 @@ simulations): --jobs 1 32.3 s, --jobs 8 8.9 s, 3.6x (bounded by its longest simu
 simulations per view, so CPU-s / wall = 4,249 / 721 = 5.9 cores busy on average). An earlier run on the 8,890 um^2
 layout, 6 cores: 13.4 min wall, 3,838 CPU-s, speed-up 2.6x on 6 cores.
 
-## Known layout issue: two drawings of one cell that differ (found 2026-12-17, open)
-* `tests/test_layout_matrix.py[filter-tune-trim-spec-single]` (slow, `make test-all`) fails: laygo2 and klayout.db
-  draw one gate pad of filter-tune's cell 5 nm apart (XOR 11). The pad sits on the gate's midpoint, which for a gate
-  of an odd number of grid steps falls on half a grid step; `_g` then rounds a float whose last bits differ between
-  the two backends' geometry. Snapping the midpoint by integer arithmetic (tried: floor or ceiling of the half
-  step) makes the backends XOR-equal for all 4 variants x single/pair x 4/spec bits, but moves filter-tune's and
-  micro-bias's pads by 5 nm against the committed drawings (no rounding rule reproduces the ties as laygo2 drew
-  them): reverted, not committed; the committed blocks are laygo2's drawings. micro-bias's 4-bit pair shows the
-  same tie (XOR 18).
+## Two drawings of one cell that differed (found and fixed 2026-12-17)
+* `tests/test_layout_matrix.py[filter-tune-trim-spec-single]` (slow, `make test-all`) failed: laygo2 and klayout.db
+  drew one gate pad of filter-tune's cell 5 nm apart (XOR 11; micro-bias's 4-bit pair likewise, XOR 18). The pad
+  sits on the gate's midpoint, which for a gate of an odd number of 5 nm steps (L = 1.705 um) falls on half a grid
+  step, and `_g` rounded a float whose last bits differed between the PCell read-back and laygo2's template model.
+  The device geometry is now rounded to 1e-6 um (below the 1 nm database unit) before anything is computed from it
+  (`cell._canonical`): both backends XOR-equal on all 4 variants x single/pair x 4/spec bits, and every laygo2
+  drawing (the committed blocks') is XOR-identical to before; the two klayout.db drawings moved to laygo2's.
+  (Tried first and reverted: snapping the midpoint by integer arithmetic, which moved committed pads.)
 * Found with it, and fixed: **the same pair drew differently from one run to the next.** `draw_cell(filter-tune,
   pair)` gave 4,506.27 um^2 or 4,676.27 um^2 (tap strips 2 um taller) depending on Python's string-hash seed
   (PYTHONHASHSEED 2 and 7 of 1-8 gave 4,676): when a routing channel had stubs too close to a foreign via, the net
   to split was the most frequent of the conflicting nets, ties broken by a set's iteration order
   (`layout/lanes.py`). Ties now go to the last net by name. Drawn with PYTHONHASHSEED=2, all 32 drawings (4 variants
-  x single/pair x 4/spec bits x both backends) are XOR-identical to the same drawings made before the fix in a run
+  x single/pair x 4/spec bits x both backends) were XOR-identical to the same drawings made before the fix in a run
   whose hash order gave the committed areas (filter-tune-pair 4,506.27 um^2): the committed blocks are the drawing
   every run now gives. This was probably the "stale" filter-tune-pair sign-off of the
   last round (4,676 vs 4,506 um^2).
+
+* Still open (found 2026-12-17, present at 15fe8c8 for every hash seed tried): `test_layout_matrix[filter-tune-trim4-pair]`
+  (filter-tune with `--trim-bits 4`, pair; not a committed block) fails the kit DRC with 6 M1.b (Metal1 space)
+  items, corner to corner at x = 8.1-8.2 um and its mirror 75.7 um, y = 36.7-37.2 um. The other 15 of the slow
+  matrix pass (measured 2026-12-17).
 
 ## Layout check and planted faults (issue 13)
 
