@@ -717,7 +717,7 @@ class CellBuilder:
                 y_to = (t.y0 + t.y1) / 2
             else:
                 y_to = ch.lane_y(p)
-                self._via1(p.x, y_to, p.net)
+                self._via1(p.x, y_to, p.net, stub_w=p.w)
             D.rect("metal1", p.x - p.w / 2, y_from, p.x + p.w / 2, y_to)
             if is_in(p.net):
                 self._quiet("metal1", p.x - p.w / 2, y_from, p.x + p.w / 2, y_to)
@@ -743,22 +743,23 @@ class CellBuilder:
                 return items[k] if side == "hi" else items[k + 1]
         raise AssertionError(ch.name)
 
-    def _via1(self, x, y, net: str):
+    def _via1(self, x, y, net: str, stub_w: float = 0.0):
         """Via1 with its Metal1 pad; a second via of the same track closer than V1.b shares the first (the pads
-        joined)."""
-        self._via("via1", "metal1", x, y, net, horizontal=True)
+        joined), and so does one whose Metal1 stub (stub_w wide) would pass the other's closer than M1.b."""
+        self._via("via1", "metal1", x, y, net, horizontal=True, stub_w=stub_w)
 
     def _via2(self, x, y, net: str):
         """Via2 on a spine; one closer than V2.b to another on the same spine shares it (Metal2 joined)."""
         self._via("via2", "metal2", x, y, net, horizontal=False)
 
-    def _via(self, via, pad, x, y, net: str, horizontal: bool):
+    def _via(self, via, pad, x, y, net: str, horizontal: bool, stub_w: float = 0.0):
         R, D = self.R, self.D
         h = R["via_w"] / 2
         e = h + R["via_enc"]
         key = (via, net, _g(y)) if horizontal else (via, net, _g(x))
         pos = _g(x) if horizontal else _g(y)
-        near = [q for q in self._vias.get(key, []) if abs(q - pos) < R["via_w"] + R["via_s"]]
+        near = [q for q, w in self._vias.get(key, [])
+                if abs(q - pos) < max(R["via_w"] + R["via_s"], (w + stub_w) / 2 + R["m1_s"])]
         if near:
             q = near[0]
             if horizontal:
@@ -767,7 +768,7 @@ class CellBuilder:
                 t = R["track_w"] / 2
                 D.rect(pad, x - t, min(q, y) - t, x + t, max(q, y) + t)
             return
-        self._vias.setdefault(key, []).append(pos)
+        self._vias.setdefault(key, []).append((pos, stub_w))
         D.rect(via, x - h, y - h, x + h, y + h)
         if horizontal:
             D.rect(pad, x - e, y - e, x + e, y + e)

@@ -265,7 +265,7 @@ simulations): --jobs 1 32.3 s, --jobs 8 8.9 s, 3.6x (bounded by its longest simu
 simulations per view, so CPU-s / wall = 4,249 / 721 = 5.9 cores busy on average). An earlier run on the 8,890 um^2
 layout, 6 cores: 13.4 min wall, 3,838 CPU-s, speed-up 2.6x on 6 cores.
 
-## Two drawings of one cell that differed (found and fixed 2026-12-17)
+## Layout faults found and fixed 2026-12-17 (the slow layout matrix)
 * `tests/test_layout_matrix.py[filter-tune-trim-spec-single]` (slow, `make test-all`) failed: laygo2 and klayout.db
   drew one gate pad of filter-tune's cell 5 nm apart (XOR 11; micro-bias's 4-bit pair likewise, XOR 18). The pad
   sits on the gate's midpoint, which for a gate of an odd number of 5 nm steps (L = 1.705 um) falls on half a grid
@@ -284,10 +284,12 @@ layout, 6 cores: 13.4 min wall, 3,838 CPU-s, speed-up 2.6x on 6 cores.
   every run now gives. This was probably the "stale" filter-tune-pair sign-off of the
   last round (4,676 vs 4,506 um^2).
 
-* Still open (found 2026-12-17, present at 15fe8c8 for every hash seed tried): `test_layout_matrix[filter-tune-trim4-pair]`
-  (filter-tune with `--trim-bits 4`, pair; not a committed block) fails the kit DRC with 6 M1.b (Metal1 space)
-  items, corner to corner at x = 8.1-8.2 um and its mirror 75.7 um, y = 36.7-37.2 um. The other 15 of the slow
-  matrix pass (measured 2026-12-17).
+* Fixed too (present at 15fe8c8 for every hash seed tried): `test_layout_matrix[filter-tune-trim4-pair]` (filter-tune
+  with `--trim-bits 4`, pair; not a committed block) failed the kit DRC with 6 M1.b items: two Via1s of one net on
+  one Metal2 track, 0.47 um apart (more than V1.b, so each had its own), with 0.4 um Metal1 stubs leaving them in
+  opposite directions, 0.07 um corner to corner. A via now shares its neighbour's (pads joined) also when the two
+  stubs would pass closer than M1.b, not only the vias closer than V1.b. Only that drawing changes (4 shapes); the
+  slow matrix passes all 16 (DRC 0, LVS match, both backends XOR-equal, area, layout check).
 
 ## Layout check and planted faults (issue 13)
 
