@@ -127,7 +127,7 @@ generated GDS or sizing must fail for its stated reason; docs/verification.md), 
 gain-set-pair (`tests/test_signoff_ci.py`: rebuilt on the current flow, its committed figures must reproduce) and the
 registry (`tests/test_blocks.py`: every block folder found, no shared module naming a block or importing a kit
 module, template names unique, spec files complete, layers and rules read from the kit's tables). Measured
-2026-12-16 after the block-generic refactor: 354 passed in 5 min 27 s with `-n 4` on the shared 8-core machine.
+2026-12-17: 400 passed in 3 min 15 s (`.ci/run` on a clean clone with an empty simulation cache, 8 idle cores).
 `make test-all` adds the slow ones (evidence re-run, full verify).
 
 ## When something goes wrong
