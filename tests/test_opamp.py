@@ -42,7 +42,7 @@ def test_lvs_reference_covers_the_schematic():
 
 def _ngspice(deck: Path, cwd: Path) -> str:
     if not shutil.which("ngspice"):
-        pytest.skip("ngspice not installed")
+        pytest.fail("ngspice not installed (a missing tool fails, it does not skip)")
     shutil.copy(PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", cwd / ".spiceinit")
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     p = subprocess.run(["ngspice", "-b", deck.name], cwd=cwd, env=env, capture_output=True, text=True, timeout=300)

@@ -2,22 +2,18 @@
 limit of spec-ln.yaml, on the committed opamp_ln.spice."""
 from __future__ import annotations
 
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
-import pytest
 
 from trio_ohm.blocks import for_variant
 from trio_ohm.blocks.opamp import layout as L
 from trio_ohm.blocks.opamp.variants import get
 from trio_ohm.kits.sg13g2_layout import MIM_MAX_AREA_UM2
+from test_opamp import _meas, _ngspice      # the op-amp's deck runner and result reader
 
 V = get("opamp-ln")
 SPEC = for_variant("opamp-ln").spec("opamp-ln")
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
 def limit(row: str) -> float:
@@ -52,23 +48,12 @@ def test_layout_area_and_isolbox_as_drawn(tmp_path):
 
 
 def _noise(tmp_path: Path, corner: str, temp: int) -> str:
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice not installed")
     deck = (V.netlist_path.parent / "benches" / "noise.cir").read_text()
     deck = deck.replace(".include ../opamp.spice", f".include {V.netlist_path}").replace(" opamp\n", f" {V.cell}\n")
     deck = re.sub(r"mos_tt\b", f"mos_{corner}", deck).replace("dio_tt", f"dio_{'tt' if corner in ('fs', 'sf') else corner}")
     deck = re.sub(r"^\.temp .*$", f".temp {temp}", deck, flags=re.M)
     (tmp_path / "noise.cir").write_text(deck)
-    shutil.copy(PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", tmp_path / ".spiceinit")
-    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    p = subprocess.run(["ngspice", "-b", "noise.cir"], cwd=tmp_path, env=env, capture_output=True, text=True, timeout=300)
-    return p.stdout + p.stderr
-
-
-def _meas(out: str, key: str) -> float:
-    m = re.search(rf"^{key}\s*=\s*(\S+)", out, flags=re.M)
-    assert m, f"{key} not measured:\n{out[-2000:]}"
-    return float(m.group(1))
+    return _ngspice(tmp_path / "noise.cir", tmp_path)
 
 
 def test_schematic_flicker_typ_27(tmp_path):
