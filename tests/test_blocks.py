@@ -68,12 +68,17 @@ def test_block_specs_are_complete():
             assert row.get("min") is not None or row.get("max") is not None, (b.name, name)
 
 
-def test_a_spec_row_without_its_bench_is_refused(tmp_path):
+def assert_spec_refused(tmp_path, dc_entry: str, row_bench: str, match: str) -> None:
+    """A spec with one bench `dc` (entry dc_entry) and one row reading row_bench is one UsageError matching `match`."""
     f = tmp_path / "spec.yaml"
-    f.write_text("conditions: {temperatures: [27]}\nbenches: {dc: {cost: 1}}\n"
-                 "rows: {r: {figure: x, unit: '', min: 1, bench: ac, reads: y}}\n")
-    with pytest.raises(UsageError, match="row r names no bench"):
+    f.write_text(f"conditions: {{temperatures: [27]}}\nbenches: {{dc: {dc_entry}}}\n"
+                 f"rows: {{r: {{figure: x, unit: '', min: 1, bench: {row_bench}, reads: y}}}}\n")
+    with pytest.raises(UsageError, match=match):
         load_spec(f)
+
+
+def test_a_spec_row_without_its_bench_is_refused(tmp_path):
+    assert_spec_refused(tmp_path, "{cost: 1}", "ac", "row r names no bench")
 
 
 def test_a_bench_only_at_a_condition_runs_there_alone(tmp_path):
@@ -85,11 +90,7 @@ def test_a_bench_only_at_a_condition_runs_there_alone(tmp_path):
     assert sorted(j.key for j in jobs if j.bench == "thd_sweep") == ["thd_sweep/typ/27"]
     assert len([j for j in jobs if j.bench == "tran"]) == 4
     assert not [j for j in verify.plan(spec, ["ss"], [27], 0, 11) if j.bench == "thd_sweep"]
-    f = tmp_path / "spec.yaml"
-    f.write_text("conditions: {temperatures: [27]}\nbenches: {dc: {cost: 1, only_at: nominal}}\n"
-                 "rows: {r: {figure: x, unit: '', min: 1, bench: dc, reads: y}}\n")
-    with pytest.raises(UsageError, match="only_at 'nominal' names no condition"):
-        load_spec(f)
+    assert_spec_refused(tmp_path, "{cost: 1, only_at: nominal}", "dc", "only_at 'nominal' names no condition")
 
 
 def test_rows_scoped_to_a_variant_stay_out_of_the_others(tmp_path):
@@ -101,11 +102,7 @@ def test_rows_scoped_to_a_variant_stay_out_of_the_others(tmp_path):
     assert list(ln["rows"])[:len(common["rows"])] == list(common["rows"])
     assert {"noise_10hz", "noise_100khz"} <= set(ln["rows"]) and "noise_lf" in ln["benches"]
     assert vcr.spec() == common
-    f = tmp_path / "spec.yaml"
-    f.write_text("conditions: {temperatures: [27]}\nbenches: {dc: {cost: 1, variants: [a]}}\n"
-                 "rows: {r: {figure: x, unit: '', min: 1, bench: dc, reads: y}}\n")
-    with pytest.raises(UsageError, match="runs for \\['a'\\] only"):
-        load_spec(f)
+    assert_spec_refused(tmp_path, "{cost: 1, variants: [a]}", "dc", "runs for \\['a'\\] only")
 
 
 def test_opamp_builds_through_the_registry_and_names_its_scripts():

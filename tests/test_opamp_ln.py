@@ -5,7 +5,6 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-
 from trio_ohm.blocks import for_variant
 from trio_ohm.blocks.opamp import layout as L
 from trio_ohm.blocks.opamp.variants import get
